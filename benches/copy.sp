@@ -8,7 +8,7 @@ Kimro core copy accuracy, DC
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
 
-* photodiode with its shunt, and the sense source at the pin
+* photodiode and sense source
 IPD vdd pd {ipd}
 CPD vdd pd 20p
 RPD vdd pd 1G
@@ -18,7 +18,7 @@ VSENSE pd in 0
 VRST rst_src 0 {vdd}
 RRST rst_src rst_n 1k
 
-* integrator node held at the output level
+* output held at vout
 VOUT out 0 {vout}
 
 * comparator tail unit on NBIAS
@@ -31,14 +31,10 @@ Xcore in out iref rst_n nbias vdd 0 kimro_core
 .control
 set num_threads=1
 set numdgt=8
-set sat_m1 = 1e3
-set sat_m2 = 1e3
-set sat_m1c = 1e3
-set sat_m2c = 1e3
-set vin_10n = 0
-set vin_2u = 0
+set valid = 1
 
-* step the photocurrent, one operating point each
+* Judge a point by its operating point alone, so every mismatch sample
+* prints its error however large it is.
 foreach ipd 1n 10n 100n 300n 1u 2u
   echo "copy: operating point at $ipd"
   alter ipd dc=$ipd
@@ -46,60 +42,43 @@ foreach ipd 1n 10n 100n 300n 1u 2u
   let iin = i(vsense)
   let iout = -i(vout)
   let err = 100*(iout-iin)/iin
-
-  * refuse a point where the loops have not settled
-  if v(in) < 0.3 or v(in) > 0.8 or abs(err) > 20
-    echo "copy: no valid operating point at $ipd, V(IN) = $&v(in) V"
+  if v(in) < 0.3 or v(in) > 0.7
+    echo "copy: V(IN) = $&v(in) V at $ipd is off its range, no figures"
+    set valid = 0
   else
     echo "err_$ipd = $&err"
+  end
 
-    * saturation margins, VDS less the model's VDSAT, one unit for M1 and M2
-    let m1 = 1e3*(@n.xcore.xmirror.xm1u1.nsg13_lv_nmos[vds]-@n.xcore.xmirror.xm1u1.nsg13_lv_nmos[vdss])
-    let m2 = 1e3*(@n.xcore.xmirror.xm2u1.nsg13_lv_nmos[vds]-@n.xcore.xmirror.xm2u1.nsg13_lv_nmos[vdss])
-    let m1c = 1e3*(@n.xcore.xmirror.xm1c.nsg13_lv_nmos[vds]-@n.xcore.xmirror.xm1c.nsg13_lv_nmos[vdss])
-    let m2c = 1e3*(@n.xcore.xmirror.xm2c.nsg13_lv_nmos[vds]-@n.xcore.xmirror.xm2c.nsg13_lv_nmos[vdss])
-    if $ipd ne 1n
-      if m1 < $sat_m1
-        set sat_m1 = "$&m1"
-      end
-      if m2 < $sat_m2
-        set sat_m2 = "$&m2"
-      end
-      if m1c < $sat_m1c
-        set sat_m1c = "$&m1c"
-      end
-      if m2c < $sat_m2c
-        set sat_m2c = "$&m2c"
-      end
-    end
-
-    * photodiode node and M3 gate at the ends of the range
-    if $ipd eq 10n
-      set vin_10n = "$&v(in)"
-    end
-    if $ipd eq 1u
-      let ratio = 100*iout/iin
-      echo "ratio_1u = $&ratio"
-    end
-    if $ipd eq 2u
-      set vin_2u = "$&v(in)"
-      let headroom = 1e3*(v(vdd)-v(xcore.k))
-      echo "vg_m3 = $&v(xcore.k)"
-      echo "m3_headroom_mv = $&headroom"
-    end
+  * keep the points that the range figures need
+  if $ipd eq 10n
+    set vin_10n = "$&v(in)"
+  end
+  if $ipd eq 100n
+    set iin_100n = "$&iin"
+    set iout_100n = "$&iout"
+  end
+  if $ipd eq 1u
+    set iin_1u = "$&iin"
+    set iout_1u = "$&iout"
+  end
+  if $ipd eq 2u
+    set vin_2u = "$&v(in)"
+    let vg_m3 = v(xcore.k)
+    let m3_headroom_mv = 1e3*(v(vdd)-v(xcore.k))
+    print vg_m3 m3_headroom_mv
   end
 end
 
-* figures over the whole range
-if $vin_10n ne 0 and $vin_2u ne 0
-  let move = 1e3*($vin_2u - $vin_10n)
-  echo "pd_move_mv = $&move"
-end
-if $sat_m1 < 1e3
-  echo "sat_m1_mv = $sat_m1"
-  echo "sat_m2_mv = $sat_m2"
-  echo "sat_m1c_mv = $sat_m1c"
-  echo "sat_m2c_mv = $sat_m2c"
+* Take the range figures from variables, because each operating point
+* starts a new plot.
+if $valid = 1
+  let pd_move_mv = 1e3*($vin_2u - $vin_10n)
+  let ratio_1u = 100*$iout_1u/$iin_1u
+  let ratio_dev = 100*(($iout_1u/$iin_1u)/($iout_100n/$iin_100n) - 1)
+  let gain = ($iout_1u - $iout_100n)/($iin_1u - $iin_100n)
+  let gain_error = 100*(gain - 1)
+  let offset_na = 1e9*($iout_100n - gain*$iin_100n)
+  print ratio_1u ratio_dev gain_error offset_na pd_move_mv
 end
 .endc
 .end

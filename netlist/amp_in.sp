@@ -24,7 +24,8 @@ XIN RST RST_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ reset inverter
 * lag network on N
 * XRZ saturates once X rises above about 0.1 V, and without XCL the input loop
 * then settles into a limit cycle after power-up. XCL takes over near 0.2 V.
-XCC N X cap_cmim w=60u l=60u $ C_c, 5.4 pF puts the zero near 20 kHz
+XCC1 N X cap_cmim w=60u l=60u $ C_c of 10.8 pF in two units puts the zero near 9 kHz, three times below the lowest crossover
+XCC2 N X cap_cmim w=60u l=60u
 XRZ X VNA VSS VSS sg13_lv_nmos w=0.4u l=4u $ R_z, 1.6 MOhm in triode at the tail bias, so gm R_z stays near 1.7
 XCL X X VSS VSS sg13_lv_nmos w=1u l=1u $ clamp, off at rest
 

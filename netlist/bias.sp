@@ -6,43 +6,43 @@ XRC IREF IREF NR VSS sg13_lv_nmos w=2u l=2u $ cascode diode, sets the drain of X
 XR NR NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA, same size as the comparator tail unit
 XRP Q1 NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA into the PMOS diode
 XRPC VP1 IREF Q1 VSS sg13_lv_nmos w=2u l=2u $ equal to XRC, so NBIAS gets 1 uA at every corner
-XP1 VP1 VP1 VDD VDD sg13_lv_pmos w=2u l=40u m=4 $ 0.25 uA a unit, strong inversion for matching
+XP1 VP1 VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 1 uA, strong inversion, the 2/10 um unit of every PMOS source
 
 * cascoded sources Ib1 and Ib2
-XS1 A1 VP1 VDD VDD sg13_lv_pmos w=2u l=40u $ 0.25 uA, 80 um2 and wide for the Ib1 to Ib2 match
+XS1 A1 VP1 VDD kimro_ib_source $ 91 nA, so a mirror mismatch reaches a 10 nA copy less
 XC1 IB1 VP2 A1 VDD sg13_lv_pmos w=2u l=1u $ cascode
-XS2 A2 VP1 VDD VDD sg13_lv_pmos w=2u l=40u $ equal to XS1
+XS2 A2 VP1 VDD kimro_ib_source $ equal to XS1
 XC2 IB2 VP2 A2 VDD sg13_lv_pmos w=2u l=1u $ equal to XC1
 
 * gate of the Ib cascodes
-XP2 VP2 VP2 VDD VDD sg13_lv_pmos w=1u l=30u $ leaves 0.44 V across XS1 and XS2
+XP2 VP2 VDD kimro_cascode_load $ leaves about 0.44 V across XS1 and XS2
 XN2 VP2 NR VSS VSS sg13_lv_nmos w=2u l=8u $ 0.42 uA
 
 * comparator bias
-XPN NBIAS VP1 VDD VDD sg13_lv_pmos w=2u l=40u m=4 $ 1 uA
+XPN NBIAS VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 1 uA
 XNN NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA diode, the comparator mirrors it
 
 * amplifier tail bias
-XPA VNA VP1 VDD VDD sg13_lv_pmos w=2u l=40u $ 0.25 uA
+XPA VNA VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
 XNA VNA VNA VSS VSS sg13_lv_nmos w=1u l=2u m=4 $ four A1 tail units, weak inversion
 
 * cascode gate from a replica of M1C on a replica of M1
 * XBM is in triode with its gate on VB, so the M1 drains follow the overdrive
 * of M1 rather than its threshold and M1 stays saturated at every corner.
-XPB VB VP1 VDD VDD sg13_lv_pmos w=2u l=40u $ 0.25 uA
+XPB VB VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
 XBC VB VB DR VSS sg13_lv_nmos w=2u l=2u $ unit of M1C at the density of 2 uA
-XBM DR VB VSS VSS sg13_lv_nmos w=0.5u l=51u $ narrow M1 unit, its width sets the M1 margin
+XBM DR VB VSS kimro_replica_unit $ narrow M1 unit, its width sets the M1 margin
 
 * amplifier reference
 * F copies the M1C source at low current, and XX less XZ adds a margin that
 * has no threshold in it, so IN tracks the M1 drains over corners.
 XFC VDD VB F VSS sg13_lv_nmos w=2u l=2u m=8 $ copy of M1C, follower at 0.55 uA
 XNF F NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink, half of it from XX
-XPX H VP1 VDD VDD sg13_lv_pmos w=2u l=40u m=2 $ 0.5 uA
+XPX H VP1 VDD VDD sg13_lv_pmos w=1u l=10u $ 0.5 uA
 XX H H F VSS sg13_lv_nmos w=0.3u l=2u $ high density diode
 XZ VDD H VREF VSS sg13_lv_nmos w=5.5u l=2u $ low density follower, its width sets the M1C margin
 XNZ VREF NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink
-XPR VC VP1 VDD VDD sg13_lv_pmos w=2u l=40u $ 0.25 uA
+XPR VC VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
 XRY VC VC VREF VSS sg13_lv_nmos w=2u l=1u $ cascode gate for both amplifiers
 
 * decoupling

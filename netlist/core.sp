@@ -1,4 +1,5 @@
 * Kimro mirror core
+.include stacks.sp
 .include mirror.sp
 .include amp_in.sp
 .include amp_out.sp

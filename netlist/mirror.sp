@@ -1,17 +1,19 @@
 * Kimro mirror devices
+
 .subckt kimro_mirror IN Y2 OUT G K VB VSS
 
 * mirror pair, four units each
 * Each unit is its own instance, because the kit draws one width error for
-* an instance whatever its m.
-XM1U1 D1 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M1 unit, gm/Id of 10 at 1 uA and 449 um2 in all for the copy sigma
-XM1U2 D1 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M1 unit
-XM1U3 D1 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M1 unit
-XM1U4 D1 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M1 unit
-XM2U1 D2 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M2 unit, equal to the M1 units
-XM2U2 D2 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M2 unit
-XM2U3 D2 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M2 unit
-XM2U4 D2 G VSS VSS sg13_lv_nmos w=2.2u l=51u $ M2 unit
+* an instance whatever its m. A unit is a series stack of six 8.5 um
+* segments, because the kit's MOS cell draws L of 10 um at most.
+XM1U1 D1 G VSS kimro_mirror_unit $ M1 unit, gm/Id of 10 at 1 uA and 449 um2 in all for the copy sigma
+XM1U2 D1 G VSS kimro_mirror_unit
+XM1U3 D1 G VSS kimro_mirror_unit
+XM1U4 D1 G VSS kimro_mirror_unit
+XM2U1 D2 G VSS kimro_mirror_unit $ M2 unit, equal to the M1 units
+XM2U2 D2 G VSS kimro_mirror_unit
+XM2U3 D2 G VSS kimro_mirror_unit
+XM2U4 D2 G VSS kimro_mirror_unit
 
 * cascodes on VB
 XM1C IN VB D1 VSS sg13_lv_nmos w=2u l=2u m=8 $ weak inversion up to 2.5 uA, long so D1 follows D2 closely
