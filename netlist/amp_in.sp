@@ -1,5 +1,5 @@
 * Kimro input amplifier A1
-.subckt kimro_amp_in IN VREF VC G RST_N VNA NB VDD VSS
+.subckt kimro_amp_in IN VREF VC G RST_N VNA NB ZU ZN VDD VSS
 
 * input pair, cascodes and mirror load
 XA1 E IN S VSS sg13_lv_nmos w=4u l=4u $ weak inversion at 37 nA, gm near 1.1 uS
@@ -26,12 +26,45 @@ XIN RST RST_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ reset inverter
 * then settles into a limit cycle after power-up. XCL takes over near 0.2 V.
 XCC1 N X cap_cmim w=60u l=60u $ C_c of 10.8 pF in two units puts the zero near 9 kHz, three times below the lowest crossover
 XCC2 N X cap_cmim w=60u l=60u
-XRZ X VNA VSS VSS sg13_lv_nmos w=0.4u l=4u $ R_z, 1.6 MOhm in triode at the tail bias, so gm R_z stays near 1.7
+XRZ X VC VSS kimro_lag_resistor $ R_z, strong inversion from VC, so it stays linear over +/-0.3 V
 XCL X X VSS VSS sg13_lv_nmos w=1u l=1u $ clamp, off at rest
 
 * follower to the mirror gates
 XF VDD N G VSS sg13_lv_nmos w=1u l=1u $ narrow, N sits 0.42 V above G for headroom of XA7
 XK G NB VSS VSS sg13_lv_nmos w=6u l=2u $ 4 uA from the reference diode
+
+* slew boost on G
+* Pull G directly while IN is more than about 25 mV off VREF, so that G
+* moves with the photodiode edge and N and C_c stay in their small-signal
+* range. Each detector is a pair whose mirror takes twice the current of
+* the other side, so it stays off until one side carries two thirds of its
+* tail. A pull-down at G makes the follower carry more and lowers G below N.
+XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion at 0.25 uA
+XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
+XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
+XUD DU DU VDD VDD sg13_lv_pmos w=1u l=1u $ diode
+XUM ZU DU VDD VDD sg13_lv_pmos w=1.5u l=1u $ 1.5 times XUD, a dead zone of about 15 mV
+XUZ ZU ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XU1 only
+XUG G ZU VDD VDD sg13_lv_pmos w=20u l=0.5u $ pull-up, 10 uA at full excess
+XD1 DD IN SD VSS sg13_lv_nmos w=4u l=1u $ pull-down detector pair, as XU1
+XD2 ZD VREF SD VSS sg13_lv_nmos w=4u l=1u $ equal to XD1
+XDT SD NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
+XDD DD DD VDD VDD sg13_lv_pmos w=1u l=1u $ diode
+XDM ZD DD VDD VDD sg13_lv_pmos w=1.5u l=1u $ 1.5 times XDD, a dead zone of about 15 mV
+XDZ ZD ZD VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XD2 only
+XDO ZN ZD VDD VDD sg13_lv_pmos w=2u l=0.5u $ twice XDZ into the NMOS diode
+XDN ZN ZN VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode
+XDG G ZN VSS VSS sg13_lv_nmos w=10u l=0.5u $ pull-down, 10 uA at full excess
+
+* Move the charge of C_c straight across while IN is off VREF. N gains
+* what X loses, so R_z carries only the mismatch of the two and C_c takes
+* the level that G needs without a long tail through R_z.
+XDNS N ZN VSS VSS sg13_lv_nmos w=0.25u l=0.5u $ quarter of XDN, 0.25 uA at full excess
+XDXS X ZD VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XDZ, 0.25 uA at full excess
+XUNS N ZU VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XUZ, 0.25 uA at full excess
+XUO ZV ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ equal to XUZ into the NMOS diode
+XUV ZV ZV VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode
+XUXS X ZV VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ half of XUV, works once X is above about 0.1 V
 
 * wire loads
 CN N VSS 5f $ wire load

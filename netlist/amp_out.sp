@@ -1,5 +1,5 @@
 * Kimro output amplifier A2
-.subckt kimro_amp_out Y2 VREF VC K RST_N VNA VDD VSS
+.subckt kimro_amp_out Y2 VREF VC K RST_N VNA ZU ZN VDD VSS
 
 * input pair, cascodes and mirror load
 XB1 M Y2 S VSS sg13_lv_nmos w=2u l=4u $ weak inversion at 23 nA
@@ -20,6 +20,13 @@ XIN RST RST_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ reset inverter
 
 * compensation on the gate of M3
 XC3 K VSS cap_cmim w=45u l=45u $ C_c3, 3 pF puts the crossover at 15 to 51 kHz
+
+* edge feed-forward on the gate of M3
+* Move K with the slew boost of A1, so that M3 follows M2 through an LED
+* edge. Without it A2 winds up while Y2 is off VREF, M3 cuts off and the
+* copy stops for 50 us after a falling edge.
+XKU K ZU VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ 0.15 uA at full excess of the pull-up detector
+XKD K ZN VSS VSS sg13_lv_nmos w=0.2u l=0.5u $ 0.2 uA at full excess of the pull-down detector
 
 * wire loads
 CK K VSS 10f $ wire load

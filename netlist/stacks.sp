@@ -44,3 +44,11 @@ XS1 D D S1 VDD sg13_lv_pmos w=1u l=10u
 XS2 S1 D S2 VDD sg13_lv_pmos w=1u l=10u
 XS3 S2 D VDD VDD sg13_lv_pmos w=1u l=10u
 .ends kimro_cascode_load
+
+* lag resistor, 0.15/40 um as four segments
+.subckt kimro_lag_resistor D G VSS
+XS1 D G S1 VSS sg13_lv_nmos w=0.15u l=10u
+XS2 S1 G S2 VSS sg13_lv_nmos w=0.15u l=10u
+XS3 S2 G S3 VSS sg13_lv_nmos w=0.15u l=10u
+XS4 S3 G VSS VSS sg13_lv_nmos w=0.15u l=10u
+.ends kimro_lag_resistor
