@@ -29,7 +29,7 @@ setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off, every configuration, timed
 # Every configuration runs even after one fails, and the target fails after.

@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+# Kimro loop gains on the core netlist
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import loop_netlist
+from loop_netlist import NetlistError
+
+CELL = "kimro_core"
+OPENED_CELL = "kimro_core_open"
+
+# Nets that locate the openings, as named in a flat extraction (x1/n is x1_n)
+FOLLOWER_GATE = "Xamp_in_N"
+SUPPLY = "VDD"
+DRIVEN = "G"
+OUTPUT_GATE = "K"
+DRIVEN_NEW = "loop_g_drive"
+GATE_NEW = "loop_k_load"
+
+PHOTOCURRENTS = ["10n", "2u"]
+OPERATING_NETS = ["IN", "G", "K", "Y2"]
+OPERATING_TOLERANCE = 0.1e-3
+LOW_FREQUENCY = 0.01
+
+BENCH_NETS = {
+    "in": "in",
+    "out": "out",
+    "iref": "iref",
+    "rst_n": "rst_n",
+    "nbias": "nbias",
+    "vdd": "vdd",
+    "vss": "0",
+}
+
+BENCH = """
+* supply and reference
+VDD vdd 0 {vdd}
+IREF vdd iref 1u
+
+* photodiode and shunt
+IPD vdd in 10n
+CPD vdd in 20p
+RPD vdd in 1G
+
+* reset released through a driver resistance
+VRST rst_src 0 {vdd}
+RRST rst_src rst_n 1k
+
+* integrator node held at the output level
+VOUT out 0 {vout}
+
+* comparator tail unit on NBIAS
+XNL nbias_load nbias 0 0 sg13_lv_nmos w=2u l=2u
+VNL nbias_load 0 0.6
+"""
+
+# Probe of each loop: name suffix, driver node, load node
+LOOPS = {
+    "in": ("input", DRIVEN_NEW.lower(), DRIVEN.lower()),
+    "out": ("output", OUTPUT_GATE.lower(), GATE_NEW.lower()),
+}
+
+# Each loop takes a run with the voltage probe and a run with the current
+# probe. With driver node x, load node y, probe current i from x to y:
+#   Zd = v2/(i1 v2 - vy1 (i2 - 1)), Zl = vy1/i1, K = vx1/vy1 + Zd i1/vy1
+#   loop gain = -K Zl/(Zl + Zd), positive at DC for negative feedback
+LOOP_RUN = """
+* {title} loop at {current}
+alter @vp{loop}[acmag] = 1
+ac dec 50 {low} 100meg
+set run_v = $curplot
+alter @vp{loop}[acmag] = 0
+alter @ip{loop}[acmag] = 1
+ac dec 50 {low} 100meg
+alter @ip{loop}[acmag] = 0
+let vx1 = {{$run_v}}.v({driver})
+let vy1 = {{$run_v}}.v({load})
+let i1 = -{{$run_v}}.i(vp{loop})
+let v2 = v({driver})
+let i2 = -i(vp{loop})
+let zd = v2/(i1*v2 - vy1*(i2-1))
+let zl = vy1/i1
+let k = vx1/vy1 + zd*i1/vy1
+let gain = -k*zl/(zl+zd)
+let gain_db = db(gain)
+let phase = 180 + 180/pi*cph(gain)
+wrdata {data} gain_db phase
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+# Deck text
+
+def core_instance(ports, cell, extra=()):
+    nodes = []
+    for port in ports:
+        node = BENCH_NETS.get(port.lower())
+        if node is None:
+            raise BenchError(f"port {port} of {cell} has no bench net")
+        nodes.append(node)
+    return " ".join(["Xcore"] + nodes + [node.lower() for node in extra] + [cell])
+
+
+def operating_block(nodes, label):
+    lines = ["op"]
+    for net in OPERATING_NETS:
+        lines.append(f"let op_{net.lower()} = v({nodes[net]})")
+    values = " ".join(f"$&op_{net.lower()}" for net in OPERATING_NETS)
+    lines.append(f'echo "operating point {label} {values}"')
+    return lines
+
+
+def closed_deck(header, netlist, ports):
+    nodes = {net: f"xcore.{net.lower()}" for net in OPERATING_NETS}
+    nodes["IN"] = "in"
+    lines = [
+        "Kimro core operating point, loops closed",
+        f".include {header}",
+        f".include {netlist}",
+        BENCH,
+        core_instance(ports, CELL),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "foreach photocurrent " + " ".join(PHOTOCURRENTS),
+        "alter ipd dc=$photocurrent",
+        *operating_block(nodes, "$photocurrent"),
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def opened_deck(header, netlist, ports):
+    nodes = {net: f"xcore.{net.lower()}" for net in OPERATING_NETS}
+    nodes.update({"IN": "in", DRIVEN: DRIVEN.lower(), OUTPUT_GATE: OUTPUT_GATE.lower()})
+    lines = [
+        "Kimro core loop gains, loops opened",
+        f".include {header}",
+        f".include {netlist}",
+        BENCH,
+        core_instance(ports, OPENED_CELL, [DRIVEN, DRIVEN_NEW, OUTPUT_GATE, GATE_NEW]),
+        "",
+        "* input probe between the follower and G, output probe between A2 and the gate of M3",
+        "* Both are 0 V and 0 A at DC, so the loops stay closed for the operating point.",
+    ]
+    for loop, (_, driver, load) in LOOPS.items():
+        lines.append(f"VP{loop.upper()} {load} {driver} dc 0 ac 0")
+        lines.append(f"IP{loop.upper()} 0 {driver} dc 0 ac 0")
+
+    saved = [f"v({node})" for node in nodes.values()]
+    saved += [f"v({DRIVEN_NEW.lower()})", f"v({GATE_NEW.lower()})", "i(vpin)", "i(vpout)"]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12",
+              "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    for current in PHOTOCURRENTS:
+        lines += ["", f'echo "loop: photocurrent {current}"',
+                  f"alter ipd dc={current}", *operating_block(nodes, current)]
+        for loop, (title, driver, load) in LOOPS.items():
+            lines.append(LOOP_RUN.format(title=title, current=current, loop=loop, driver=driver,
+                                         load=load, low=LOW_FREQUENCY,
+                                         data=f"gain_{loop}_{current}.txt"))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Simulation
+
+def simulate(deck, directory, name):
+    deck_path = directory / f"{name}.sp"
+    log_path = directory / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"can't run ngspice: {error}")
+    text = log_path.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if re.search(r"\berror\b|transient op|no convergence|timestep too small", line, re.I)]
+    if result.returncode != 0 or trouble:
+        for line in (trouble or text.splitlines())[-10:]:
+            print(f"  {line}", file=sys.stderr)
+        raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}), see {log_path}")
+    return text
+
+
+def operating_points(log_text, source):
+    points = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:2] != ["operating", "point"]:
+            continue
+        if len(words) != 3 + len(OPERATING_NETS):
+            raise BenchError(f"unreadable operating point in the {source} run: {line}")
+        try:
+            values = [float(word) for word in words[3:]]
+        except ValueError:
+            raise BenchError(f"unreadable operating point in the {source} run: {line}")
+        points[words[2]] = dict(zip(OPERATING_NETS, values))
+    missing = [current for current in PHOTOCURRENTS if current not in points]
+    if missing:
+        raise BenchError(f"the {source} run gave no operating point at {', '.join(missing)}")
+    return points
+
+
+def compare_operating_points(closed, opened):
+    for current in PHOTOCURRENTS:
+        for net in OPERATING_NETS:
+            difference = opened[current][net] - closed[current][net]
+            if not abs(difference) <= OPERATING_TOLERANCE:
+                raise BenchError(
+                    f"V({net}) at {current} is {opened[current][net]:.6f} V opened and "
+                    f"{closed[current][net]:.6f} V closed, more than "
+                    f"{OPERATING_TOLERANCE * 1e3:g} mV apart")
+        values = ", ".join(f"{net} {closed[current][net]:.4f}" for net in OPERATING_NETS)
+        say(f"operating point at {current} equal opened and closed ({values} V)")
+
+
+# Measurement
+
+def read_gain(path):
+    if not path.exists():
+        raise BenchError(f"no loop gain data in {path}")
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"unreadable line in {path}: {line}")
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"unreadable line in {path}: {line}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"too few points in {path}")
+    frequencies, gain_db, phase = (list(column) for column in zip(*rows))
+    return frequencies, gain_db, phase
+
+
+def crossover(frequencies, gain_db, phase):
+    """Last 0 dB crossing of the loop gain and the phase margin there, interpolated linearly."""
+    if len(frequencies) != len(gain_db) or len(frequencies) != len(phase) or len(frequencies) < 2:
+        raise BenchError("loop gain data of unequal or too short columns")
+    for index in range(len(gain_db) - 2, -1, -1):
+        before, after = gain_db[index], gain_db[index + 1]
+        if (before >= 0) != (after >= 0):
+            fraction = before / (before - after)
+            frequency = frequencies[index] + fraction * (frequencies[index + 1] - frequencies[index])
+            margin = phase[index] + fraction * (phase[index + 1] - phase[index])
+            return frequency, margin
+    raise BenchError("the loop gain never crosses 0 dB")
+
+
+# Main
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set, so run the bench through signoff")
+    return value
+
+
+def run():
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist_path = Path(environment("SIGNOFF_NETLIST"))
+    directory = Path(environment("SIGNOFF_DIR"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vout = os.environ.get("SIGNOFF_VOUT", "?")
+    say(f"corner {corner}, vout {vout} V, netlist {netlist_path}")
+
+    # Clear the data of an earlier run
+    for stale in directory.glob("gain_*.txt"):
+        stale.unlink()
+
+    # Flatten and open the core
+    kit = loop_netlist.kit_subcircuits()
+    parsed = loop_netlist.parse(netlist_path.read_text(), kit)
+    circuit = loop_netlist.flatten(parsed, CELL, kit)
+    say(f"{CELL} flattened to {len(circuit.elements)} devices")
+    missing = [net for net in OPERATING_NETS if net.lower() not in circuit.nets()]
+    if missing:
+        raise NetlistError(f"net {', '.join(missing)} is not in {CELL}")
+    opened, openings = loop_netlist.open_loops(
+        circuit, FOLLOWER_GATE, SUPPLY, DRIVEN, OUTPUT_GATE, DRIVEN_NEW, GATE_NEW, OPENED_CELL)
+    for title in ("input", "output"):
+        opening = openings[title]
+        say(f"{title} loop opened at {opening.device.name} (line {opening.device.line}), "
+            f"probe from {opening.driver} to {opening.load}")
+    opened_path = directory / "core_open.spice"
+    opened_path.write_text(f"* {CELL} with both loops opened for the loop bench\n" + opened.text())
+
+    # Take the closed reference from the netlist as given, unless ngspice
+    # can't read it as it is
+    closed_path = netlist_path
+    if circuit.rewritten:
+        closed_path = directory / "core_closed.spice"
+        closed_path.write_text(circuit.text())
+        say(f"{len(circuit.rewritten)} M lines of kit subcircuits written as X lines, "
+            f"closed reference from {closed_path.name}")
+
+    # Simulate closed and opened
+    say("operating point, loops closed")
+    closed_log = simulate(closed_deck(header, closed_path, circuit.ports), directory, "closed")
+    say("operating point and loop gains, loops opened")
+    opened_log = simulate(opened_deck(header, opened_path, circuit.ports), directory, "opened")
+    compare_operating_points(operating_points(closed_log, "closed"),
+                             operating_points(opened_log, "opened"))
+
+    # Measure each loop
+    figures = []
+    for current in PHOTOCURRENTS:
+        for loop, (title, _, _) in LOOPS.items():
+            frequencies, gain_db, phase = read_gain(directory / f"gain_{loop}_{current}.txt")
+            if abs(frequencies[0] - LOW_FREQUENCY) > 1e-6 * LOW_FREQUENCY:
+                raise BenchError(f"the {title} loop run starts at {frequencies[0]} Hz")
+            frequency, margin = crossover(frequencies, gain_db, phase)
+            say(f"{title} loop at {current}: {gain_db[0]:.1f} dB at {LOW_FREQUENCY:g} Hz, "
+                f"crossover {frequency / 1e3:.2f} kHz, margin {margin:.2f} deg")
+            figures += [(f"pm_{loop}_{current}", margin),
+                        (f"fc_{loop}_{current}_khz", frequency / 1e3),
+                        (f"gain_{loop}_{current}_db", gain_db[0])]
+
+    # Print the figures
+    for name, value in figures:
+        print(f"{name} = {value:.5g}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, NetlistError) as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -62,7 +62,7 @@ You need these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 | signoff | the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending |
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, with ngspice's ivlng) | the counter inside the channel bench |
-| Python 3 with pytest | the channel measurement and its tests |
+| Python 3 with pytest | the loop bench, the channel measurement and their tests |
 
 ## Running
 
@@ -78,7 +78,7 @@ make test
 | Bench | Runs in a whole sign-off | Time per run |
 |---|---|---|
 | copy | 6 corner runs and 40 mismatch samples | 1 to 2 s |
-| loop | 6 | 2 to 3 s |
+| loop | 6 | about 4 s (typ, one run by hand) |
 | channel | 3, and 4 more under the planted faults | 114 to 123 s |
 | iq | 1 | 1 s |
 | startup | 3 | 4 to 7 s |
@@ -91,9 +91,11 @@ make test
 |---|---|
 | netlist/ | one hand-written subcircuit a block: mirror, amp_in, amp_out, bias, core, integrator, comparator, oneshot, channel |
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
-| benches/ | the ngspice decks copy, loop, channel, iq, startup and reset, the threshold and reset-level feeds that channel, iq and reset share, the counter's d_cosim wrapper, and the channel measurement script |
+| benches/ | the ngspice decks copy, channel, iq, startup and reset, the threshold and reset-level feeds that channel, iq and reset share, the counter's d_cosim wrapper, the channel measurement script, and the loop bench (loop.py with loop_netlist.py) |
 | signoff/ | the sign-off configuration, the copied limits of the specification, and the pending list |
-| tests/ | tests of the measurement script, and the planted faults |
+| tests/ | tests of the channel measurement and the loop bench with their netlist cases, and the planted faults |
 | doc/ | the design review, the design notes and the plots |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures above.
+
+The loop bench is a command on the cell kimro_core, so it judges the netlist that signoff gives: the schematic now, and the extraction once the core has its layout key. It flattens that netlist, naming inner nets as the extraction does (x1/n becomes x1_n), and writes a copy with both loops opened at one terminal each. The input loop is opened at the source of the follower, the one NMOS with its gate on A1's node N (Xamp_in_N) and its channel from VDD to G. The output loop is opened at the one MOS gate on K, the gate of M3. A double-injection probe (0 V and 0 A at DC) is placed in each opening. The bench checks that V(IN), V(G), V(K) and V(Y2) of the opened circuit are within 0.1 mV of the closed one's at 10 nA and 2 uA, and then prints the phase margins, the crossovers and the loop gain at 0.01 Hz. It stops with an error when one of those nets is missing, when it finds other than exactly one follower or exactly one gate on K, or when a line of the netlist can't be read.
