@@ -1,13 +1,26 @@
 * Kimro input amplifier A1
-.subckt kimro_amp_in IN VREF VC G RST_N VNA NB ZU ZN VDD VSS
+.subckt kimro_amp_in IN VREF VC VPF VPC G RST_N VNA NB ZU ZN VDD VSS
 
-* input pair, cascodes and mirror load
+* input pair
 XA1 E IN S VSS sg13_lv_nmos w=4u l=4u $ weak inversion at 37 nA, gm near 1.1 uS
 XA2 M VREF S VSS sg13_lv_nmos w=4u l=4u $ equal to XA1
-XA6 P VC E VSS sg13_lv_nmos w=1u l=2u $ cascode, keeps both drains of the pair equal
-XA7 N VC M VSS sg13_lv_nmos w=1u l=2u $ cascode, NMOS output resistance is low in weak inversion here
-XA3 P P VDD VDD sg13_lv_pmos w=2u l=4u $ diode
-XA4 N P VDD VDD sg13_lv_pmos w=2u l=4u $ equal to XA3
+
+* folded cascode
+* Fold the pair into PMOS cascodes over a long NMOS mirror, so that N
+* swings from about 0.15 V to VDD less 0.2 V. G spans 0.14 to 0.47 V over
+* corners and current, and N sits a follower's VGS above it.
+XA3 E VPF VDD VDD sg13_lv_pmos w=6u l=4u $ 150 nA folding source, weak inversion for a low VDSAT
+XA4 M VPF VDD VDD sg13_lv_pmos w=6u l=4u $ equal to XA3
+XA6 P VPC E VDD sg13_lv_pmos w=8u l=1u $ cascode
+XA7 N VPC M VDD sg13_lv_pmos w=8u l=1u $ equal to XA6
+* Run the mirror in strong inversion, so that P sits near the middle of
+* the range of N and the output conductance adds little offset.
+XA9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 113 nA at rest, 0.5/24 um as three segments
+XA9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
+XA9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
+XA10 N P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XA9
+XA10B S10 P T10 VSS sg13_lv_nmos w=0.5u l=8u
+XA10C T10 P VSS VSS sg13_lv_nmos w=0.5u l=8u
 
 * adaptive tail
 * The battery lifts T while S is pulled up, so the tail current grows during a
@@ -30,8 +43,8 @@ XRZ X VC VSS kimro_lag_resistor $ R_z, strong inversion from VC, so it stays lin
 XCL X X VSS VSS sg13_lv_nmos w=1u l=1u $ clamp, off at rest
 
 * follower to the mirror gates
-XF VDD N G VSS sg13_lv_nmos w=1u l=1u $ narrow, N sits 0.42 V above G for headroom of XA7
-XK G NB VSS VSS sg13_lv_nmos w=6u l=2u $ 4 uA from the reference diode
+XF VDD N G VSS sg13_lv_nmos w=16u l=1u ng=2 $ weak inversion, so N sits only 0.2 to 0.35 V above G
+XK G VNA VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ 4 uA from the tail bias, weak inversion so that G may fall to 0.14 V
 
 * slew boost on G
 * Pull G directly while IN is more than about 25 mV off VREF, so that G
@@ -48,7 +61,7 @@ XUZ ZU ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XU1 only
 XUG G ZU VDD VDD sg13_lv_pmos w=20u l=0.5u $ pull-up, 10 uA at full excess
 XD1 DD IN SD VSS sg13_lv_nmos w=4u l=1u $ pull-down detector pair, as XU1
 XD2 ZD VREF SD VSS sg13_lv_nmos w=4u l=1u $ equal to XD1
-XDT SD NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
+XDT SD NB VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA tail, twice the pull-up side for a faster falling edge
 XDD DD DD VDD VDD sg13_lv_pmos w=1u l=1u $ diode
 XDM ZD DD VDD VDD sg13_lv_pmos w=1.5u l=1u $ 1.5 times XDD, a dead zone of about 15 mV
 XDZ ZD ZD VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XD2 only
@@ -59,8 +72,8 @@ XDG G ZN VSS VSS sg13_lv_nmos w=10u l=0.5u $ pull-down, 10 uA at full excess
 * Move the charge of C_c straight across while IN is off VREF. N gains
 * what X loses, so R_z carries only the mismatch of the two and C_c takes
 * the level that G needs without a long tail through R_z.
-XDNS N ZN VSS VSS sg13_lv_nmos w=0.25u l=0.5u $ quarter of XDN, 0.25 uA at full excess
-XDXS X ZD VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XDZ, 0.25 uA at full excess
+XDNS N ZN VSS VSS sg13_lv_nmos w=0.75u l=0.5u $ three quarters of XDN, 0.75 uA at full excess
+XDXS X ZD VDD VDD sg13_lv_pmos w=0.25u l=0.5u $ quarter of XDZ, 0.13 uA at full excess
 XUNS N ZU VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XUZ, 0.25 uA at full excess
 XUO ZV ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ equal to XUZ into the NMOS diode
 XUV ZV ZV VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode

@@ -1,13 +1,21 @@
 * Kimro output amplifier A2
-.subckt kimro_amp_out Y2 VREF VC K RST_N VNA ZU ZN VDD VSS
+.subckt kimro_amp_out Y2 VREF VPF VPC K RST_N VNA ZU ZN VDD VSS
 
-* input pair, cascodes and mirror load
+* input pair
 XB1 M Y2 S VSS sg13_lv_nmos w=2u l=4u $ weak inversion at 23 nA
 XB2 E VREF S VSS sg13_lv_nmos w=2u l=4u $ equal to XB1
-XB6 K VC M VSS sg13_lv_nmos w=0.5u l=2u $ cascode, NMOS output resistance is low in weak inversion here
-XB7 P VC E VSS sg13_lv_nmos w=0.5u l=2u $ cascode, keeps both drains of the pair equal
-XB3 P P VDD VDD sg13_lv_pmos w=1u l=4u $ diode
-XB4 K P VDD VDD sg13_lv_pmos w=1u l=4u $ equal to XB3
+
+* folded cascode, as in A1
+XB3 E VPF VDD VDD sg13_lv_pmos w=4u l=4u $ 100 nA folding source
+XB4 M VPF VDD VDD sg13_lv_pmos w=4u l=4u $ equal to XB3
+XB6 K VPC M VDD sg13_lv_pmos w=2u l=1u $ cascode
+XB7 P VPC E VDD sg13_lv_pmos w=2u l=1u $ equal to XB6
+XB9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 77 nA at rest, as in A1
+XB9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
+XB9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
+XB10 K P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9
+XB10B S10 P T10 VSS sg13_lv_nmos w=0.5u l=8u
+XB10C T10 P VSS VSS sg13_lv_nmos w=0.5u l=8u
 
 * adaptive tail, as in A1
 XB8 S VNA VSS VSS sg13_lv_nmos w=0.25u l=2u $ fixed half of the tail, 23 nA

@@ -1,12 +1,12 @@
 * Kimro bias
-.subckt kimro_bias IREF NBIAS NR VB VREF VC VNA IB1 IB2 VDD VSS
+.subckt kimro_bias IREF NBIAS NR VB VREF VC VNA VPF VPC IB1 IB2 VDD VSS
 
 * reference diodes and PMOS reference
 XRC IREF IREF NR VSS sg13_lv_nmos w=2u l=2u $ cascode diode, sets the drain of XRP equal to NR
 XR NR NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA, same size as the comparator tail unit
 XRP Q1 NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA into the PMOS diode
 XRPC VP1 IREF Q1 VSS sg13_lv_nmos w=2u l=2u $ equal to XRC, so NBIAS gets 1 uA at every corner
-XP1 VP1 VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 1 uA, strong inversion, the 2/10 um unit of every PMOS source
+XP1 VP1 VP1 VDD VDD sg13_lv_pmos w=8u l=10u $ 1 uA, moderate density, so every PMOS source needs only about 0.2 V
 
 * cascoded sources Ib1 and Ib2
 XS1 A1 VP1 VDD kimro_ib_source $ 91 nA, so a mirror mismatch reaches a 10 nA copy less
@@ -15,21 +15,21 @@ XS2 A2 VP1 VDD kimro_ib_source $ equal to XS1
 XC2 IB2 VP2 A2 VDD sg13_lv_pmos w=2u l=1u $ equal to XC1
 
 * gate of the Ib cascodes
-XP2 VP2 VDD kimro_cascode_load $ leaves about 0.44 V across XS1 and XS2
+XP2 VP2 VDD kimro_cascode_load $ leaves about 0.3 V across XS1 and XS2
 XN2 VP2 NR VSS VSS sg13_lv_nmos w=2u l=8u $ 0.42 uA
 
 * comparator bias
-XPN NBIAS VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 1 uA
+XPN NBIAS VP1 VDD VDD sg13_lv_pmos w=8u l=10u $ 1 uA
 XNN NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA diode, the comparator mirrors it
 
 * amplifier tail bias
-XPA VNA VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
+XPA VNA VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 0.25 uA
 XNA VNA VNA VSS VSS sg13_lv_nmos w=1u l=2u m=4 $ four A1 tail units, weak inversion
 
 * cascode gate from a replica of M1C on a replica of M1
 * XBM is in triode with its gate on VB, so the M1 drains follow the overdrive
 * of M1 rather than its threshold and M1 stays saturated at every corner.
-XPB VB VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
+XPB VB VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 0.25 uA
 XBC VB VB DR VSS sg13_lv_nmos w=2u l=2u $ unit of M1C at the density of 2 uA
 XBM DR VB VSS kimro_replica_unit $ narrow M1 unit, its width sets the M1 margin
 
@@ -38,12 +38,18 @@ XBM DR VB VSS kimro_replica_unit $ narrow M1 unit, its width sets the M1 margin
 * has no threshold in it, so IN tracks the M1 drains over corners.
 XFC VDD VB F VSS sg13_lv_nmos w=2u l=2u m=8 $ copy of M1C, follower at 0.55 uA
 XNF F NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink, half of it from XX
-XPX H VP1 VDD VDD sg13_lv_pmos w=1u l=10u $ 0.5 uA
+XPX H VP1 VDD VDD sg13_lv_pmos w=4u l=10u $ 0.5 uA
 XX H H F VSS sg13_lv_nmos w=0.3u l=2u $ high density diode
-XZ VDD H VREF VSS sg13_lv_nmos w=5.5u l=2u $ low density follower, its width sets the M1C margin
+XZ VDD H VREF VSS sg13_lv_nmos w=16u l=2u ng=2 $ low density follower, its width sets the M1C margin
 XNZ VREF NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink
-XPR VC VP1 VDD VDD sg13_lv_pmos w=0.5u l=10u $ 0.25 uA
+XPR VC VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 0.25 uA
 XRY VC VC VREF VSS sg13_lv_nmos w=2u l=1u $ cascode gate for both amplifiers
+
+* folded cascode biases for both amplifiers
+XPFD VPF VPF VDD VDD sg13_lv_pmos w=10u l=4u $ folding source diode, 0.25 uA
+XNPF VPF NR VSS VSS sg13_lv_nmos w=0.5u l=2u $ 0.25 uA from the reference diode
+XPCD VPC VPC VDD VDD sg13_lv_pmos w=1.6u l=8u $ high-density diode, leaves the folding sources about 0.2 V
+XNPC VPC NR VSS VSS sg13_lv_nmos w=0.5u l=2u $ 0.25 uA
 
 * decoupling
 XCVB VB VSS cap_cmim w=20u l=20u $ 0.6 pF against kicks from IN and Y2

@@ -6,8 +6,8 @@
 .include bias.sp
 
 .subckt kimro_core IN OUT IREF RST_N NBIAS VDD VSS
-Xbias IREF NBIAS NR VB VREF VC VNA IN Y2 VDD VSS kimro_bias
+Xbias IREF NBIAS NR VB VREF VC VNA VPF VPC IN Y2 VDD VSS kimro_bias
 Xmirror IN Y2 OUT G K VB VSS kimro_mirror
-Xamp_in IN VREF VC G RST_N VNA NR ZU ZN VDD VSS kimro_amp_in
-Xamp_out Y2 VREF VC K RST_N VNA ZU ZN VDD VSS kimro_amp_out
+Xamp_in IN VREF VC VPF VPC G RST_N VNA NR ZU ZN VDD VSS kimro_amp_in
+Xamp_out Y2 VREF VPF VPC K RST_N VNA ZU ZN VDD VSS kimro_amp_out
 .ends kimro_core

@@ -20,7 +20,7 @@ XM1C IN VB D1 VSS sg13_lv_nmos w=2u l=2u m=8 $ weak inversion up to 2.5 uA, long
 XM2C Y2 VB D2 VSS sg13_lv_nmos w=2u l=2u m=8 $ equal to M1C
 
 * output device
-XM3 OUT K Y2 VSS sg13_lv_nmos w=10u l=2u $ long, weak inversion at 2 uA keeps its gate 0.27 V below VDD at slow_cold
+XM3 OUT K Y2 VSS sg13_lv_nmos w=120u l=2u ng=12 $ long and wide, weak inversion at 2 uA keeps its gate low enough for A2 at slow_cold
 
 * slow Y2 down
 * At 10 nA only 10 nA restores Y2. Without XCY2 a start-up can leave Y2

@@ -12,20 +12,15 @@ XS5 S4 G S5 VSS sg13_lv_nmos w=3.3u l=8.5u
 XS6 S5 G VSS VSS sg13_lv_nmos w=3.3u l=8.5u
 .ends kimro_mirror_unit
 
-* Ib source, 2/110 um as eleven segments
-* Strong inversion and 220 um2 keep the Ib1 to Ib2 mismatch near 0.1 nA.
+* Ib source, 4/55 um as six segments
+* 220 um2 keeps the Ib1 to Ib2 mismatch near 0.15 nA.
 .subckt kimro_ib_source D G VDD
-XS1 D G S1 VDD sg13_lv_pmos w=2u l=10u
-XS2 S1 G S2 VDD sg13_lv_pmos w=2u l=10u
-XS3 S2 G S3 VDD sg13_lv_pmos w=2u l=10u
-XS4 S3 G S4 VDD sg13_lv_pmos w=2u l=10u
-XS5 S4 G S5 VDD sg13_lv_pmos w=2u l=10u
-XS6 S5 G S6 VDD sg13_lv_pmos w=2u l=10u
-XS7 S6 G S7 VDD sg13_lv_pmos w=2u l=10u
-XS8 S7 G S8 VDD sg13_lv_pmos w=2u l=10u
-XS9 S8 G S9 VDD sg13_lv_pmos w=2u l=10u
-XS10 S9 G S10 VDD sg13_lv_pmos w=2u l=10u
-XS11 S10 G VDD VDD sg13_lv_pmos w=2u l=10u
+XS1 D G S1 VDD sg13_lv_pmos w=4u l=9.17u
+XS2 S1 G S2 VDD sg13_lv_pmos w=4u l=9.17u
+XS3 S2 G S3 VDD sg13_lv_pmos w=4u l=9.17u
+XS4 S3 G S4 VDD sg13_lv_pmos w=4u l=9.17u
+XS5 S4 G S5 VDD sg13_lv_pmos w=4u l=9.17u
+XS6 S5 G VDD VDD sg13_lv_pmos w=4u l=9.17u
 .ends kimro_ib_source
 
 * replica of an M1 unit, 0.5/51 um as six segments
@@ -38,11 +33,11 @@ XS5 S4 G S5 VSS sg13_lv_nmos w=0.5u l=8.5u
 XS6 S5 G VSS VSS sg13_lv_nmos w=0.5u l=8.5u
 .ends kimro_replica_unit
 
-* cascode gate load, 1/30 um as three segments
+* cascode gate load, 3/30 um as three segments
 .subckt kimro_cascode_load D VDD
-XS1 D D S1 VDD sg13_lv_pmos w=1u l=10u
-XS2 S1 D S2 VDD sg13_lv_pmos w=1u l=10u
-XS3 S2 D VDD VDD sg13_lv_pmos w=1u l=10u
+XS1 D D S1 VDD sg13_lv_pmos w=3u l=10u
+XS2 S1 D S2 VDD sg13_lv_pmos w=3u l=10u
+XS3 S2 D VDD VDD sg13_lv_pmos w=3u l=10u
 .ends kimro_cascode_load
 
 * lag resistor, 0.15/40 um as four segments
