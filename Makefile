@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots clean
+.PHONY: all counter channel reset test signoff setup plots layout layout-plot clean
 
 all: counter
 
@@ -15,6 +15,18 @@ counter: $(BUILD)/counter/kimro_counter.vvp
 $(BUILD)/counter/kimro_counter.vvp: rtl/kimro_counter.sv benches/counter_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s kimro_counter_cosim -o $@ rtl/kimro_counter.sv benches/counter_cosim.sv
+
+# Drawn core, rebuilt every time so that a patched script is always drawn
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	mkdir -p $(BUILD)/layout
+	klayout -zz -r layout/core.py -rd output=$(BUILD)/layout/kimro_core.gds
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	klayout -zz -r layout/plot_core.py -rd gds=$(BUILD)/layout/kimro_core.gds -rd image=doc/plots/core_layout.png
 
 # Main job: the channel at 1 uA, typical corner
 channel: counter

@@ -32,8 +32,4 @@ XCL X X VSS VSS sg13_lv_nmos w=1u l=1u $ clamp, off at rest
 * follower to the mirror gates
 XF VDD N G VSS sg13_lv_nmos w=1u l=1u $ narrow, N sits 0.42 V above G for headroom of XA7
 XK G NB VSS VSS sg13_lv_nmos w=6u l=2u $ 4 uA from the reference diode
-
-* wire loads
-CN N VSS 5f $ wire load
-CP P VSS 2f $ wire load
 .ends kimro_amp_in

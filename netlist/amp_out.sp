@@ -20,7 +20,4 @@ XIN RST RST_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ reset inverter
 
 * compensation on the gate of M3
 XC3 K VSS cap_cmim w=45u l=45u $ C_c3, 3 pF puts the crossover at 15 to 51 kHz
-
-* wire loads
-CK K VSS 10f $ wire load
 .ends kimro_amp_out

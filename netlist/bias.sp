@@ -48,9 +48,4 @@ XRY VC VC VREF VSS sg13_lv_nmos w=2u l=1u $ cascode gate for both amplifiers
 * decoupling
 XCVB VB VSS cap_cmim w=20u l=20u $ 0.6 pF against kicks from IN and Y2
 XCVR VREF VSS cap_cmim w=20u l=20u $ 0.6 pF, shared by both amplifiers
-
-* wire loads
-CVB VB VSS 10f $ wire load
-CVR VREF VSS 10f $ wire load
-CVC VC VSS 10f $ wire load
 .ends kimro_bias

@@ -27,10 +27,4 @@ XM3 OUT K Y2 VSS sg13_lv_nmos w=10u l=2u $ long, weak inversion at 2 uA keeps it
 * swinging far enough to take M2C out of saturation, and the M2 gate-drain
 * capacitance then kicks G into a limit cycle with the input loop.
 XCY2 Y2 VSS cap_cmim w=18u l=18u $ 0.49 pF, keeps the output loop pole at 10 nA above 100 kHz
-
-* wire loads
-CD1 D1 VSS 5f $ wire load
-CD2 D2 VSS 5f $ wire load
-CG G VSS 20f $ wire load, gate line across the M1 and M2 array
-CY2 Y2 VSS 10f $ wire load
 .ends kimro_mirror
