@@ -207,9 +207,7 @@ def strips_of_rows(devices):
             continue
         if device["kind"] == "nmos" and device["b"] != "VSS" or device["kind"] == "pmos" and device["b"] != "VDD":
             fail("%s has its body on %s" % (path, device["b"]))
-        wanted = device.get("stack") and 1 or device["m"]
-        if "stack" in device:
-            wanted = device["stack"]
+        wanted = device.get("stack", device["m"])
         if used[path] != wanted:
             fail("%s has %d of its %d fingers placed" % (path, used[path], wanted))
     return rows
