@@ -12,6 +12,10 @@ OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "layout", TOP + 
 PORTS = ["IN", "OUT", "IREF", "RST_N", "NBIAS", "VDD", "VSS"]
 PROBED = ["G", "K", "Y2", "Xamp_in/N", "Xamp_in/X"]
 
+# Nets whose wiring capacitance is budgeted. They get the first trunks, an
+# empty track on each side and short capacitor feeds.
+QUIET = ["Xamp_in/N", "Xamp_in/X"]
+
 # Rows from bottom to top. An entry is an instance path, "dummy PATH" for a
 # tied-off copy, "PATH:N" for N fingers of a device with m, and "PATH!" for
 # a strip turned end for end.
@@ -45,8 +49,10 @@ CAPS = ["Xmirror/XCY2", "Xbias/XCVB", "Xbias/XCVR", "Xamp_out/XC3", "Xamp_out/XC
 GRID = 0.005
 STRIP_GAP = 1.2
 CAP_GAP = 3.0
+QUIET_GAP = 10.0
+JOIN_GAP = 1.0
 TRACK_PITCH = 0.6
-M4_PITCH = 1.2
+M4_PITCH = 0.8
 TRUNK_PITCH = 0.6
 BAND_HEIGHT = 1.0
 
@@ -260,6 +266,20 @@ class Drawing:
             self.box(layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
 
 
+def spread(nets, quiet_first=False):
+    """Sorted slots, with two empty slots on each side of a quiet net."""
+    quiet = []
+    for net in QUIET:
+        if net in nets:
+            quiet += [None, None, net]
+    if not quiet:
+        return sorted(nets)
+    normal = sorted(net for net in nets if net not in QUIET)
+    if quiet_first:
+        return quiet[2:] + [None, None] + normal
+    return normal + quiet + [None, None]
+
+
 def strip_geometry(drawing, strip):
     params = {"w": "%.3fu" % (strip["w"] * strip["fingers"]), "l": "%.3fu" % strip["l"],
               "ng": strip["fingers"]}
@@ -293,7 +313,14 @@ def build(drawing, devices):
             width += right - left
         row["width"] = width + STRIP_GAP * (len(row["strips"]) - 1)
     region = max(row["width"] for row in rows)
-    cap_width = sum(cap["w"] + 1.2 for cap in caps) + CAP_GAP * (len(caps) - 1)
+    for cap, after in zip(caps, caps[1:] + [None]):
+        quiet = [bool({item["top"], item["bottom"]} & set(QUIET)) for item in (cap, after) if item]
+        cap["gap"] = QUIET_GAP if len(set(quiet)) > 1 else CAP_GAP
+        # join equal neighbours: shared Metal5 plate, TopMetal1 bridge, one feed
+        cap["joined"] = bool(after) and all(cap[key] == after[key] for key in ("top", "bottom", "l"))
+        if cap["joined"]:
+            cap["gap"] = JOIN_GAP - 1.2
+    cap_width = sum(cap["w"] + 1.2 + cap["gap"] for cap in caps)
     region = max(region, cap_width)
 
     # place strips, right-aligned so that short rows sit near the trunks
@@ -338,8 +365,8 @@ def build(drawing, devices):
         tracks.setdefault((point["channel"], point["half"]), [])
         if point["net"] not in tracks[(point["channel"], point["half"])]:
             tracks[(point["channel"], point["half"])].append(point["net"])
-    for nets in tracks.values():
-        nets.sort()
+    for key, nets in tracks.items():
+        tracks[key] = spread(nets, quiet_first=key[1] == "lower")
 
     # vertical plan
     channel_y = []
@@ -356,6 +383,8 @@ def build(drawing, devices):
         top = max([band + BAND_HEIGHT + 0.8] + [value + 0.3 for value in upper_y])
         channel_y.append({"lower": dict(zip(lower, lower_y)), "upper": dict(zip(upper, upper_y)),
                           "band": band, "top": top})
+        channel_y[-1]["lower"].pop(None, None)
+        channel_y[-1]["upper"].pop(None, None)
         if index < len(rows):
             rows[index]["y"] = top + 1.1
     cap_base = channel_y[-1]["top"] + 1.0
@@ -413,8 +442,9 @@ def draw(drawing, devices):
             if net not in cap_nets:
                 cap_nets.append(net)
             pieces.setdefault(net, set()).add("caps")
-    trunk_nets = sorted(net for net, keys in pieces.items() if len(keys) > 1)
-    trunk_x = {net: region + 3.0 + TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
+    trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1], quiet_first=True)
+    trunk_x = {net: region + 2.4 + TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
+    trunk_x.pop(None)
     trunk_span = {}
 
     def reach(net, y):
@@ -477,15 +507,21 @@ def draw(drawing, devices):
             reach(net, y)
 
     # capacitors above the rows, with a Metal4 track for each of their nets
-    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_nets)}
-    mim_bottom = cap_base + M4_PITCH * len(cap_nets) + 4.0
+    cap_slots = spread(cap_nets)
+    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_slots) if net}
+    mim_bottom = cap_base + M4_PITCH * len(cap_slots) + 4.0
     m4_span = {}
     x = 0.6
     for cap in caps:
         cell = drawing.pcell("cmim", {"w": "%.3fu" % cap["w"], "l": "%.3fu" % cap["l"]})
         drawing.place(cell, x, mim_bottom)
-        top_x = x + cap["w"] * 0.25
-        bottom_x = x + cap["w"] * 0.75
+        if cap["joined"]:
+            drawing.box("TopMetal1", x + cap["w"] - 0.55, mim_bottom + 0.55,
+                        x + cap["w"] + JOIN_GAP + 0.55, mim_bottom + cap["l"] - 0.55)
+            x += cap["w"] + cap["gap"] + 1.2
+            continue
+        top_x = x + cap["w"] - 2.5
+        bottom_x = x + cap["w"] - 6.5
         # top plate: TopMetal1 tab down past the Metal5 plate, TopVia1, then Metal5
         drawing.box("TopMetal1", top_x - 0.82, mim_bottom - 2.63, top_x + 0.82, mim_bottom + 2.0)
         drawing.box("TopVia1", top_x - 0.21, mim_bottom - 2.21, top_x + 0.21, mim_bottom - 1.79)
@@ -496,7 +532,7 @@ def draw(drawing, devices):
             drawing.via("Via4", column, y, "Metal4", "Metal5", 0.19, (0.055, 0.055), (0.05, 0.05))
             low, high = m4_span.get(net, (column, column))
             m4_span[net] = (min(low, column), max(high, column))
-        x += cap["w"] + CAP_GAP + 1.2
+        x += cap["w"] + cap["gap"] + 1.2
     for net, (low, high) in m4_span.items():
         y = m4_y[net]
         if net in trunk_x:
