@@ -45,7 +45,7 @@ test: setup
 
 # Whole sign-off, every configuration, timed
 # Every configuration runs even after one fails, and the target fails after.
-signoff: counter
+signoff: counter layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff: run $$config"; \

@@ -23,7 +23,7 @@ The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (S
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The typical figures were printed by `signoff sim signoff/kimro.toml BENCH --corner typ`, and the worst case over typ, slow_cold and fast_hot comes from one whole `signoff run signoff/kimro.toml` on the same sources, which ended SIGNOFF OPEN. The model, counter-bench and flow rows have no bench yet and are listed in signoff/pending.
+Every figure below comes from the schematic, in runs made before the core was drawn. The typical figures were printed by `signoff sim signoff/kimro.toml BENCH --corner typ`, and the worst case over typ, slow_cold and fast_hot comes from one whole `signoff run signoff/kimro.toml` on the same sources, which ended SIGNOFF OPEN. The model, counter-bench and flow rows have no bench yet and are listed in signoff/pending.
 
 | Row | Limit | typ | Worst over corners | Run | Source |
 |---|---|---|---|---|---|
@@ -52,6 +52,33 @@ The restart level misses its row because 1 uA through the 85 Ohm reset switch dr
 ![Channel at the typical corner](doc/plots/channel_typ.png)
 
 The plot shows INT and PULSE over the channel bench at typ (schematic). It starts from INT at 0.3 V, runs at 100 nA, and steps to 1 uA at 220 us. It is made by doc/plots/plot_channel.py with `make plots`.
+
+## Layout
+
+The mirror core (kimro_core) is drawn by layout/core.py with klayout.db and the kit's PCells. The script reads the device types and sizes from netlist/core.sp and the files it includes, so a changed size is drawn on the next build. Placement is a table of rows keyed by instance path, and a device that is in the netlist but not in the table stops the build. You build and check the core with:
+
+```
+make layout
+signoff run signoff/core.toml
+```
+
+`make layout` writes build/layout/kimro_core.gds, and the sign-off runs the kit's DRC deck, LVS and extraction with Magic and netgen, the copy bench on the extraction at the three corners, and the planted layout fault. signoff/kimro.toml gives the core its layout key too, so every channel row that lists the core simulates the extraction, and `make layout` must run before either configuration.
+
+The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows, a substrate or well tie along every channel, and Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources and the cascode load) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. The capacitors form a row above the transistors with nothing beneath them.
+
+| Group | Arrangement |
+|---|---|
+| M1 and M2 | eight units in two rows, ABBA over BAAB, with a tied-off dummy unit at each end of each row |
+| M1C and M2C | interdigitated in pieces of two fingers, ABBAABBA |
+| A1 and A2 input pairs, Ib1 and Ib2 sources | side by side in the same orientation |
+| Follower XF | beside A1's output devices, next to the lag network |
+| C_c | both units on one Metal5 plate at the end of the capacitor row nearest the trunks |
+
+Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are labelled on metal in the top cell. A1's node N and X get the first trunks, spare tracks beside them and the shortest capacitor feeds, because their added capacitance is budgeted. The specification's own measurement of LU.b and of the wide-line spacing is not written, because the sign-off's DRC runs the kit's deck, which holds both rules.
+
+![Drawn core](doc/plots/core_layout.png)
+
+The picture is generated from build/layout/kimro_core.gds by layout/plot_core.py with `make layout-plot`.
 
 ## Tools
 
@@ -94,6 +121,7 @@ make test
 | benches/ | the ngspice decks copy, loop, channel, iq, startup and reset, the threshold and reset-level feeds that channel, iq and reset share, the counter's d_cosim wrapper, and the channel measurement script |
 | signoff/ | the sign-off configuration, the copied limits of the specification, and the pending list |
 | tests/ | tests of the measurement script, and the planted faults |
+| layout/ | the klayout.db script of the drawn core and the script of its picture |
 | doc/ | the design review, the design notes and the plots |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures above.

@@ -24,6 +24,12 @@ Each entry is a failure met while the first cut was designed at the typical corn
 
 **Start-up limit cycle at 10 nA.** Y2 swung far enough to take M2C out of saturation, and the gate-drain capacitance of M2 kicked G. A 0.49 pF capacitor on Y2 (XCY2) stops it and leaves 71 to 83 degrees on the output loop at 10 nA.
 
+## Drawn core
+
+**Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
+
+**N and X carried 146 fF in the first drawing.** Long Metal4 feeds from each C_c unit to the trunks, tracks beside A1's other nets and the 3 um gap to the battery capacitor added about 80 fF to the plate parasitics. Both C_c units now share one Metal5 plate with a TopMetal1 bridge and a single short feed, and N and X get the first trunks and spare tracks on each side. The extraction gives 21.8 fF from N and 69.7 fF from X to other nets (most of it the Metal5 plate facing the substrate), and 10.2 fF between N and X across C_c.
+
 ## Conversion blocks
 
 **Comparator 48 ns late on the 2 uA ramp.** The wide second stage loaded the first-stage output through its gate-drain overlap, multiplied by the stage gain. The first stage now has wide, short PMOS loads at about 0.4 V of source-gate voltage and an 8 uA tail, and a single narrow PMOS forms the second stage. The comparator alone now trips 18 ns after the crossing on the 2 uA ramp at typ. A symmetric OTA was tried and left out, because the low gm/gds of the lv NMOS (about 30) gave it about 10 mV of systematic offset. Hysteresis taken from the analog output was also tried and left out, because it moved the falling threshold.
