@@ -1,4 +1,5 @@
 # Kimro core layout
+import math
 import os
 import re
 
@@ -33,12 +34,16 @@ ROWS = [
     ("pmos", ["Xbias/XP2", "Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
               "Xbias/XPR", "Xbias/XS1", "Xbias/XS2"]),
     ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", "Xamp_out/XB3", "Xamp_out/XB4",
-              "Xamp_in/XIP", "Xamp_in/XA3", "Xamp_in/XA4"]),
-    ("nmos", ["Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
-              "Xamp_out/XB1", "Xamp_out/XB2", "Xamp_out/XB6", "Xamp_out/XB7",
-              "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5",
-              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XA7", "Xamp_in/XK",
-              "Xamp_in/XF", "Xamp_in/XRZ", "Xamp_in/XCL"]),
+              "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM", "Xamp_in/XUZ",
+              "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
+              "Xamp_in/XDO", "Xamp_in/XA3", "Xamp_in/XA4", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
+    ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
+              "Xamp_out/XB1", "Xamp_out/XB2", "tap", "Xamp_out/XB6", "Xamp_out/XB7", "Xamp_out/XKD",
+              "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
+              "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
+              "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
+              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XK", "tap", "Xamp_in/XA7",
+              "Xamp_in/XF", "Xamp_in/XDNS", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XRZ", "tap"]),
 ]
 
 # Capacitors from left to right, above the rows
@@ -46,6 +51,9 @@ CAPS = ["Xmirror/XCY2", "Xbias/XCVB", "Xbias/XCVR", "Xamp_out/XC3", "Xamp_out/XC
         "Xamp_in/XCB", "Xamp_in/XCC1", "Xamp_in/XCC2"]
 
 # Drawing rules in um
+# The kit's MOS PCell draws fingers of 10 um at most, so a wider device is
+# split into equal fingers, which LVS merges back.
+MAX_WIDTH = 10.0
 GRID = 0.005
 STRIP_GAP = 1.2
 CAP_GAP = 3.0
@@ -151,6 +159,7 @@ def flatten(subckts, name, prefix, netmap, devices):
             devices[path] = {"kind": MOS[ref], "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "m": int(params.get("m", "1")),
                              "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
+            devices[path]["split"] = math.ceil(devices[path]["w"] / MAX_WIDTH - 1e-9)
         elif ref == "cap_cmim":
             devices[path] = {"kind": "cmim", "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "top": nodes[0], "bottom": nodes[1]}
@@ -168,7 +177,7 @@ def flatten(subckts, name, prefix, netmap, devices):
                              "l": number(first["params"]["l"]) * 1e6, "m": 1,
                              "d": mapping[first["nodes"][0]], "g": mapping[first["nodes"][1]],
                              "s": mapping[chain[-1]["nodes"][2]], "b": mapping[first["nodes"][3]],
-                             "inside": inside}
+                             "inside": inside, "split": 1}
         else:
             fail("%s (%s) can't be drawn" % (path, ref))
 
@@ -181,6 +190,12 @@ def strips_of_rows(devices):
     for kind, entries in ROWS:
         strips = []
         for entry in entries:
+            if entry == "tap":
+                tie = "VSS" if kind == "nmos" else "VDD"
+                strips.append({"path": "tap", "kind": "ptap1" if kind == "nmos" else "ntap1",
+                               "w": 1.0, "l": 1.0, "fingers": 0, "stripes": [tie], "gates": [],
+                               "bulk": tie})
+                continue
             dummy = entry.startswith("dummy ")
             flip = entry.endswith("!")
             path, _, fingers = entry.replace("dummy ", "").rstrip("!").partition(":")
@@ -193,7 +208,7 @@ def strips_of_rows(devices):
                 count = device["stack"]
                 stripes = [device["d"]] + device["inside"] + [device["s"]]
             else:
-                count = int(fingers or device["m"])
+                count = int(fingers or device["m"] * device["split"])
                 stripes = [device["d"] if index % 2 == 0 else device["s"] for index in range(count + 1)]
             gates = [device["g"]] * count
             if dummy:
@@ -204,7 +219,7 @@ def strips_of_rows(devices):
                 used[path] += count
             if flip:
                 stripes.reverse()
-            strips.append({"path": path, "kind": kind, "w": device["w"], "l": device["l"],
+            strips.append({"path": path, "kind": kind, "w": device["w"] / device["split"], "l": device["l"],
                            "fingers": count, "stripes": stripes, "gates": gates,
                            "bulk": "VSS" if dummy and kind == "nmos" else device["b"]})
         rows.append({"kind": kind, "strips": strips})
@@ -213,7 +228,7 @@ def strips_of_rows(devices):
             continue
         if device["kind"] == "nmos" and device["b"] != "VSS" or device["kind"] == "pmos" and device["b"] != "VDD":
             fail("%s has its body on %s" % (path, device["b"]))
-        wanted = device.get("stack", device["m"])
+        wanted = device.get("stack", device["m"] * device["split"])
         if used[path] != wanted:
             fail("%s has %d of its %d fingers placed" % (path, used[path], wanted))
     return rows
@@ -281,8 +296,11 @@ def spread(nets, quiet_first=False):
 
 
 def strip_geometry(drawing, strip):
-    params = {"w": "%.3fu" % (strip["w"] * strip["fingers"]), "l": "%.3fu" % strip["l"],
-              "ng": strip["fingers"]}
+    if strip["path"] == "tap":
+        params = {"w": "1u", "l": "1u"}
+    else:
+        params = {"w": "%.3fu" % (strip["w"] * strip["fingers"]), "l": "%.3fu" % strip["l"],
+                  "ng": strip["fingers"]}
     cell = drawing.pcell(strip["kind"], params)
     active = drawing.shapes_of(cell, "Activ")
     left = min(box[0] for box in active)
@@ -290,6 +308,9 @@ def strip_geometry(drawing, strip):
     bottom = min(box[1] for box in active)
     metal = drawing.shapes_of(cell, "Metal1")
     poly = drawing.shapes_of(cell, "GatPoly")
+    if strip["path"] == "tap":
+        metal = [(min(box[0] for box in metal), min(box[1] for box in metal),
+                  max(box[2] for box in metal), max(box[3] for box in metal))]
     if len(metal) != strip["fingers"] + 1 or len(poly) != strip["fingers"]:
         fail("PCell of %s drew %d stripes and %d gates" % (strip["path"], len(metal), len(poly)))
     return cell, left, right, bottom, metal, poly
@@ -388,6 +409,10 @@ def build(drawing, devices):
         if index < len(rows):
             rows[index]["y"] = top + 1.1
     cap_base = channel_y[-1]["top"] + 1.0
+    for index, row in enumerate(rows):
+        print("layout: row %d, %s, %d strips, %.1f um wide at y %.1f, %d and %d tracks above" % (
+            index, row["kind"], len(row["strips"]), row["width"], row["y"],
+            len(tracks.get((index + 1, "lower"), [])), len(tracks.get((index + 1, "upper"), []))))
     return rows, caps, region, band_nets, channel_y, routed, counts, cap_base
 
 
@@ -415,8 +440,13 @@ def draw(drawing, devices):
         if row["kind"] != "pmos":
             continue
         band = channels[index + 1]["band"]
-        drawing.box("NWell", left_edge - 0.5, row["y"] - 1.2, right_edge + 0.5, band + BAND_HEIGHT + 0.4)
+        bottom = row["y"] - 1.2
+        if band_nets[index] == "VDD":
+            bottom = channels[index]["band"] - 0.4
+        drawing.box("NWell", left_edge - 0.5, bottom, right_edge + 0.5, band + BAND_HEIGHT + 0.4)
         for strip in row["strips"]:
+            if strip["path"] == "tap":
+                continue
             drawing.box("pSD", strip["x"] + strip["left"] - 0.18, row["y"] - 0.9,
                         strip["x"] + strip["right"] + 0.18, row["y"] + strip["w"] + 0.3)
 
