@@ -42,8 +42,8 @@ ROWS = [
               "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
               "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
               "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
-              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XK", "tap", "Xamp_in/XA7",
-              "Xamp_in/XF", "Xamp_in/XDNS", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XRZ", "tap"]),
+              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XK", "tap", "Xamp_in/XRZ!",
+              "Xamp_in/XA7", "Xamp_in/XF", "Xamp_in/XDNS", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
 ]
 
 # Capacitors from left to right, above the rows
@@ -59,7 +59,7 @@ STRIP_GAP = 1.2
 CAP_GAP = 3.0
 QUIET_GAP = 10.0
 JOIN_GAP = 1.0
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 M4_PITCH = 0.8
 TRUNK_PITCH = 0.6
 BAND_HEIGHT = 1.0
