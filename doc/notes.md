@@ -28,7 +28,7 @@ Each entry is a failure met while the first cut was designed at the typical corn
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
 
-**N and X carried 146 fF in the first drawing.** Long Metal4 feeds from each C_c unit to the trunks, tracks beside A1's other nets and the 3 um gap to the battery capacitor added about 80 fF to the plate parasitics. Both C_c units now share one Metal5 plate with a TopMetal1 bridge and a single short feed, and N and X get the first trunks and spare tracks on each side. The extraction gives 21.8 fF from N and 69.7 fF from X to other nets (most of it the Metal5 plate facing the substrate), and 10.2 fF between N and X across C_c.
+**N and X carried 146 fF in the first drawing.** Long Metal4 feeds from each C_c unit to the trunks, tracks beside A1's other nets and the 3 um gap to the battery capacitor added about 80 fF to the plate parasitics. Both C_c units now share one Metal5 plate with a TopMetal1 bridge and a single short feed, N and X get the first trunks and spare tracks on each side, and R_z is turned so that its X end faces the trunks. With the slew-boost devices, the extraction gives 25.2 fF from N and 75.9 fF from X to other nets (about 64 fF of it the Metal5 plate facing the substrate), and 11.7 fF between N and X across C_c. The 101 fF is just over the 100 fF budget and is still open.
 
 ## Conversion blocks
 
