@@ -78,8 +78,4 @@ XUNS N ZU VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XUZ, 0.25 uA at full exce
 XUO ZV ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ equal to XUZ into the NMOS diode
 XUV ZV ZV VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode
 XUXS X ZV VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ half of XUV, works once X is above about 0.1 V
-
-* wire loads
-CN N VSS 5f $ wire load
-CP P VSS 2f $ wire load
 .ends kimro_amp_in

@@ -35,7 +35,4 @@ XC3 K VSS cap_cmim w=45u l=45u $ C_c3, 3 pF puts the crossover at 15 to 51 kHz
 * copy stops for 50 us after a falling edge.
 XKU K ZU VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ 0.15 uA at full excess of the pull-up detector
 XKD K ZN VSS VSS sg13_lv_nmos w=0.2u l=0.5u $ 0.2 uA at full excess of the pull-down detector
-
-* wire loads
-CK K VSS 10f $ wire load
 .ends kimro_amp_out
