@@ -25,10 +25,14 @@ XCLRN3 CLRMID2 RST_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ stack of three
 * Load the delay stage with a MIM capacitor, which holds its value over bias,
 * unlike a MOS gate load.
 XSLOWP SLOW Q VDD VDD sg13_lv_pmos w=1u l=0.13u $ restores SLOW within a nanosecond after the pulse
-XSLOWN SLOW Q VSS VSS sg13_lv_nmos w=0.3u l=16u $ about 2.7 uA, sets the pulse width with XCDELAY
+XSLOWN SLOW Q VSS VSS sg13_lv_nmos w=0.3u l=9.5u $ about 5 uA at typ, sets the pulse width with XCDELAY
 XCDELAY SLOW VSS cap_cmim w=7u l=7u $ 75 fF
-XDLY1P DLY1 SLOW VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic size
-XDLY1N DLY1 SLOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic size
+
+* Skew the first delay inverter low, near the NMOS threshold. SLOW then swings
+* less where XSLOWN is weak (ss, 1.08 V), and the pulse spreads 1.2 to 1 over
+* the corners instead of 1.4 to 1.
+XDLY1P DLY1 SLOW VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ weak
+XDLY1N DLY1 SLOW VSS VSS sg13_lv_nmos w=4u l=0.13u $ strong
 XDLY2P DELAY_N DLY1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic size
 XDLY2N DELAY_N DLY1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic size
 
