@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot clean
+.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings clean
 
 all: counter
 
@@ -29,7 +29,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot_core.py -rd gds=$(BUILD)/layout/kimro_core.gds -rd image=doc/plots/core_layout.png
 
 # Main job: the channel at 1 uA, typical corner
-channel: counter
+channel: counter layout
 	$(SIGNOFF) sim signoff/kimro.toml channel --corner typ
 
 # Conversion blocks alone against a bench current sink
@@ -53,6 +53,29 @@ signoff: counter layout
 	  $(SIGNOFF) run $$config || status=1; \
 	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
+	exit $$status
+
+# Shortest benches of the core at the crossings of the specification's ranges
+# Supply crossings move the locked corners with --at. Passives against
+# transistors need corners that the lock does not hold, so their
+# configuration stays outside signoff/. Logs go to build/crossings.
+CROSSING_BENCHES := copy margins loop pulse
+PASSIVE_CORNERS := ss_passives_fast ff_passives_slow tt_passives_slow tt_passives_fast
+
+crossings: counter layout
+	mkdir -p $(BUILD)/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim signoff/kimro.toml $$bench --corner fast_hot --at vdd=1.08 \
+	    > $(BUILD)/crossings/$$bench.fast_hot_1v08.log 2>&1 || status=1; \
+	  $(SIGNOFF) sim signoff/kimro.toml $$bench --corner slow_cold --at vdd=1.32 \
+	    > $(BUILD)/crossings/$$bench.slow_cold_1v32.log 2>&1 || status=1; \
+	  for corner in $(PASSIVE_CORNERS); do \
+	    $(SIGNOFF) sim crossings/passives.toml $$bench --corner $$corner \
+	      > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  done; \
+	done; \
+	grep -h "^[a-z]* [a-z_0-9]* .*=" $(BUILD)/crossings/*.log; \
 	exit $$status
 
 # Plots for the documents, generated from a fresh channel run

@@ -21,11 +21,13 @@ RRST rst_src rst_n 1k
 * output held at vout
 VOUT out 0 {vout}
 
+* Place the core ahead of every other device, so that a seed draws the
+* core as the channel bench draws it.
+Xcore in out iref rst_n nbias vdd 0 kimro_core
+
 * comparator tail unit on NBIAS
 XNL nbias_load nbias 0 0 sg13_lv_nmos w=2u l=2u
 VNL nbias_load 0 0.6
-
-Xcore in out iref rst_n nbias vdd 0 kimro_core
 
 .options reltol=1e-5 abstol=1e-15
 .control

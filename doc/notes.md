@@ -24,6 +24,30 @@ Each entry is a failure met while the first cut was designed at the typical corn
 
 **Start-up limit cycle at 10 nA.** Y2 swung far enough to take M2C out of saturation, and the gate-drain capacitance of M2 kicked G. A 0.49 pF capacitor on Y2 (XCY2) stops it and leaves 71 to 83 degrees on the output loop at 10 nA.
 
+## Core revision for pulsed light, mismatch and headroom
+
+Figures in this section come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the schematic, or from hand runs of the same decks where it says so.
+
+**Copy-ratio spread near its budget.** With Ib1 and Ib2 cut from 250 to 91 nA, the 1 uA to 100 nA copy ratio had 0.57 % sigma over the 40 seeds at typ (1.72 % at 3 sigma against 1.8 %). M1 and M2 were widened to 1.5 times their area, which gives 0.51 %. The Ib sources are strongly inverted 220 um2 stacks.
+
+**Input loop at 54 degrees after the bias cut.** I + Ib1 now spans 23 times, and the crossover at 10 nA fell towards the lag zero. C_c was doubled to 10.8 pF in two units.
+
+**Limit cycle at 2 uA after a rising LED edge.** A1's adaptive burst pushed X to 0.2 V, and while X decayed through 0.1 V the lag resistor, a weakly inverted MOS on VNA, was saturated. Its incremental resistance rose, the loop's proportional gain with it, and the input loop oscillated near 600 kHz (pulse bench, typ). R_z is now a strongly inverted stack on VC, linear over +/-0.3 V.
+
+**Copy 6.3 % high over a falling LED edge.** A1 slewed N with its 74 nA tail into C_c while M1 kept sinking 2 uA from the photodiode, so IN fell 0.39 V. The loop then wound up, M1 sank less than Ib1 while IN recovered, and the copy clipped at zero against a negative pin current. Two dead-zone detectors now compare IN with VREF and act beyond about 15 mV: they pull G, move N and the charge of C_c, and move K with the edge.
+
+**Slow tail after a rising edge.** The copy was 2.2 % of the step off 30 us after a 100 nA to 1 uA edge, because X carried A1's burst and returned through R_z with the 20 us lag time constant. The pull-up detector now also moves charge straight across C_c, so N gains what X loses.
+
+**Y2 near VDD for 100 us after a falling edge.** M3 kept its current while M2 dropped, Y2 rose, A2 wound up and cut M3 off, and only the 10 nA signal pulled Y2 back. The slew detectors now drive K through small feed-forward devices.
+
+**Amplifier outputs in triode at fast_hot and 10 nA.** G spans 0.14 V (fast_hot, 10 nA) to 0.47 V (slow_cold, 2.5 uA), and N sat one strongly inverted follower VGS above it. The telescopic A1 could not take N below about 0.55 V at fast_hot, its output cascode sat 170 mV into triode, and the photodiode node moved 12.3 mV (copy bench, fast_hot). Both amplifiers are now folded cascodes, whose outputs reach from about 0.2 V to VDD less 0.2 V, the follower is wide and weakly inverted, and the VP1 sources run at a quarter of their former density, so that the Ib stacks need about 0.2 V.
+
+**Systematic offset of the folded amplifiers.** With long weakly inverted NMOS mirrors, IN sat 8 mV above VREF and Y2 20 mV below it at typ, the pull-up detector was partly on at rest and the input loop fell to 42 degrees at 2 uA. The mirrors are now strongly inverted 0.5/24 um stacks, so that P sits near the middle of the range of N.
+
+**G pull-down lost with the wide follower.** A weakly inverted follower changes its VGS by only about 40 mV for a 10 uA boost, so the pull-down at G no longer moved G, and the falling edge left 2.8 % of charge error at slow_cold. The pull-down detector now pulls N with a proportional part (more from N than it returns to X) and has a 1 uA tail.
+
+**Bias currents 15 % high.** 0.5 um wide PMOS sources on VP1 carried 0.29 uA for 0.25 uA, because of the narrow-width effect, and moved VREF and VB. Every VP1 source is now at least 2 um wide.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
@@ -43,6 +67,14 @@ Each entry is a failure met while the first cut was designed at the typical corn
 **Pulse of 17.3 ns at typ.** The delay device was lengthened from 13 to 16 um, which gives 19.9 to 27.8 ns over the three corners.
 
 **Timestep too small at the reset.** The node between the 1 Ohm and 1 nH of the VRST feed had no capacitance, and the models stopped there at each trip. A 1 pF capacitor at that node in every bench cures it.
+
+**Dead time of 57 ns at slow_cold.** The comparator tripped 28 ns after the crossing on the 1 uA ramp, the first stage lagging by about 11 ns and the second by about 20 ns, and the pulse took another 28 ns. The tail now has 24 NBIAS units, the loads are 4/0.25 um, and the second stage is wider with six sink units, which gives 34 ns at slow_cold in the reset bench. Doubling the tail alone moved the falling threshold by 2.1 mV, so the second-stage current was scaled with it. A PMOS cascode on the second stage slowed it to 37 ns and was left out.
+
+**Falling threshold moving 0.9 mV over the corners.** With loads and second stage of equal length the threshold tracked process. A 0.5 um second stage against 0.25 um loads halves that, and its width is trimmed so that slow_cold sits on VTH.
+
+**Pulse width spread of 1.43 to 1.** The delay device is weak at ss and 1.08 V. The first delay inverter is now skewed low, which brings the spread to 1.18 to 1 and lets slow_cold run at about 20 ns. A delay device of L = 11 um (20 ns at typ) stopped the reset bench with 'timestep too small' at fast_hot, so 9.5 um is kept.
+
+**Restart level worse with the shorter pulse.** The channel bench at typ reads 0.134 mV with the 17 ns pulse, against 0.111 mV before, while the reset bench shows no change. The restart row stays open and is taken up with the reset switch's kick.
 
 ## Channel bench
 
