@@ -55,11 +55,11 @@ signoff: counter layout
 	done; \
 	exit $$status
 
-# Shortest benches of the core at the crossings of the specification's ranges
+# Shortest benches of the blocks at the crossings of the specification's ranges
 # Supply crossings move the locked corners with --at. Passives against
 # transistors need corners that the lock does not hold, so their
 # configuration stays outside signoff/. Logs go to build/crossings.
-CROSSING_BENCHES := copy margins loop pulse
+CROSSING_BENCHES := copy margins loop pulse reset
 PASSIVE_CORNERS := ss_passives_fast ff_passives_slow tt_passives_slow tt_passives_fast
 
 crossings: counter layout

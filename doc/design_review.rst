@@ -103,3 +103,121 @@ Before circuit work the plan of the channel was checked against the specificatio
      - Each channel run stays under 5 minutes on one core, and each fault aims at the shortest row that catches it.
      - one whole timed sign-off run, recorded per bench
      - 209 s and 234 s for two whole runs on eight cores, each channel run about 2 minutes
+
+Review of the first cut
+-----------------------
+
+The first cut was then checked by simulations that its own benches did not make: LED pulses, photocurrent steps, mismatch at low current, the crossings of the supply and temperature ranges, and the parasitics that a drawing adds. The findings below changed the core, and the revised plan was checked once more (R29 to R32) before the work. The status column names the rows that now cover each finding. Their figures are in the results table of the README, with the run that made each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - A 60 us LED pulse from 10 nA to 2 uA and back. On the falling edge A1 slews N with its 74 nA tail while M1 sinks 2 uA from the photodiode, IN collapses by 0.46 V, M3 cuts off during the recovery and the copied charge is 9.6 % high.
+     - breaks pulsed light
+     - Two dead-zone detectors compare IN with VREF and act beyond about 15 mV in either direction. They pull G, move N and the charge of C_c, and move the gate of M3 with the edge. Quiescent current and small-signal compensation are unchanged.
+     - pulse bench (pulse_charge_2u, pulse_charge_1u) at every corner
+     - met at the three corners
+   * - R17
+     - After a step the copy takes 100 to 500 us to go from 1 % to 0.1 %, because A1's tail node is displaced and returns through the large resistor.
+     - breaks pulsed light
+     - The detectors carry the edge, so the tail is displaced little, and they draw nothing once IN is back within the dead zone. Nothing is stored on a battery.
+     - pulse bench (pulse_settle_2u, pulse_settle_1u)
+     - met at the three corners
+   * - R18
+     - M1 and M2 carry I + Ib1, so their mismatch is an offset of about 1.8 nA sigma, and the 1 uA to 100 nA copy ratio has 1.38 % sigma over the 40 seeds.
+     - breaks the frequency ratio under mismatch
+     - Ib1 and Ib2 cut to 91 nA from 220 um2 PMOS stacks, M1 and M2 at 1.5 times their area. The copy bench prints the offset and the gain error apart.
+     - copy bench ratio_spread over 40 seeds at typ; channel at the two worst seeds (make worst-seeds, outside CI)
+     - ratio_spread met; worst seeds in doc/crossings.md
+   * - R19
+     - The copy bench refused a point with an error above 20 %, so mismatch samples silently lost their 10 nA figure and the margins skipped them.
+     - bench honesty
+     - The copy bench judges a point by V(IN) alone and prints every sample. The margins moved to their own bench.
+     - copy bench under 40 samples
+     - built
+   * - R20
+     - At slow_cold, 1.08 V and 2 uA N sits at VDD less 77 mV, and at fast_hot, 1.08 V and 10 nA the output cascodes of A1 and A2 sit 110 to 120 mV into triode.
+     - margin at required crossings
+     - Folded-cascode A1 and A2 whose outputs reach from about 0.2 V to VDD less 0.2 V, a weakly inverted follower, VP1 sources at a quarter of their former density, a wider M3.
+     - margins bench (margin_a1, margin_a2, margin_mirror, margin_cascodes, margin_sources) at every corner; make crossings
+     - met at the three corners and both supply crossings
+   * - R21
+     - The restart error is the reset switch's kick, which changes sign with the supply, not the 85 Ohm drop.
+     - a project row cannot close
+     - Charge-balanced switch or two-step release, and the model carries the restart level.
+     - channel bench restart_level at every corner and crossing
+     - open, the pending reason names the kick
+   * - R22
+     - The channel transient stops with 'timestep too small' at ff, 70 C and 1.08 V, so the leakage crossing cannot run.
+     - a check that cannot run
+     - Realistic loads on the stiff nodes at a trip and deck options that pass everywhere.
+     - channel bench at every corner and crossing
+     - open
+   * - R23
+     - count_error compares COUNT with PULSE, which also clocks the counter.
+     - bench honesty
+     - Count the resets that INT shows.
+     - channel bench
+     - open
+   * - R24
+     - The loop bench wires the four blocks itself, so once the core is drawn its margins still come from the schematic.
+     - rows not judged as specified
+     - A command bench on kimro_core opens both loops in the netlist that the sign-off gives, found by net name, and checks the operating point against the closed circuit.
+     - loop bench and its tests
+     - built, runs on the extraction
+   * - R25
+     - M1 and M2 written as one instance with m=4 give 0.52 % copy sigma against 0.42 % as separate units.
+     - risk to a binding row
+     - Each unit and segment stays its own device in the extraction, and the device count is checked.
+     - copy_sigma_1u on the extraction
+     - met, segments extracted apart
+   * - R26
+     - 100 fF more on X takes the input loop at fast_hot and 2 uA from 61 to 53 degrees.
+     - risk to pm_input_2u
+     - Nothing under C_c, N and X together under 100 fF from the drawing, the follower beside A1.
+     - loop bench on the extraction
+     - see the pending list for the N and X budget
+   * - R27
+     - The kit's MOS cells draw L of at most 10 um, and M1, M2, the replica and the bias PMOS are longer.
+     - layout cannot be drawn as netlisted
+     - Every longer device is a series stack, in the schematic as in the layout.
+     - lvs of the drawn core
+     - built
+   * - R28
+     - A supply ramp lifts IN through the photodiode, and RST_N released 20 us after the ramp leaves the first period 12.8 % fast.
+     - margin
+     - RST_N low for at least 50 us after the supply and IREF settle, and the first window after release is not used.
+     - startup bench
+     - built, the datasheet is open
+   * - R29
+     - 1 % of the final copy 20 us after a falling edge to 10 nA cannot be met with a 8.6 us lag zero and a 60 kHz crossover.
+     - a row that cannot be met
+     - The settle row asks for 1 % of the step 30 us after each edge, and the charge row carries the final accuracy.
+     - pulse bench settle rows
+     - met at the three corners
+   * - R30
+     - A slew current pushed into N saturates the MOS lag resistor, N moves while C_c holds, and the copy is off for 40 to 50 us.
+     - breaks the fix of R16
+     - The lag resistor is a strongly inverted stack on VC, linear over +/-0.3 V, and the detectors move charge across C_c. The pulse bench prints the largest change across C_c (nx_max_mv).
+     - pulse bench
+     - met at the three corners
+   * - R31
+     - Each offset lever alone breaks the loops or the headroom.
+     - the fix of R18 breaks the loops
+     - The bias current is the main lever, with C_c doubled to 10.8 pF for the wider loop-gain range and M1 and M2 at 1.5 times their area.
+     - loop bench at every corner; copy bench offset
+     - met at the three corners
+   * - R32
+     - An offset sigma of 0.7 nA and -2.4 % of systematic error put the ratio at 9.57.
+     - breaks the frequency ratio under mismatch
+     - Dead time at most 40 ns at slow_cold and a written mismatch budget of 1.8 % at 3 sigma.
+     - reset bench (dead_time); copy bench ratio_spread
+     - met at the three corners

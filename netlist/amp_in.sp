@@ -15,12 +15,12 @@ XA6 P VPC E VDD sg13_lv_pmos w=8u l=1u $ cascode
 XA7 N VPC M VDD sg13_lv_pmos w=8u l=1u $ equal to XA6
 * Run the mirror in strong inversion, so that P sits near the middle of
 * the range of N and the output conductance adds little offset.
-XA9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 113 nA at rest, 0.5/24 um as three segments
-XA9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
-XA9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
-XA10 N P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XA9
-XA10B S10 P T10 VSS sg13_lv_nmos w=0.5u l=8u
-XA10C T10 P VSS VSS sg13_lv_nmos w=0.5u l=8u
+XA9 P P S9 VSS sg13_lv_nmos w=0.7u l=8u $ mirror, 113 nA at rest, 0.7/24 um as three segments
+XA9B S9 P T9 VSS sg13_lv_nmos w=0.7u l=8u
+XA9C T9 P VSS VSS sg13_lv_nmos w=0.7u l=8u
+XA10 N P S10 VSS sg13_lv_nmos w=0.7u l=8u $ equal to XA9
+XA10B S10 P T10 VSS sg13_lv_nmos w=0.7u l=8u
+XA10C T10 P VSS VSS sg13_lv_nmos w=0.7u l=8u
 
 * adaptive tail
 * The battery lifts T while S is pulled up, so the tail current grows during a
