@@ -78,12 +78,16 @@ crossings: counter layout
 	grep -h "^[a-z]* [a-z_0-9]* .*=" $(BUILD)/crossings/*.log; \
 	exit $$status
 
-# Plots for the documents, generated from a fresh channel run
+# Plots for the documents, generated from fresh channel and pulse runs
 plots: channel
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots/plot_channel.py build/signoff/kimro.sim.channel/spec/channel/typ/chan.txt \
 	  doc/plots/channel_typ.png \
-	  --label "Channel bench, typ, schematic (signoff sim channel): 100 nA, then 1 uA from 220 us"
+	  --label "Channel bench, typ, extracted core (signoff sim channel): 100 nA, then 1 uA from 220 us"
+	$(SIGNOFF) sim signoff/kimro.toml pulse --corner typ
+	$(PYTHON) doc/plots/plot_pulse.py build/signoff/kimro.sim.pulse/spec/pulse/typ/pulse_wide.txt \
+	  doc/plots/pulse_typ.png \
+	  --label "Pulse bench, typ, extracted core (signoff sim pulse): 60 us from 10 nA to 2 uA"
 
 clean:
 	rm -rf $(BUILD) spec

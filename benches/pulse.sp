@@ -31,7 +31,8 @@ Xcore in out iref rst_n nbias vdd 0 kimro_core
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-set valid = 1
+set wr_singlescale
+set wr_vecnames
 save v(in) i(vsense) i(vout) v(xcore.xamp_in.n) v(xcore.xamp_in.x)
 
 * Run 10 nA to 2 uA (wide) and 100 nA to 1 uA (narrow). Each level's
@@ -63,6 +64,9 @@ foreach pair wide narrow
   let iin = i(vsense)
   let iout = -i(vout)
   let nx = v(xcore.xamp_in.n) - v(xcore.xamp_in.x)
+
+  * keep the waveforms for the plots
+  wrdata pulse_{$pair}.txt v(in) iin iout
 
   * copied charge against the charge into the pin
   meas tran qin integ iin from=20u to=220.2u
