@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings clean
+.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
 
 all: counter
 
@@ -76,6 +76,17 @@ crossings: counter layout
 	  done; \
 	done; \
 	grep -h "^[a-z]* [a-z_0-9]* .*=" $(BUILD)/crossings/*.log; \
+	exit $$status
+
+# Channel at the two worst copy-ratio seeds, typ and slow_cold
+# Runs on the schematic core, two simulations at a time. The seed runs go on
+# after a failed nominal channel run, which the script reports, and the target
+# fails after. Seed runs go to build/worst_seeds.
+worst-seeds: counter
+	@status=0; \
+	$(SIGNOFF) sim signoff/kimro.toml copy --corner typ --schematic -j 2 || status=1; \
+	$(SIGNOFF) sim signoff/kimro.toml channel --corner typ,slow_cold --schematic -j 2 || status=1; \
+	$(PYTHON) benches/worst_seeds.py || status=1; \
 	exit $$status
 
 # Plots for the documents, generated from a fresh channel run

@@ -1,0 +1,9 @@
+* Made-up nominal deck without a seed option
+.lib seeds_models.lib mos_tt
+.lib seeds_models.lib dio_tt
+.temp 27
+.param vdd=1.2
+.include cells.spice
+.model counter_cosim d_cosim simulation="ivlng" sim_args=["./cosim1234"]
+R1 vdd 0 1k
+.end

@@ -1,0 +1,4 @@
+* Made-up copy-bench sample
+.lib models.lib mos_tt_mismatch
+.option seed=13
+.end

@@ -110,7 +110,7 @@ make test
 | iq | 1 | 1 s |
 | startup | 3 | 4 to 7 s |
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work. `make reset` runs the reset bench, which drives the integrator, comparator and one-shot alone from a bench current sink and prints pulse width, dead time, restart level and the effective C_int at typ (20.7 ns, 42.9 ns, 0.082 mV and 20.15 pF on the schematic, `make reset`; the dead time is the small difference of a period and a ramp time and moved from 41.9 to 42.9 ns when only the order of the bench's source elements changed, so it is known to about 1 ns). No row uses it yet, and the whole sign-off leaves it out. The CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work. `make reset` runs the reset bench, which drives the integrator, comparator and one-shot alone from a bench current sink and prints pulse width, dead time, restart level and the effective C_int at typ (20.7 ns, 42.9 ns, 0.082 mV and 20.15 pF on the schematic, `make reset`; the dead time is the small difference of a period and a ramp time and moved from 41.9 to 42.9 ns when only the order of the bench's source elements changed, so it is known to about 1 ns). No row uses it yet, and the whole sign-off leaves it out. `make worst-seeds` runs the channel on the schematic core at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold, and prints each channel ratio. It takes about 20 minutes on two cores, CI leaves it out, and doc/crossings.md holds its figures. The CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending.
 
 ## Files
 
@@ -118,7 +118,7 @@ make test
 |---|---|
 | netlist/ | one hand-written subcircuit a block: mirror, amp_in, amp_out, bias, core, integrator, comparator, oneshot, channel |
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
-| benches/ | the ngspice decks copy, channel, iq, startup and reset, the threshold and reset-level feeds that channel, iq and reset share, the counter's d_cosim wrapper, the channel measurement script, and the loop bench (loop.py with loop_netlist.py) |
+| benches/ | the ngspice decks copy, channel, iq, startup and reset, the threshold and reset-level feeds that channel, iq and reset share, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), and the loop bench (loop.py with loop_netlist.py) |
 | signoff/ | the sign-off configuration, the copied limits of the specification, and the pending list |
 | tests/ | tests of the channel measurement and the loop bench with their netlist cases, and the planted faults |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
