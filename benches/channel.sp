@@ -13,6 +13,7 @@ Kimro channel, conversion and count
 * supply and reference
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
+CIREF iref 0 1p
 
 * photodiode, 20 pF and 1 GOhm, stepped from 100 nA to 1 uA at 220 us
 * After a step the copy settles slowly, because the quasi-floating tails

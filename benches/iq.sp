@@ -11,6 +11,7 @@ Kimro quiescent supply current at 10 nA
 * channel supply, with the reference current drawn from it
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
+CIREF iref 0 1p
 
 * photodiode on its own supply, so its signal current stays out of the figure
 VPD vpd 0 {vdd}

@@ -9,6 +9,11 @@ Xintegrator INT VRST RESET_N VDD VSS kimro_integrator
 Xcomparator INT VTH TRIP NBIAS VDD VSS kimro_comparator
 Xoneshot TRIP RST_N RESET_N PULSE VDD VSS kimro_oneshot
 
+* Decouple the comparator bias line. The comparator's tail swings at each
+* trip and kicks NBIAS through the gate-drain overlap of its 32 units, and
+* the transient stopped with 'timestep too small' in the bias at slow_cold.
+XCNB NBIAS VSS cap_cmim w=20u l=20u $ 0.6 pF
+
 * estimated wire loads between blocks
 Cw_int INT VSS 40f          $ core to integrator and comparator, about 200 um
 Cw_nbias NBIAS VSS 30f      $ bias line across the core, about 150 um
