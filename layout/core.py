@@ -19,31 +19,40 @@ QUIET = ["Xamp_in/N", "Xamp_in/X"]
 
 # Rows from bottom to top. An entry is an instance path, "dummy PATH" for a
 # tied-off copy, "PATH:N" for N fingers of a device with m, and "PATH!" for
-# a strip turned end for end.
+# a strip turned end for end. A mix() shares one diffusion between matched
+# devices, one letter of its pattern for each finger or series chain.
+def mix(*paths, pattern="AB"):
+    return {"mix": list(paths), "pattern": pattern}
+
+
 ROWS = [
     ("nmos", ["dummy Xmirror/XM1U1", "Xmirror/XM1U1", "Xmirror/XM2U1", "Xmirror/XM2U2",
               "Xmirror/XM1U2", "dummy Xmirror/XM1U1"]),
     ("nmos", ["dummy Xmirror/XM1U1", "Xmirror/XM2U3", "Xmirror/XM1U3", "Xmirror/XM1U4",
               "Xmirror/XM2U4", "dummy Xmirror/XM1U1"]),
     ("nmos", ["Xbias/XBM", "Xbias/XRC", "Xbias/XR", "Xbias/XRP", "Xbias/XRPC", "Xbias/XN2",
-              "Xbias/XNN", "Xbias/XNA:4", "Xbias/XBC", "Xbias/XFC:8", "Xbias/XNF", "Xbias/XX",
-              "Xbias/XZ", "Xbias/XNZ", "Xbias/XRY",
+              "Xbias/XNN", "Xbias/XNA:4", "Xbias/XNPF", "Xbias/XNPC", "Xbias/XBC", "Xbias/XFC:8",
+              "Xbias/XNF", "Xbias/XX", "Xbias/XZ", "Xbias/XNZ", "Xbias/XRY",
               "Xmirror/XM1C:2", "Xmirror/XM2C:2", "Xmirror/XM2C:2", "Xmirror/XM1C:2",
               "Xmirror/XM1C:2", "Xmirror/XM2C:2", "Xmirror/XM2C:2", "Xmirror/XM1C:2",
               "Xmirror/XM3"]),
     ("pmos", ["Xbias/XP2", "Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
-              "Xbias/XPR", "Xbias/XS1", "Xbias/XS2"]),
-    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", "Xamp_out/XB3", "Xamp_out/XB4",
-              "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM", "Xamp_in/XUZ",
-              "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
-              "Xamp_in/XDO", "Xamp_in/XA3", "Xamp_in/XA4", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
+              "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
+    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
+              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
+              "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
+              "Xamp_in/XDO", mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
-              "Xamp_out/XB1", "Xamp_out/XB2", "tap", "Xamp_out/XB6", "Xamp_out/XB7", "Xamp_out/XKD",
+              mix("Xamp_out/XB1", "Xamp_out/XB2", pattern="ABBA"), "tap",
+              mix("Xamp_out/XB9+XB9B+XB9C", "Xamp_out/XB10+XB10B+XB10C"), "Xamp_out/XKD",
               "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
               "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
               "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
-              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XK", "tap", "Xamp_in/XRZ!",
-              "Xamp_in/XA7", "Xamp_in/XF", "Xamp_in/XDNS", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
+              mix("Xamp_in/XA1", "Xamp_in/XA2", pattern="ABBA"), "Xamp_in/XK", "tap",
+              mix("Xamp_in/XA9+XA9B+XA9C", "Xamp_in/XA10+XA10B+XA10C"), "Xamp_in/XDNS", "Xamp_in/XF",
+              "tap"]),
+    ("nmos", ["Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
+    ("pmos", ["Xamp_in/XA6", "Xamp_in/XA7!", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
 ]
 
 # Capacitors from left to right, above the rows
@@ -159,7 +168,10 @@ def flatten(subckts, name, prefix, netmap, devices):
             devices[path] = {"kind": MOS[ref], "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "m": int(params.get("m", "1")),
                              "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
-            devices[path]["split"] = math.ceil(devices[path]["w"] / MAX_WIDTH - 1e-9)
+            fingers = int(params.get("ng", "1"))
+            devices[path]["split"] = max(fingers, math.ceil(devices[path]["w"] / MAX_WIDTH - 1e-9))
+            if devices[path]["w"] / devices[path]["split"] > MAX_WIDTH + 1e-9 or fingers > 1 and devices[path]["split"] != fingers:
+                fail("%s can't be drawn as %d fingers" % (path, fingers))
         elif ref == "cap_cmim":
             devices[path] = {"kind": "cmim", "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "top": nodes[0], "bottom": nodes[1]}
@@ -184,12 +196,94 @@ def flatten(subckts, name, prefix, netmap, devices):
 
 # Strips: one PCell with its finger nets
 
+def chain_of(devices, entry):
+    """Segments (path, left net, gate, right net) and finger size of one mix letter."""
+    if "+" in entry:
+        first, *others = entry.split("+")
+        prefix = first.rpartition("/")[0] + "/"
+        paths = [first] + [prefix + name for name in others]
+        for path in paths:
+            if path not in devices or "stack" in devices[path] or devices[path]["m"] * devices[path]["split"] != 1:
+                fail("%s in the chain %s is not a single finger" % (path, entry))
+        chain = [devices[path] for path in paths]
+        if len({(device["w"], device["l"], device["kind"]) for device in chain}) != 1:
+            fail("the chain %s has unequal segments" % entry)
+        for left, right in zip(chain, chain[1:]):
+            if left["s"] != right["d"]:
+                fail("the chain %s is not in series" % entry)
+        return [(path, device["d"], device["g"], device["s"]) for path, device in zip(paths, chain)], chain[0]
+    if entry not in devices:
+        fail("%s is placed but is not in the netlist" % entry)
+    device = devices[entry]
+    if "stack" in device:
+        stripes = [device["d"]] + device["inside"] + [device["s"]]
+        return [(entry, left, device["g"], right) for left, right in zip(stripes, stripes[1:])], device
+    return [(entry, device["d"], device["g"], device["s"])], device
+
+
+def mixed_strip(devices, entry, kind):
+    letters = sorted(set(entry["pattern"]))
+    if len(letters) != len(entry["mix"]):
+        fail("mix %s has pattern %s" % (entry["mix"], entry["pattern"]))
+    units = []
+    size = set()
+    for letter in entry["pattern"]:
+        path = entry["mix"][letters.index(letter)]
+        segments, device = chain_of(devices, path)
+        share = entry["pattern"].count(letter)
+        width = device["w"] * device["m"] / share if len(segments) == 1 else device["w"]
+        if len(segments) > 1 and share != 1:
+            fail("the chain %s can only be placed once in a mix" % path)
+        if device["kind"] != kind:
+            fail("%s is %s in a %s row" % (path, device["kind"], kind))
+        size.add((round(width, 4), device["l"]))
+        units.append([(segment[0], segment[1], segment[2], segment[3], width) for segment in segments])
+    if len(size) != 1:
+        fail("mix %s has fingers of unequal size" % entry["mix"])
+
+    # turn each unit so that neighbours share their stripe
+    def turned(unit):
+        return [(path, right, gate, left, width) for path, left, gate, right, width in reversed(unit)]
+
+    for start in (units[0], turned(units[0])):
+        placed = list(start)
+        for unit in units[1:]:
+            for candidate in (unit, turned(unit)):
+                if candidate[0][1] == placed[-1][3]:
+                    placed += candidate
+                    break
+            else:
+                break
+        else:
+            break
+    else:
+        fail("mix %s can't share its diffusion" % entry["mix"])
+    width, length = size.pop()
+    return {"path": "+".join(entry["mix"]), "kind": kind, "w": width, "l": length, "fingers": len(placed),
+            "stripes": [placed[0][1]] + [segment[3] for segment in placed],
+            "gates": [segment[2] for segment in placed], "bulk": common_body(devices, placed),
+            "owners": placed}
+
+
+def common_body(devices, placed):
+    bulks = {devices[segment[0]]["b"] for segment in placed}
+    if len(bulks) != 1:
+        fail("mixed devices %s have their bodies on %s" % (sorted({s[0] for s in placed}), sorted(bulks)))
+    return bulks.pop()
+
+
 def strips_of_rows(devices):
-    used = {path: 0 for path in devices}
+    used = {path: 0.0 for path in devices}
     rows = []
     for kind, entries in ROWS:
         strips = []
         for entry in entries:
+            if isinstance(entry, dict):
+                strip = mixed_strip(devices, entry, kind)
+                for path, _, _, _, width in strip["owners"]:
+                    used[path] += width
+                strips.append(strip)
+                continue
             if entry == "tap":
                 tie = "VSS" if kind == "nmos" else "VDD"
                 strips.append({"path": "tap", "kind": "ptap1" if kind == "nmos" else "ntap1",
@@ -216,7 +310,7 @@ def strips_of_rows(devices):
                 stripes = [tie] * len(stripes)
                 gates = [tie] * count
             else:
-                used[path] += count
+                used[path] += count * device["w"] / device["split"]
             if flip:
                 stripes.reverse()
             strips.append({"path": path, "kind": kind, "w": device["w"] / device["split"], "l": device["l"],
@@ -228,9 +322,9 @@ def strips_of_rows(devices):
             continue
         if device["kind"] == "nmos" and device["b"] != "VSS" or device["kind"] == "pmos" and device["b"] != "VDD":
             fail("%s has its body on %s" % (path, device["b"]))
-        wanted = device.get("stack", device["m"] * device["split"])
-        if used[path] != wanted:
-            fail("%s has %d of its %d fingers placed" % (path, used[path], wanted))
+        wanted = device["w"] * device["m"] * device.get("stack", 1)
+        if abs(used[path] - wanted) > 1e-6:
+            fail("%s has %.3f of its %.3f um of gate width placed" % (path, used[path], wanted))
     return rows
 
 
@@ -525,6 +619,8 @@ def draw(drawing, devices):
             high = low + 0.8
         drawing.box("Metal2", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
         track_y.setdefault(net, (low, y))
+        if net in QUIET:
+            print("layout: %s track in channel %d %s, x %.1f to %.1f" % (net, index, half, low, high))
 
     # band feeds into the supply trunks
     for index, net in enumerate(band_nets):
@@ -571,6 +667,9 @@ def draw(drawing, devices):
             reach(net, y)
         drawing.box("Metal4", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
 
+    for net in QUIET:
+        if net in trunk_span:
+            print("layout: %s trunk at x %.1f, y %.1f to %.1f" % ((net, trunk_x[net]) + trunk_span[net]))
     for net, (low, high) in trunk_span.items():
         drawing.box("Metal3", trunk_x[net] - 0.1, low - 0.15, trunk_x[net] + 0.1, high + 0.15)
 
