@@ -299,8 +299,8 @@ def run():
         circuit, FOLLOWER_GATE, SUPPLY, DRIVEN, OUTPUT_GATE, DRIVEN_NEW, GATE_NEW, OPENED_CELL)
     for title in ("input", "output"):
         opening = openings[title]
-        say(f"{title} loop opened at {opening.device.name} (line {opening.device.line}), "
-            f"probe from {opening.driver} to {opening.load}")
+        places = ", ".join(f"{device.name} (line {device.line})" for device in opening.devices)
+        say(f"{title} loop opened at {places}, probe from {opening.driver} to {opening.load}")
     opened_path = directory / "core_open.spice"
     opened_path.write_text(f"* {CELL} with both loops opened for the loop bench\n" + opened.text())
 

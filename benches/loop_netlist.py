@@ -338,8 +338,17 @@ def _describe(devices):
     return ", ".join(f"{device.name} (line {device.line})" for device in devices)
 
 
+def _fingers(found, what):
+    """Check that the devices found are fingers of one device: same model, channel and body."""
+    shapes = {(element.model.lower(), frozenset(node.lower() for node in (element.nodes[0], element.nodes[2])),
+               element.nodes[3].lower()) for element in found}
+    if len(shapes) != 1:
+        raise NetlistError(f"expected exactly one {what}, found {len(found)}: {_describe(found)}")
+    return found
+
+
 def find_follower(circuit, gate_net, supply_net, driven_net):
-    """The one MOS with its gate on gate_net and its channel from supply_net to driven_net."""
+    """The MOS fingers with their gate on gate_net and their channel from supply_net to driven_net."""
     _require_nets(circuit, [gate_net, supply_net, driven_net])
     gate, supply, driven = gate_net.lower(), supply_net.lower(), driven_net.lower()
     found = []
@@ -349,33 +358,32 @@ def find_follower(circuit, gate_net, supply_net, driven_net):
         drain, gate_node, source = (node.lower() for node in element.nodes[:3])
         if gate_node == gate and {drain, source} == {supply, driven}:
             found.append(element)
-    if len(found) != 1:
-        raise NetlistError(
-            f"expected exactly one follower from {supply_net} to {driven_net} with its gate on "
-            f"{gate_net}, found {len(found)}" + (f": {_describe(found)}" if found else ""))
-    follower = found[0]
-    if polarity(follower) != "n":
-        raise NetlistError(f"the follower {follower.name} is not an NMOS ({follower.model})")
-    return follower
+    what = f"follower from {supply_net} to {driven_net} with its gate on {gate_net}"
+    if not found:
+        raise NetlistError(f"expected exactly one {what}, found 0")
+    _fingers(found, what)
+    for follower in found:
+        if polarity(follower) != "n":
+            raise NetlistError(f"the follower {follower.name} is not an NMOS ({follower.model})")
+    return found
 
 
 def find_gate(circuit, net):
-    """The one MOS whose gate is on net."""
+    """The MOS fingers whose gate is on net."""
     _require_nets(circuit, [net])
     found = [element for element in circuit.elements
              if is_mos(element) and element.nodes[1].lower() == net.lower()]
-    if len(found) != 1:
-        raise NetlistError(
-            f"expected exactly one MOS gate on {net}, found {len(found)}"
-            + (f": {_describe(found)}" if found else ""))
-    return found[0]
+    if not found:
+        raise NetlistError(f"expected exactly one MOS gate on {net}, found 0")
+    return _fingers(found, f"MOS gate on {net}")
 
 
 class Opening:
-    """Where each loop was cut: the device, the terminal index and the two nets of the probe."""
+    """Where each loop was cut: the devices, the terminal index and the two nets of the probe."""
 
-    def __init__(self, device, terminal, driver, load):
-        self.device = device
+    def __init__(self, devices, terminal, driver, load):
+        self.devices = devices
+        self.device = devices[0]
         self.terminal = terminal
         self.driver = driver
         self.load = load
@@ -396,22 +404,26 @@ def open_loops(circuit, follower_gate, supply, driven, output_gate,
         if net.lower() in {port.lower() for port in circuit.ports}:
             raise NetlistError(f"{net} is a port of {circuit.name}, so the loop can't be opened inside it")
 
-    follower = find_follower(circuit, follower_gate, supply, driven)
-    gate = find_gate(circuit, output_gate)
+    followers = find_follower(circuit, follower_gate, supply, driven)
+    gates = find_gate(circuit, output_gate)
 
-    # Move one terminal of each
+    # Move one terminal of every finger
     elements = []
-    openings = {}
+    moved = {"input": [], "output": []}
+    terminals = []
     for element in circuit.elements:
         copy = Element(element.name, element.nodes, element.tail, element.line)
-        if element is follower:
+        if any(element is follower for follower in followers):
             terminal = 0 if element.nodes[0].lower() == driven.lower() else 2
             copy.nodes[terminal] = driven_new
-            openings["input"] = Opening(copy, terminal, driven_new, driven)
-        elif element is gate:
+            moved["input"].append(copy)
+            terminals.append(terminal)
+        elif any(element is gate for gate in gates):
             copy.nodes[1] = gate_new
-            openings["output"] = Opening(copy, 1, output_gate, gate_new)
+            moved["output"].append(copy)
         elements.append(copy)
+    openings = {"input": Opening(moved["input"], terminals[0], driven_new, driven),
+                "output": Opening(moved["output"], 1, output_gate, gate_new)}
 
     ports = circuit.ports + [driven, driven_new, output_gate, gate_new]
     opened = Circuit(name or circuit.name + "_open", ports, elements, circuit.cards)

@@ -64,6 +64,18 @@ def test_flat_core_opens_at_swapped_follower_and_m_line_gate():
     assert "XM9" in closed.rewritten and "X7" not in closed.rewritten
 
 
+def test_fingers_open_together():
+    closed, opened, openings = open_case("loop_fingers.sp")
+    check_only_changes(closed, opened, {
+        "XM4": ["vdd", "xamp_in_n", "loop_g_drive", "vss"],
+        "XM5": ["loop_g_drive", "xamp_in_n", "vdd", "vss"],
+        "XM9": ["out", "loop_k_load", "y2", "vss"],
+        "XM17": ["y2", "loop_k_load", "out", "vss"],
+    })
+    assert [device.name for device in openings["input"].devices] == ["XM4", "XM5"]
+    assert [device.name for device in openings["output"].devices] == ["XM9", "XM17"]
+
+
 def test_other_devices_on_g_and_k_stay():
     closed, opened, _ = open_case("loop_core.sp")
     on_g = sorted(name for name, nodes in terminals(opened).items() if "g" in nodes)
@@ -101,7 +113,7 @@ def test_project_core_opens():
 
 @pytest.mark.parametrize("case, message", [
     ("loop_missing_net.sp", "net Xamp_in_N is not in kimro_core"),
-    ("loop_two_followers.sp", "found 2"),
+    ("loop_two_followers.sp", "exactly one follower from VDD to G with its gate on Xamp_in_N, found 2"),
     ("loop_two_gates.sp", "exactly one MOS gate on K, found 2"),
     ("loop_garbled_device.sp", "line 13: M9 needs four nodes"),
     ("loop_garbled_brace.sp", "line 14: unbalanced"),

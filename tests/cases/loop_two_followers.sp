@@ -1,11 +1,11 @@
 * Made-up core for the loop opening tests, flat as an extraction writes it
-* A second follower (M4) from VDD to G with its gate on N
+* A PMOS (M4) beside the follower from VDD to G with its gate on N
 .subckt kimro_core IN OUT IREF RST_N NBIAS VDD VSS
 M0 xamp_in_n xamp_in_n vdd vdd sg13_lv_pmos w=1u l=1u
 M1 xamp_in_n in vss vss sg13_lv_nmos w=1u l=1u
 X2 xamp_in_n vss cap_cmim w=10u l=10u
 M3 vdd xamp_in_n s2 vss sg13_lv_nmos w=1u l=1u
-M4 vdd xamp_in_n g vss sg13_lv_nmos w=1u l=1u
+M4 vdd xamp_in_n g vdd sg13_lv_pmos w=1u l=1u
 M5 g xamp_in_n vdd vss sg13_lv_nmos w=1u l=1u
 M6 g iref vss vss sg13_lv_nmos w=6u l=2u
 X7 k y2 vss vss sg13_lv_nmos w=1u l=1u
