@@ -20,7 +20,8 @@ QUIET = ["Xamp_in/N", "Xamp_in/X"]
 # Rows from bottom to top. An entry is an instance path, "dummy PATH" for a
 # tied-off copy, "PATH:N" for N fingers of a device with m, and "PATH!" for
 # a strip turned end for end. A mix() shares one diffusion between matched
-# devices, one letter of its pattern for each finger or series chain.
+# devices, one letter of its pattern for each finger or series chain, and a
+# chain of single devices is written "PATH+NAME+NAME".
 def mix(*paths, pattern="AB"):
     return {"mix": list(paths), "pattern": pattern}
 
@@ -38,19 +39,21 @@ ROWS = [
               "Xmirror/XM3"]),
     ("pmos", ["Xbias/XP2", "Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
               "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
-    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
+    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4"),
               "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
               "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
-              "Xamp_in/XDO", mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
+              "Xamp_in/XDO", mix("Xamp_in/XA3", "Xamp_in/XA4")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
-              mix("Xamp_out/XB1", "Xamp_out/XB2", pattern="ABBA"), "tap",
+              mix("Xamp_out/XB1", "Xamp_out/XB2"), "tap",
               mix("Xamp_out/XB9+XB9B+XB9C", "Xamp_out/XB10+XB10B+XB10C"), "Xamp_out/XKD",
               "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
               "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
               "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
-              mix("Xamp_in/XA1", "Xamp_in/XA2", pattern="ABBA"), "Xamp_in/XK", "tap",
+              mix("Xamp_in/XA1", "Xamp_in/XA2"), "Xamp_in/XK", "tap",
               mix("Xamp_in/XA9+XA9B+XA9C", "Xamp_in/XA10+XA10B+XA10C"), "Xamp_in/XDNS", "Xamp_in/XF",
               "tap"]),
+    # The devices on X and A1's cascodes (on N) sit in short rows of their
+    # own at the trunk end, so that the N and X tracks stay short.
     ("nmos", ["Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
     ("pmos", ["Xamp_in/XA6", "Xamp_in/XA7!", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
 ]
@@ -71,6 +74,7 @@ JOIN_GAP = 1.0
 TRACK_PITCH = 0.5
 M4_PITCH = 0.8
 TRUNK_PITCH = 0.6
+JUMPER_PITCH = 0.5
 BAND_HEIGHT = 1.0
 
 LAYERS = {
@@ -412,6 +416,35 @@ def strip_geometry(drawing, strip):
 
 # Routing plan
 
+def local_jumpers(pieces, spans, channels, region):
+    """Metal3 jumpers (x, low y, high y) for nets whose tracks can meet short of the trunks."""
+    jumpers = {}
+    for net, keys in sorted(pieces.items()):
+        if len(keys) < 2 or net in QUIET or any(key == "caps" or key[0] == "band" for key in keys):
+            continue
+        tracks = [(spans[(channel, half, net)], channels[channel][half][net]) for channel, half in keys]
+
+        # pick the x that needs the least added track, if that beats the trunk
+        def added(x):
+            return sum(max(0.0, low - x, x - high) for (low, high), _ in tracks)
+
+        ends = sorted(end for span, _ in tracks for end in span)
+        best = min(ends, key=added)
+        if added(best) > sum(region + 2.4 - high for (_, high), _ in tracks):
+            continue
+        bottom = min(y for _, y in tracks)
+        top = max(y for _, y in tracks)
+
+        # step aside from the jumpers already placed
+        for step in range(400):
+            x = snap(best + JUMPER_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
+            if 0.5 < x < region and all(abs(x - other) >= JUMPER_PITCH or top + 0.6 < low or bottom - 0.6 > high
+                                       for other, low, high in jumpers.values()):
+                jumpers[net] = (x, bottom, top)
+                break
+    return jumpers
+
+
 def build(drawing, devices):
     rows = strips_of_rows(devices)
     caps = [dict(devices[path], path=path) for path in CAPS]
@@ -566,7 +599,20 @@ def draw(drawing, devices):
             if net not in cap_nets:
                 cap_nets.append(net)
             pieces.setdefault(net, set()).add("caps")
-    trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1], quiet_first=True)
+
+    # spans of the tracks
+    spans = {}
+    for point in routed:
+        if point["net"] != band_nets[point["channel"]]:
+            key = (point["channel"], point["half"], point["net"])
+            low, high = spans.get(key, (point["x"], point["x"]))
+            spans[key] = (min(low, point["x"]), max(high, point["x"]))
+
+    jumpers = local_jumpers(pieces, spans, channels, region)
+    print("layout: %d nets joined across channels in place, %d on trunks" % (
+        len(jumpers), sum(1 for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers)))
+    trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers],
+                                 quiet_first=True)
     trunk_x = {net: region + 2.4 + TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
     trunk_x.pop(None)
     trunk_span = {}
@@ -576,7 +622,6 @@ def draw(drawing, devices):
         trunk_span[net] = (min(low, y), max(high, y))
 
     # tracks in the channels
-    spans = {}
     for point in routed:
         net = point["net"]
         channel = channels[point["channel"]]
@@ -584,9 +629,6 @@ def draw(drawing, devices):
             target = channel["band"] + BAND_HEIGHT / 2
         else:
             target = channel[point["half"]][net]
-            key = (point["channel"], point["half"], net)
-            low, high = spans.get(key, (point["x"], point["x"]))
-            spans[key] = (min(low, point["x"]), max(high, point["x"]))
         strip = point["strip"]
         x = point["x"]
         if point["type"] == "stripe":
@@ -615,6 +657,10 @@ def draw(drawing, devices):
             low = min(low, trunk_x[net])
             drawing.via("Via2", trunk_x[net], y, "Metal2", "Metal3", 0.19, (0.05, 0.005), (0.005, 0.05))
             reach(net, y)
+        if net in jumpers:
+            high = max(high, jumpers[net][0])
+            low = min(low, jumpers[net][0])
+            drawing.via("Via2", jumpers[net][0], y, "Metal2", "Metal3", 0.19, (0.05, 0.005), (0.005, 0.05))
         if high - low < 0.8:
             high = low + 0.8
         drawing.box("Metal2", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
@@ -672,6 +718,8 @@ def draw(drawing, devices):
             print("layout: %s trunk at x %.1f, y %.1f to %.1f" % ((net, trunk_x[net]) + trunk_span[net]))
     for net, (low, high) in trunk_span.items():
         drawing.box("Metal3", trunk_x[net] - 0.1, low - 0.15, trunk_x[net] + 0.1, high + 0.15)
+    for net, (x, low, high) in jumpers.items():
+        drawing.box("Metal3", x - 0.1, low - 0.15, x + 0.1, high + 0.15)
 
     # labels for ports and probed nets
     for net in PORTS + PROBED:
