@@ -64,14 +64,16 @@ signoff run signoff/core.toml
 
 `make layout` writes build/layout/kimro_core.gds, and the sign-off runs the kit's DRC deck, LVS and extraction with Magic and netgen, the copy bench on the extraction at the three corners, and the planted layout fault. signoff/kimro.toml gives the core its layout key too, so every channel row that lists the core simulates the extraction, and `make layout` must run before either configuration.
 
-The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows, a substrate or well tie along every channel, and Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources and the cascode load) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. The capacitors form a row above the transistors with nothing beneath them.
+The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows and a substrate or well tie along every channel. A net whose tracks in different channels can meet is joined in place by a Metal3 jumper, and the others (supplies, capacitor nets, G, K, Y2, IN, N and X) run on Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources, the cascode load, the lag resistor and the NMOS mirrors of A1 and A2) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. A device with ng or wider than 10 um is drawn as equal fingers, which LVS merges back. The capacitors form a row above the transistors with nothing beneath them.
 
 | Group | Arrangement |
 |---|---|
 | M1 and M2 | eight units in two rows, ABBA over BAAB, with a tied-off dummy unit at each end of each row |
 | M1C and M2C | interdigitated in pieces of two fingers, ABBAABBA |
-| A1 and A2 input pairs, Ib1 and Ib2 sources | side by side in the same orientation |
-| Follower XF | beside A1's output devices, next to the lag network |
+| A1 and A2 input pairs, A1 and A2 folding sources | one diffusion each, two fingers a side, ABBA around the shared node |
+| A1 and A2 NMOS mirrors, Ib1 and Ib2 sources | one diffusion each, the two stacks mirrored about their shared VSS or VDD contact |
+| Follower XF, XDNS | at the trunk end of A1's row, beside the N end of A1's mirror |
+| R_z, XCL, XUXS and A1's cascodes with XUNS and XDXS | two short rows of their own at the trunk end, above A1's row |
 | C_c | both units on one Metal5 plate at the end of the capacitor row nearest the trunks |
 
 Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are labelled on metal in the top cell. A1's node N and X get the first trunks, spare tracks beside them and the shortest capacitor feeds, because their added capacitance is budgeted. The specification's own measurement of LU.b and of the wide-line spacing is not written, because the sign-off's DRC runs the kit's deck, which holds both rules.
