@@ -19,7 +19,7 @@ QUIET = ["Xamp_in/N", "Xamp_in/X"]
 
 # Rows from bottom to top. An entry is an instance path, "dummy PATH" for a
 # tied-off copy, "PATH:N" for N fingers of a device with m, and "PATH!" for
-# a strip turned end for end. A mix() shares one diffusion between matched
+# a strip turned end for end, and "space:W" leaves W um free. A mix() shares one diffusion between matched
 # devices, one letter of its pattern for each finger or series chain, and a
 # chain of single devices is written "PATH+NAME+NAME".
 def mix(*paths, pattern="AB"):
@@ -41,21 +41,22 @@ ROWS = [
               "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
     ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
               "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
-              "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
-              "Xamp_in/XDO", mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
+              "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "space:80",
+              mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
               mix("Xamp_out/XB1", "Xamp_out/XB2", pattern="ABBA"), "tap",
-              mix("Xamp_out/XB9+XB9B+XB9C", "Xamp_out/XB10+XB10B+XB10C"), "Xamp_out/XKD",
+              mix("Xamp_out/XB9+XB9B+XB9C", "Xamp_out/XB10+XB10B+XB10C"),
               "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
-              "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
               "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
               mix("Xamp_in/XA1", "Xamp_in/XA2", pattern="ABBA"), "Xamp_in/XK", "tap",
-              mix("Xamp_in/XA9+XA9B+XA9C", "Xamp_in/XA10+XA10B+XA10C"), "Xamp_in/XDNS", "Xamp_in/XF",
-              "tap"]),
-    # The devices on X and A1's cascodes (on N) sit in short rows of their
-    # own at the trunk end, so that the N and X tracks stay short.
-    ("nmos", ["Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
-    ("pmos", ["Xamp_in/XA6", "Xamp_in/XA7!", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
+              "Xamp_in/XDG", "Xamp_in/XDN", "Xamp_out/XKD",
+              mix("Xamp_in/XA9+XA9B+XA9C", "Xamp_in/XA10+XA10B+XA10C"), "Xamp_in/XDNS", "Xamp_in/XF", "tap"]),
+    # The devices on X, A1's cascodes and the pull-down detector sit in short
+    # rows of their own at the trunk end. The tracks of N and X stay short, and
+    # so do those of the detector nodes, whose capacitance delays the edge boost.
+    ("nmos", ["Xamp_in/XDT", "Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XD1", "Xamp_in/XD2"]),
+    ("pmos", ["Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ", "Xamp_in/XDO", "Xamp_in/XA6", "Xamp_in/XA7!",
+              "Xamp_in/XUNS", "Xamp_in/XDXS"]),
 ]
 
 # Capacitors from left to right, above the rows
@@ -288,6 +289,10 @@ def strips_of_rows(devices):
                     used[path] += width
                 strips.append(strip)
                 continue
+            if entry.startswith("space:"):
+                strips.append({"path": "space", "kind": kind, "w": 0.0, "l": 0.0, "fingers": 0,
+                               "stripes": [], "gates": [], "space": float(entry.partition(":")[2])})
+                continue
             if entry == "tap":
                 tie = "VSS" if kind == "nmos" else "VDD"
                 strips.append({"path": "tap", "kind": "ptap1" if kind == "nmos" else "ntap1",
@@ -416,13 +421,14 @@ def strip_geometry(drawing, strip):
 
 # Routing plan
 
-def local_jumpers(pieces, spans, channels, region):
+def local_jumpers(pieces, spans, channels, region, cap_spans, cap_y):
     """Metal3 jumpers (x, low y, high y) for nets whose tracks can meet short of the trunks."""
     jumpers = {}
     for net, keys in sorted(pieces.items()):
-        if len(keys) < 2 or net in QUIET or any(key == "caps" or key[0] == "band" for key in keys):
+        if len(keys) < 2 or net in QUIET or any(key != "caps" and key[0] == "band" for key in keys):
             continue
-        tracks = [(spans[(channel, half, net)], channels[channel][half][net]) for channel, half in keys]
+        tracks = [(cap_spans[net], cap_y[net]) if key == "caps" else
+                  (spans[(key[0], key[1], net)], channels[key[0]][key[1]][net]) for key in keys]
 
         # pick the x that needs the least added track, if that beats the trunk
         def added(x):
@@ -456,6 +462,10 @@ def build(drawing, devices):
     for row in rows:
         width = 0.0
         for strip in row["strips"]:
+            if strip["path"] == "space":
+                strip.update(cell=None, left=0.0, right=strip["space"], bottom=0.0, metal=[], poly=[])
+                width += strip["space"]
+                continue
             cell, left, right, bottom, metal, poly = strip_geometry(drawing, strip)
             strip.update(cell=cell, left=left, right=right, bottom=bottom, metal=metal, poly=poly)
             width += right - left
@@ -551,7 +561,8 @@ def draw(drawing, devices):
     # devices
     for row in rows:
         for strip in row["strips"]:
-            drawing.place(strip["cell"], strip["x"], row["y"] - strip["bottom"])
+            if strip["cell"] is not None:
+                drawing.place(strip["cell"], strip["x"], row["y"] - strip["bottom"])
             strip["y"] = row["y"] - strip["bottom"]
 
     # bands of substrate and well ties
@@ -572,7 +583,7 @@ def draw(drawing, devices):
             bottom = channels[index]["band"] - 0.4
         drawing.box("NWell", left_edge - 0.5, bottom, right_edge + 0.5, band + BAND_HEIGHT + 0.4)
         for strip in row["strips"]:
-            if strip["path"] == "tap":
+            if strip["path"] in ("tap", "space"):
                 continue
             drawing.box("pSD", strip["x"] + strip["left"] - 0.18, row["y"] - 0.9,
                         strip["x"] + strip["right"] + 0.18, row["y"] + strip["w"] + 0.3)
@@ -608,7 +619,23 @@ def draw(drawing, devices):
             low, high = spans.get(key, (point["x"], point["x"]))
             spans[key] = (min(low, point["x"]), max(high, point["x"]))
 
-    jumpers = local_jumpers(pieces, spans, channels, region)
+    # capacitor feeds and their Metal4 tracks
+    cap_slots = spread(cap_nets)
+    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_slots) if net}
+    mim_bottom = cap_base + M4_PITCH * len(cap_slots) + 4.0
+    m4_span = {}
+    x = 0.6
+    for cap in caps:
+        cap["x"] = x
+        x += cap["w"] + cap["gap"] + 1.2
+        if cap["joined"]:
+            continue
+        cap["columns"] = ((cap["top"], cap["x"] + cap["w"] - 2.5), (cap["bottom"], cap["x"] + cap["w"] - 6.5))
+        for net, column in cap["columns"]:
+            low, high = m4_span.get(net, (column, column))
+            m4_span[net] = (min(low, column), max(high, column))
+
+    jumpers = local_jumpers(pieces, spans, channels, region, m4_span, m4_y)
     print("layout: %d nets joined across channels in place, %d on trunks" % (
         len(jumpers), sum(1 for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers)))
     trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers],
@@ -679,38 +706,35 @@ def draw(drawing, devices):
             reach(net, y)
 
     # capacitors above the rows, with a Metal4 track for each of their nets
-    cap_slots = spread(cap_nets)
-    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_slots) if net}
-    mim_bottom = cap_base + M4_PITCH * len(cap_slots) + 4.0
-    m4_span = {}
-    x = 0.6
     for cap in caps:
+        x = cap["x"]
         cell = drawing.pcell("cmim", {"w": "%.3fu" % cap["w"], "l": "%.3fu" % cap["l"]})
         drawing.place(cell, x, mim_bottom)
         if cap["joined"]:
             drawing.box("TopMetal1", x + cap["w"] - 0.55, mim_bottom + 0.55,
                         x + cap["w"] + JOIN_GAP + 0.55, mim_bottom + cap["l"] - 0.55)
-            x += cap["w"] + cap["gap"] + 1.2
             continue
-        top_x = x + cap["w"] - 2.5
-        bottom_x = x + cap["w"] - 6.5
+        top_x = cap["columns"][0][1]
         # top plate: TopMetal1 tab down past the Metal5 plate, TopVia1, then Metal5
         drawing.box("TopMetal1", top_x - 0.82, mim_bottom - 2.63, top_x + 0.82, mim_bottom + 2.0)
         drawing.box("TopVia1", top_x - 0.21, mim_bottom - 2.21, top_x + 0.21, mim_bottom - 1.79)
         drawing.box("Metal5", top_x - 0.31, mim_bottom - 2.31, top_x + 0.31, mim_bottom - 1.69)
-        for net, column, upper in ((cap["top"], top_x, mim_bottom - 1.9), (cap["bottom"], bottom_x, mim_bottom - 0.3)):
+        for (net, column), upper in zip(cap["columns"], (mim_bottom - 1.9, mim_bottom - 0.3)):
             y = m4_y[net]
             drawing.box("Metal5", column - 0.2, y - 0.15, column + 0.2, upper)
             drawing.via("Via4", column, y, "Metal4", "Metal5", 0.19, (0.055, 0.055), (0.05, 0.05))
-            low, high = m4_span.get(net, (column, column))
-            m4_span[net] = (min(low, column), max(high, column))
-        x += cap["w"] + cap["gap"] + 1.2
     for net, (low, high) in m4_span.items():
         y = m4_y[net]
         if net in trunk_x:
             high = max(high, trunk_x[net])
             drawing.via("Via3", trunk_x[net], y, "Metal3", "Metal4", 0.19, (0.005, 0.05), (0.055, 0.055))
             reach(net, y)
+        if net in jumpers:
+            low = min(low, jumpers[net][0])
+            high = max(high, jumpers[net][0])
+            drawing.via("Via3", jumpers[net][0], y, "Metal3", "Metal4", 0.19, (0.005, 0.05), (0.055, 0.055))
+        if high - low < 0.8:
+            high = low + 0.8
         drawing.box("Metal4", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
 
     for net in QUIET:
