@@ -73,7 +73,8 @@ The devices sit in rows of strips, one PCell each, with Metal2 tracks in the cha
 | A1 and A2 input pairs, A1 and A2 folding sources | one diffusion each, two fingers a side, ABBA around the shared node |
 | A1 and A2 NMOS mirrors, Ib1 and Ib2 sources | one diffusion each, the two stacks mirrored about their shared VSS or VDD contact |
 | Follower XF, XDNS | at the trunk end of A1's row, beside the N end of A1's mirror |
-| R_z, XCL, XUXS and A1's cascodes with XUNS and XDXS | two short rows of their own at the trunk end, above A1's row |
+| R_z, XCL, XUXS, A1's cascodes, XUNS, XDXS and the pull-down detector | two short rows of their own at the trunk end, above A1's row |
+| Pull-up detector | its NMOS in A1's row, its PMOS lined up above them |
 | C_c | both units on one Metal5 plate at the end of the capacitor row nearest the trunks |
 
 Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are labelled on metal in the top cell. A1's node N and X get the first trunks, spare tracks beside them and the shortest capacitor feeds, because their added capacitance is budgeted. The specification's own measurement of LU.b and of the wide-line spacing is not written, because the sign-off's DRC runs the kit's deck, which holds both rules.
