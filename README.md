@@ -64,7 +64,7 @@ signoff run signoff/core.toml
 
 `make layout` writes build/layout/kimro_core.gds, and the sign-off runs the kit's DRC deck, LVS and extraction with Magic and netgen, the copy bench on the extraction at the three corners, and the planted layout fault. signoff/kimro.toml gives the core its layout key too, so every channel row that lists the core simulates the extraction, and `make layout` must run before either configuration.
 
-The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows and a substrate or well tie along every channel. A net whose tracks in different channels can meet is joined in place by a Metal3 jumper, and the others (supplies, capacitor nets, G, K, Y2, IN, N and X) run on Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources, the cascode load, the lag resistor and the NMOS mirrors of A1 and A2) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. A device with ng or wider than 10 um is drawn as equal fingers, which LVS merges back. The capacitors form a row above the transistors with nothing beneath them.
+The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows and a substrate or well tie along every channel. A net whose tracks in different channels can meet is joined in place by a Metal3 jumper, capacitor nets included, and the supplies and A1's N and X run on Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources, the cascode load, the lag resistor and the NMOS mirrors of A1 and A2) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. A device with ng or wider than 10 um is drawn as equal fingers, which LVS merges back. The capacitors form a row above the transistors with nothing beneath them.
 
 | Group | Arrangement |
 |---|---|
