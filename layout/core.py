@@ -19,31 +19,44 @@ QUIET = ["Xamp_in/N", "Xamp_in/X"]
 
 # Rows from bottom to top. An entry is an instance path, "dummy PATH" for a
 # tied-off copy, "PATH:N" for N fingers of a device with m, and "PATH!" for
-# a strip turned end for end.
+# a strip turned end for end, and "space:W" leaves W um free. A mix() shares one diffusion between matched
+# devices, one letter of its pattern for each finger or series chain, and a
+# chain of single devices is written "PATH+NAME+NAME".
+def mix(*paths, pattern="AB"):
+    return {"mix": list(paths), "pattern": pattern}
+
+
 ROWS = [
     ("nmos", ["dummy Xmirror/XM1U1", "Xmirror/XM1U1", "Xmirror/XM2U1", "Xmirror/XM2U2",
               "Xmirror/XM1U2", "dummy Xmirror/XM1U1"]),
     ("nmos", ["dummy Xmirror/XM1U1", "Xmirror/XM2U3", "Xmirror/XM1U3", "Xmirror/XM1U4",
               "Xmirror/XM2U4", "dummy Xmirror/XM1U1"]),
     ("nmos", ["Xbias/XBM", "Xbias/XRC", "Xbias/XR", "Xbias/XRP", "Xbias/XRPC", "Xbias/XN2",
-              "Xbias/XNN", "Xbias/XNA:4", "Xbias/XBC", "Xbias/XFC:8", "Xbias/XNF", "Xbias/XX",
-              "Xbias/XZ", "Xbias/XNZ", "Xbias/XRY",
+              "Xbias/XNN", "Xbias/XNA:4", "Xbias/XNPF", "Xbias/XNPC", "Xbias/XBC", "Xbias/XFC:8",
+              "Xbias/XNF", "Xbias/XX", "Xbias/XZ", "Xbias/XNZ", "Xbias/XRY",
               "Xmirror/XM1C:2", "Xmirror/XM2C:2", "Xmirror/XM2C:2", "Xmirror/XM1C:2",
               "Xmirror/XM1C:2", "Xmirror/XM2C:2", "Xmirror/XM2C:2", "Xmirror/XM1C:2",
               "Xmirror/XM3"]),
     ("pmos", ["Xbias/XP2", "Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
-              "Xbias/XPR", "Xbias/XS1", "Xbias/XS2"]),
-    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", "Xamp_out/XB3", "Xamp_out/XB4",
-              "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM", "Xamp_in/XUZ",
-              "Xamp_in/XUG", "Xamp_in/XUO", "Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ",
-              "Xamp_in/XDO", "Xamp_in/XA3", "Xamp_in/XA4", "Xamp_in/XUNS", "Xamp_in/XDXS"]),
+              "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
+    ("pmos", ["Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
+              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
+              "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "space:80",
+              mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
-              "Xamp_out/XB1", "Xamp_out/XB2", "tap", "Xamp_out/XB6", "Xamp_out/XB7", "Xamp_out/XKD",
+              mix("Xamp_out/XB1", "Xamp_out/XB2", pattern="ABBA"), "tap",
+              mix("Xamp_out/XB9+XB9B+XB9C", "Xamp_out/XB10+XB10B+XB10C"),
               "tap", "Xamp_in/XU1", "Xamp_in/XU2", "Xamp_in/XUT", "Xamp_in/XUV",
-              "Xamp_in/XD1", "Xamp_in/XD2", "Xamp_in/XDT", "Xamp_in/XDN", "tap", "Xamp_in/XDG",
               "tap", "Xamp_in/XIN", "Xamp_in/XSW", "Xamp_in/XRL", "Xamp_in/XA8", "Xamp_in/XA5", "tap",
-              "Xamp_in/XA1", "Xamp_in/XA2", "Xamp_in/XA6", "Xamp_in/XK", "tap", "Xamp_in/XRZ!",
-              "Xamp_in/XA7", "Xamp_in/XF", "Xamp_in/XDNS", "Xamp_in/XCL", "Xamp_in/XUXS", "tap"]),
+              mix("Xamp_in/XA1", "Xamp_in/XA2", pattern="ABBA"), "Xamp_in/XK", "tap",
+              "Xamp_in/XDG", "Xamp_in/XDN", "Xamp_out/XKD",
+              mix("Xamp_in/XA9+XA9B+XA9C", "Xamp_in/XA10+XA10B+XA10C"), "Xamp_in/XDNS", "Xamp_in/XF", "tap"]),
+    # The devices on X, A1's cascodes and the pull-down detector sit in short
+    # rows of their own at the trunk end. The tracks of N and X stay short, and
+    # so do those of the detector nodes, whose capacitance delays the edge boost.
+    ("nmos", ["Xamp_in/XDT", "Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XD1", "Xamp_in/XD2"]),
+    ("pmos", ["Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ", "Xamp_in/XDO", "Xamp_in/XA6", "Xamp_in/XA7!",
+              "Xamp_in/XUNS", "Xamp_in/XDXS"]),
 ]
 
 # Capacitors from left to right, above the rows
@@ -62,6 +75,7 @@ JOIN_GAP = 1.0
 TRACK_PITCH = 0.5
 M4_PITCH = 0.8
 TRUNK_PITCH = 0.6
+JUMPER_PITCH = 0.5
 BAND_HEIGHT = 1.0
 
 LAYERS = {
@@ -159,7 +173,10 @@ def flatten(subckts, name, prefix, netmap, devices):
             devices[path] = {"kind": MOS[ref], "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "m": int(params.get("m", "1")),
                              "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
-            devices[path]["split"] = math.ceil(devices[path]["w"] / MAX_WIDTH - 1e-9)
+            fingers = int(params.get("ng", "1"))
+            devices[path]["split"] = max(fingers, math.ceil(devices[path]["w"] / MAX_WIDTH - 1e-9))
+            if devices[path]["w"] / devices[path]["split"] > MAX_WIDTH + 1e-9 or fingers > 1 and devices[path]["split"] != fingers:
+                fail("%s can't be drawn as %d fingers" % (path, fingers))
         elif ref == "cap_cmim":
             devices[path] = {"kind": "cmim", "w": number(params["w"]) * 1e6,
                              "l": number(params["l"]) * 1e6, "top": nodes[0], "bottom": nodes[1]}
@@ -184,12 +201,98 @@ def flatten(subckts, name, prefix, netmap, devices):
 
 # Strips: one PCell with its finger nets
 
+def chain_of(devices, entry):
+    """Segments (path, left net, gate, right net) and finger size of one mix letter."""
+    if "+" in entry:
+        first, *others = entry.split("+")
+        prefix = first.rpartition("/")[0] + "/"
+        paths = [first] + [prefix + name for name in others]
+        for path in paths:
+            if path not in devices or "stack" in devices[path] or devices[path]["m"] * devices[path]["split"] != 1:
+                fail("%s in the chain %s is not a single finger" % (path, entry))
+        chain = [devices[path] for path in paths]
+        if len({(device["w"], device["l"], device["kind"]) for device in chain}) != 1:
+            fail("the chain %s has unequal segments" % entry)
+        for left, right in zip(chain, chain[1:]):
+            if left["s"] != right["d"]:
+                fail("the chain %s is not in series" % entry)
+        return [(path, device["d"], device["g"], device["s"]) for path, device in zip(paths, chain)], chain[0]
+    if entry not in devices:
+        fail("%s is placed but is not in the netlist" % entry)
+    device = devices[entry]
+    if "stack" in device:
+        stripes = [device["d"]] + device["inside"] + [device["s"]]
+        return [(entry, left, device["g"], right) for left, right in zip(stripes, stripes[1:])], device
+    return [(entry, device["d"], device["g"], device["s"])], device
+
+
+def mixed_strip(devices, entry, kind):
+    letters = sorted(set(entry["pattern"]))
+    if len(letters) != len(entry["mix"]):
+        fail("mix %s has pattern %s" % (entry["mix"], entry["pattern"]))
+    units = []
+    size = set()
+    for letter in entry["pattern"]:
+        path = entry["mix"][letters.index(letter)]
+        segments, device = chain_of(devices, path)
+        share = entry["pattern"].count(letter)
+        width = device["w"] * device["m"] / share if len(segments) == 1 else device["w"]
+        if len(segments) > 1 and share != 1:
+            fail("the chain %s can only be placed once in a mix" % path)
+        if device["kind"] != kind:
+            fail("%s is %s in a %s row" % (path, device["kind"], kind))
+        size.add((round(width, 4), device["l"]))
+        units.append([(segment[0], segment[1], segment[2], segment[3], width) for segment in segments])
+    if len(size) != 1:
+        fail("mix %s has fingers of unequal size" % entry["mix"])
+
+    # turn each unit so that neighbours share their stripe
+    def turned(unit):
+        return [(path, right, gate, left, width) for path, left, gate, right, width in reversed(unit)]
+
+    for start in (units[0], turned(units[0])):
+        placed = list(start)
+        for unit in units[1:]:
+            for candidate in (unit, turned(unit)):
+                if candidate[0][1] == placed[-1][3]:
+                    placed += candidate
+                    break
+            else:
+                break
+        else:
+            break
+    else:
+        fail("mix %s can't share its diffusion" % entry["mix"])
+    width, length = size.pop()
+    return {"path": "+".join(entry["mix"]), "kind": kind, "w": width, "l": length, "fingers": len(placed),
+            "stripes": [placed[0][1]] + [segment[3] for segment in placed],
+            "gates": [segment[2] for segment in placed], "bulk": common_body(devices, placed),
+            "owners": placed}
+
+
+def common_body(devices, placed):
+    bulks = {devices[segment[0]]["b"] for segment in placed}
+    if len(bulks) != 1:
+        fail("mixed devices %s have their bodies on %s" % (sorted({s[0] for s in placed}), sorted(bulks)))
+    return bulks.pop()
+
+
 def strips_of_rows(devices):
-    used = {path: 0 for path in devices}
+    used = {path: 0.0 for path in devices}
     rows = []
     for kind, entries in ROWS:
         strips = []
         for entry in entries:
+            if isinstance(entry, dict):
+                strip = mixed_strip(devices, entry, kind)
+                for path, _, _, _, width in strip["owners"]:
+                    used[path] += width
+                strips.append(strip)
+                continue
+            if entry.startswith("space:"):
+                strips.append({"path": "space", "kind": kind, "w": 0.0, "l": 0.0, "fingers": 0,
+                               "stripes": [], "gates": [], "space": float(entry.partition(":")[2])})
+                continue
             if entry == "tap":
                 tie = "VSS" if kind == "nmos" else "VDD"
                 strips.append({"path": "tap", "kind": "ptap1" if kind == "nmos" else "ntap1",
@@ -216,7 +319,7 @@ def strips_of_rows(devices):
                 stripes = [tie] * len(stripes)
                 gates = [tie] * count
             else:
-                used[path] += count
+                used[path] += count * device["w"] / device["split"]
             if flip:
                 stripes.reverse()
             strips.append({"path": path, "kind": kind, "w": device["w"] / device["split"], "l": device["l"],
@@ -228,9 +331,9 @@ def strips_of_rows(devices):
             continue
         if device["kind"] == "nmos" and device["b"] != "VSS" or device["kind"] == "pmos" and device["b"] != "VDD":
             fail("%s has its body on %s" % (path, device["b"]))
-        wanted = device.get("stack", device["m"] * device["split"])
-        if used[path] != wanted:
-            fail("%s has %d of its %d fingers placed" % (path, used[path], wanted))
+        wanted = device["w"] * device["m"] * device.get("stack", 1)
+        if abs(used[path] - wanted) > 1e-6:
+            fail("%s has %.3f of its %.3f um of gate width placed" % (path, used[path], wanted))
     return rows
 
 
@@ -318,6 +421,36 @@ def strip_geometry(drawing, strip):
 
 # Routing plan
 
+def local_jumpers(pieces, spans, channels, region, cap_spans, cap_y):
+    """Metal3 jumpers (x, low y, high y) for nets whose tracks can meet short of the trunks."""
+    jumpers = {}
+    for net, keys in sorted(pieces.items()):
+        if len(keys) < 2 or net in QUIET or any(key != "caps" and key[0] == "band" for key in keys):
+            continue
+        tracks = [(cap_spans[net], cap_y[net]) if key == "caps" else
+                  (spans[(key[0], key[1], net)], channels[key[0]][key[1]][net]) for key in keys]
+
+        # pick the x that needs the least added track, if that beats the trunk
+        def added(x):
+            return sum(max(0.0, low - x, x - high) for (low, high), _ in tracks)
+
+        ends = sorted(end for span, _ in tracks for end in span)
+        best = min(ends, key=added)
+        if added(best) > sum(region + 2.4 - high for (_, high), _ in tracks):
+            continue
+        bottom = min(y for _, y in tracks)
+        top = max(y for _, y in tracks)
+
+        # step aside from the jumpers already placed
+        for step in range(400):
+            x = snap(best + JUMPER_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
+            if 0.5 < x < region and all(abs(x - other) >= JUMPER_PITCH or top + 0.6 < low or bottom - 0.6 > high
+                                       for other, low, high in jumpers.values()):
+                jumpers[net] = (x, bottom, top)
+                break
+    return jumpers
+
+
 def build(drawing, devices):
     rows = strips_of_rows(devices)
     caps = [dict(devices[path], path=path) for path in CAPS]
@@ -329,6 +462,10 @@ def build(drawing, devices):
     for row in rows:
         width = 0.0
         for strip in row["strips"]:
+            if strip["path"] == "space":
+                strip.update(cell=None, left=0.0, right=strip["space"], bottom=0.0, metal=[], poly=[])
+                width += strip["space"]
+                continue
             cell, left, right, bottom, metal, poly = strip_geometry(drawing, strip)
             strip.update(cell=cell, left=left, right=right, bottom=bottom, metal=metal, poly=poly)
             width += right - left
@@ -424,7 +561,8 @@ def draw(drawing, devices):
     # devices
     for row in rows:
         for strip in row["strips"]:
-            drawing.place(strip["cell"], strip["x"], row["y"] - strip["bottom"])
+            if strip["cell"] is not None:
+                drawing.place(strip["cell"], strip["x"], row["y"] - strip["bottom"])
             strip["y"] = row["y"] - strip["bottom"]
 
     # bands of substrate and well ties
@@ -445,7 +583,7 @@ def draw(drawing, devices):
             bottom = channels[index]["band"] - 0.4
         drawing.box("NWell", left_edge - 0.5, bottom, right_edge + 0.5, band + BAND_HEIGHT + 0.4)
         for strip in row["strips"]:
-            if strip["path"] == "tap":
+            if strip["path"] in ("tap", "space"):
                 continue
             drawing.box("pSD", strip["x"] + strip["left"] - 0.18, row["y"] - 0.9,
                         strip["x"] + strip["right"] + 0.18, row["y"] + strip["w"] + 0.3)
@@ -472,7 +610,36 @@ def draw(drawing, devices):
             if net not in cap_nets:
                 cap_nets.append(net)
             pieces.setdefault(net, set()).add("caps")
-    trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1], quiet_first=True)
+
+    # spans of the tracks
+    spans = {}
+    for point in routed:
+        if point["net"] != band_nets[point["channel"]]:
+            key = (point["channel"], point["half"], point["net"])
+            low, high = spans.get(key, (point["x"], point["x"]))
+            spans[key] = (min(low, point["x"]), max(high, point["x"]))
+
+    # capacitor feeds and their Metal4 tracks
+    cap_slots = spread(cap_nets)
+    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_slots) if net}
+    mim_bottom = cap_base + M4_PITCH * len(cap_slots) + 4.0
+    m4_span = {}
+    x = 0.6
+    for cap in caps:
+        cap["x"] = x
+        x += cap["w"] + cap["gap"] + 1.2
+        if cap["joined"]:
+            continue
+        cap["columns"] = ((cap["top"], cap["x"] + cap["w"] - 2.5), (cap["bottom"], cap["x"] + cap["w"] - 6.5))
+        for net, column in cap["columns"]:
+            low, high = m4_span.get(net, (column, column))
+            m4_span[net] = (min(low, column), max(high, column))
+
+    jumpers = local_jumpers(pieces, spans, channels, region, m4_span, m4_y)
+    print("layout: %d nets joined across channels in place, %d on trunks" % (
+        len(jumpers), sum(1 for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers)))
+    trunk_nets = [None] + spread([net for net, keys in pieces.items() if len(keys) > 1 and net not in jumpers],
+                                 quiet_first=True)
     trunk_x = {net: region + 2.4 + TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
     trunk_x.pop(None)
     trunk_span = {}
@@ -482,7 +649,6 @@ def draw(drawing, devices):
         trunk_span[net] = (min(low, y), max(high, y))
 
     # tracks in the channels
-    spans = {}
     for point in routed:
         net = point["net"]
         channel = channels[point["channel"]]
@@ -490,9 +656,6 @@ def draw(drawing, devices):
             target = channel["band"] + BAND_HEIGHT / 2
         else:
             target = channel[point["half"]][net]
-            key = (point["channel"], point["half"], net)
-            low, high = spans.get(key, (point["x"], point["x"]))
-            spans[key] = (min(low, point["x"]), max(high, point["x"]))
         strip = point["strip"]
         x = point["x"]
         if point["type"] == "stripe":
@@ -521,10 +684,16 @@ def draw(drawing, devices):
             low = min(low, trunk_x[net])
             drawing.via("Via2", trunk_x[net], y, "Metal2", "Metal3", 0.19, (0.05, 0.005), (0.005, 0.05))
             reach(net, y)
+        if net in jumpers:
+            high = max(high, jumpers[net][0])
+            low = min(low, jumpers[net][0])
+            drawing.via("Via2", jumpers[net][0], y, "Metal2", "Metal3", 0.19, (0.05, 0.005), (0.005, 0.05))
         if high - low < 0.8:
             high = low + 0.8
         drawing.box("Metal2", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
         track_y.setdefault(net, (low, y))
+        if net in QUIET:
+            print("layout: %s track in channel %d %s, x %.1f to %.1f" % (net, index, half, low, high))
 
     # band feeds into the supply trunks
     for index, net in enumerate(band_nets):
@@ -537,42 +706,44 @@ def draw(drawing, devices):
             reach(net, y)
 
     # capacitors above the rows, with a Metal4 track for each of their nets
-    cap_slots = spread(cap_nets)
-    m4_y = {net: cap_base + M4_PITCH * index for index, net in enumerate(cap_slots) if net}
-    mim_bottom = cap_base + M4_PITCH * len(cap_slots) + 4.0
-    m4_span = {}
-    x = 0.6
     for cap in caps:
+        x = cap["x"]
         cell = drawing.pcell("cmim", {"w": "%.3fu" % cap["w"], "l": "%.3fu" % cap["l"]})
         drawing.place(cell, x, mim_bottom)
         if cap["joined"]:
             drawing.box("TopMetal1", x + cap["w"] - 0.55, mim_bottom + 0.55,
                         x + cap["w"] + JOIN_GAP + 0.55, mim_bottom + cap["l"] - 0.55)
-            x += cap["w"] + cap["gap"] + 1.2
             continue
-        top_x = x + cap["w"] - 2.5
-        bottom_x = x + cap["w"] - 6.5
+        top_x = cap["columns"][0][1]
         # top plate: TopMetal1 tab down past the Metal5 plate, TopVia1, then Metal5
         drawing.box("TopMetal1", top_x - 0.82, mim_bottom - 2.63, top_x + 0.82, mim_bottom + 2.0)
         drawing.box("TopVia1", top_x - 0.21, mim_bottom - 2.21, top_x + 0.21, mim_bottom - 1.79)
         drawing.box("Metal5", top_x - 0.31, mim_bottom - 2.31, top_x + 0.31, mim_bottom - 1.69)
-        for net, column, upper in ((cap["top"], top_x, mim_bottom - 1.9), (cap["bottom"], bottom_x, mim_bottom - 0.3)):
+        for (net, column), upper in zip(cap["columns"], (mim_bottom - 1.9, mim_bottom - 0.3)):
             y = m4_y[net]
             drawing.box("Metal5", column - 0.2, y - 0.15, column + 0.2, upper)
             drawing.via("Via4", column, y, "Metal4", "Metal5", 0.19, (0.055, 0.055), (0.05, 0.05))
-            low, high = m4_span.get(net, (column, column))
-            m4_span[net] = (min(low, column), max(high, column))
-        x += cap["w"] + cap["gap"] + 1.2
     for net, (low, high) in m4_span.items():
         y = m4_y[net]
         if net in trunk_x:
             high = max(high, trunk_x[net])
             drawing.via("Via3", trunk_x[net], y, "Metal3", "Metal4", 0.19, (0.005, 0.05), (0.055, 0.055))
             reach(net, y)
+        if net in jumpers:
+            low = min(low, jumpers[net][0])
+            high = max(high, jumpers[net][0])
+            drawing.via("Via3", jumpers[net][0], y, "Metal3", "Metal4", 0.19, (0.005, 0.05), (0.055, 0.055))
+        if high - low < 0.8:
+            high = low + 0.8
         drawing.box("Metal4", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
 
+    for net in QUIET:
+        if net in trunk_span:
+            print("layout: %s trunk at x %.1f, y %.1f to %.1f" % ((net, trunk_x[net]) + trunk_span[net]))
     for net, (low, high) in trunk_span.items():
         drawing.box("Metal3", trunk_x[net] - 0.1, low - 0.15, trunk_x[net] + 0.1, high + 0.15)
+    for net, (x, low, high) in jumpers.items():
+        drawing.box("Metal3", x - 0.1, low - 0.15, x + 0.1, high + 0.15)
 
     # labels for ports and probed nets
     for net in PORTS + PROBED:
