@@ -12,15 +12,22 @@ XS5 S4 G S5 VSS sg13_lv_nmos w=3.3u l=8.5u
 XS6 S5 G VSS VSS sg13_lv_nmos w=3.3u l=8.5u
 .ends kimro_mirror_unit
 
-* Ib source, 4/55 um as six segments
-* 220 um2 keeps the Ib1 to Ib2 mismatch near 0.15 nA.
+* Ib source, 8/110 um as twelve segments
+* 880 um2 keeps the Ib1 to Ib2 mismatch near 0.1 nA at the low density
+* that leaves the source 0.2 V of headroom.
 .subckt kimro_ib_source D G VDD
-XS1 D G S1 VDD sg13_lv_pmos w=4u l=9.17u
-XS2 S1 G S2 VDD sg13_lv_pmos w=4u l=9.17u
-XS3 S2 G S3 VDD sg13_lv_pmos w=4u l=9.17u
-XS4 S3 G S4 VDD sg13_lv_pmos w=4u l=9.17u
-XS5 S4 G S5 VDD sg13_lv_pmos w=4u l=9.17u
-XS6 S5 G VDD VDD sg13_lv_pmos w=4u l=9.17u
+XS1 D G S1 VDD sg13_lv_pmos w=8u l=9.17u
+XS2 S1 G S2 VDD sg13_lv_pmos w=8u l=9.17u
+XS3 S2 G S3 VDD sg13_lv_pmos w=8u l=9.17u
+XS4 S3 G S4 VDD sg13_lv_pmos w=8u l=9.17u
+XS5 S4 G S5 VDD sg13_lv_pmos w=8u l=9.17u
+XS6 S5 G S6 VDD sg13_lv_pmos w=8u l=9.17u
+XS7 S6 G S7 VDD sg13_lv_pmos w=8u l=9.17u
+XS8 S7 G S8 VDD sg13_lv_pmos w=8u l=9.17u
+XS9 S8 G S9 VDD sg13_lv_pmos w=8u l=9.17u
+XS10 S9 G S10 VDD sg13_lv_pmos w=8u l=9.17u
+XS11 S10 G S11 VDD sg13_lv_pmos w=8u l=9.17u
+XS12 S11 G VDD VDD sg13_lv_pmos w=8u l=9.17u
 .ends kimro_ib_source
 
 * replica of an M1 unit, 0.5/51 um as six segments
