@@ -8,7 +8,9 @@ Kimro channel, conversion and count
 .include counter_dig.sp
 .model counter_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/counter/kimro_counter.vvp"]
 
-.options method=gear reltol=1e-4
+* Give every node 1 TOhm to ground, under 1 pA at any node. Without it the
+* transient stopped with 'timestep too small' at a trip at slow_cold.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supply and reference
 VDD vdd 0 {vdd}

@@ -6,7 +6,9 @@ Kimro quiescent supply current at 10 nA
 .include ../netlist/channel.sp
 .include references.sp
 
-.options method=gear reltol=1e-4
+* Give every node 1 TOhm to ground, under 1 pA at any node. Without it the
+* transient stopped with 'timestep too small' at a trip at slow_cold.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * channel supply, with the reference current drawn from it
 VDD vdd 0 {vdd}
