@@ -10,8 +10,7 @@ Xcomparator INT VTH TRIP NBIAS VDD VSS kimro_comparator
 Xoneshot TRIP RST_N RESET_N PULSE VDD VSS kimro_oneshot
 
 * Decouple the comparator bias line. The comparator's tail swings at each
-* trip and kicks NBIAS through the gate-drain overlap of its 32 units, and
-* the transient stopped with 'timestep too small' in the bias at slow_cold.
+* trip and kicks NBIAS through the gate-drain overlap of its 32 units.
 XCNB NBIAS VSS cap_cmim w=20u l=20u $ 0.6 pF
 
 * estimated wire loads between blocks

@@ -28,7 +28,15 @@ Each entry is a failure met while the first cut was designed at the typical corn
 
 Figures in this section come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the schematic, or from hand runs of the same decks where it says so.
 
-**Copy-ratio spread near its budget.** With Ib1 and Ib2 cut from 250 to 91 nA, the 1 uA to 100 nA copy ratio had 0.57 % sigma over the 40 seeds at typ (1.72 % at 3 sigma against 1.8 %). M1 and M2 were widened to 1.5 times their area, which gives 0.51 %. The Ib sources are strongly inverted 220 um2 stacks.
+**Copy-ratio spread near its budget.** The row ratio_spread asks for the 1 uA to 100 nA copy ratio within 1.8 % at 3 sigma over 40 seeds. Three attempts were recorded, each with `signoff sim signoff/kimro.toml copy --corner typ --schematic --samples 120` so that the estimate is steadier than 40 seeds give:
+
+| Attempt | Change | 3 sigma over 120 seeds | Outcome |
+|---|---|---|---|
+| 1 | Ib1 and Ib2 cut from 250 to 91 nA, M1 and M2 at 1.5 times their first area | 1.81 % | missed, and 1.84 % over the 40 seeds on the extraction |
+| 2 | as 1, with M1 and M2 at 2.2 times their first area | 1.63 % | taken back: the input loop fell to 44 degrees at fast_hot and 2 uA, and A1 lost its margin at fast_hot and 10 nA |
+| 3 | as 1, with the Ib sources at four times their area (8/110 um) | 1.70 % | kept |
+
+Larger input pairs and folding sources in A1 and A2 left the spread unchanged, so the spread comes from M1 and M2 and from Ib1 and Ib2.
 
 **Input loop at 54 degrees after the bias cut.** I + Ib1 now spans 23 times, and the crossover at 10 nA fell towards the lag zero. C_c was doubled to 10.8 pF in two units.
 
@@ -85,6 +93,8 @@ Figures in this section come from `signoff sim signoff/kimro.toml BENCH --corner
 **Restart level worse with the shorter pulse.** The channel bench at typ reads 0.134 mV with the 17 ns pulse, against 0.111 mV before, while the reset bench shows no change. The restart row stays open and is taken up with the reset switch's kick.
 
 ## Channel bench
+
+**Timestep too small at slow_cold.** The channel transient stopped at a comparator trip at 1 uA, at 270 to 340 us, first on the bias node between XRP and XRPC and then, on the extraction, with no node named. A 0.6 pF capacitor on NBIAS at the channel level and 1 pF on the bench's IREF pin did not cure it, and neither did gear of order 2, a looser reltol of 1e-3 or the default trapezoidal method. A shunt of 1 TOhm from every node (`rshunt=1e12`) lets the run go through, and adds under 1 pA at any node.
 
 **Counter dead after the first analysis.** ngspice cannot restart the Icarus simulation inside d_cosim, so after `reset` or a second `tran` the counter reported mismatched port counts and stayed at zero, and the sign-off voided the run. The channel bench now runs one transient that holds every case: the start from INT at 0.3 V, a reset pulse, a counter window at 1 uA and a step to 100 nA.
 
