@@ -72,6 +72,7 @@ The devices sit in rows of strips, one PCell each, with Metal2 tracks in the cha
 | M1C and M2C | interdigitated in pieces of two fingers, ABBAABBA |
 | A1 and A2 input pairs, A1 and A2 folding sources | one diffusion each, two fingers a side, ABBA around the shared node |
 | A1 and A2 NMOS mirrors, Ib1 and Ib2 sources | one diffusion each, the two stacks mirrored about their shared VSS or VDD contact |
+| Cascode load of the Ib cascodes (XP2) | in the row above the Ib sources, beside XC1 and XC2 |
 | Follower XF, XDNS | at the trunk end of A1's row, beside the N end of A1's mirror |
 | R_z, XCL, XUXS, A1's cascodes, XUNS, XDXS and the pull-down detector | two short rows of their own at the trunk end, above A1's row |
 | Pull-up detector | its NMOS in A1's row, its PMOS lined up above them |

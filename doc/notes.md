@@ -58,9 +58,9 @@ Figures in this section come from `signoff sim signoff/kimro.toml BENCH --corner
 
 **Loop bench refused the extraction.** XF (ng=2) and M3 (ng=12) extract as one device for each finger, and the bench expected exactly one follower and one gate on K. It now opens every finger of each, as long as they share model, channel nets and body.
 
-**Copied charge of the 2 uA pulse 0.53 to 0.58 % at fast_hot.** The schematic gives 0.43 %. Every net that reached more than one channel ran to the trunks at the right edge, so the detector nodes of the slew boost carried 85 to 125 fF each, several times their gate load. Hand runs of the extracted pulse deck (wide pulse only, fast_hot) with the wiring capacitors kept on a few nets at a time showed that the pull-down detector decides it: 47 fF on ZD alone added 0.08 % and 21 fF on ZN 0.04 %, while A2's wiring did not raise it. A net whose tracks can meet short of the trunks is now joined in place by a Metal3 jumper, and the pull-down detector sits in the short rows beside XDXS, with XDG, XDN and XKD next to A1's mirror. ZD and ZN now carry 12 and 22 fF, and the pulse bench reads 0.486 % at fast_hot. The margin to 0.5 % is thin, and a longer track on ZD or ZN can use it up.
+**Copied charge of the 2 uA pulse 0.53 to 0.58 % at fast_hot.** The schematic gives 0.43 %. Every net that reached more than one channel ran to the trunks at the right edge, so the detector nodes of the slew boost carried 85 to 125 fF each, several times their gate load. Hand runs of the extracted pulse deck (wide pulse only, fast_hot) with the wiring capacitors kept on a few nets at a time showed that the pull-down detector decides it: 47 fF on ZD alone added 0.08 % and 21 fF on ZN 0.04 %, while A2's wiring did not raise it. A net whose tracks can meet short of the trunks is now joined in place by a Metal3 jumper, and the pull-down detector sits in the short rows beside XDXS, with XDG, XDN and XKD next to A1's mirror. ZD and ZN now carry 12 and 22 fF, and the pulse bench reads 0.486 % at fast_hot. The margin to 0.5 % is thin, and a longer track on ZD or ZN can use it up. With the Ib sources at four times their area the bench reads 0.40 % on the extraction and 0.36 % on the schematic, with ZD and ZN unchanged.
 
-**Ratio spread over 40 seeds missed on the extraction.** The ratio_spread row read 1.84 to 2.02 % at 3 sigma on the extractions of the drawings tried, against 1.58 % on the schematic. Over 80 seeds the two agree (sigma of ratio_dev 0.605 % extracted, 0.573 % on the schematic, where 3 sigma is 1.79 %), so the drawing adds no mismatch. The extraction lists its devices in another order, and the same seeds then fall on other devices. The row rests on the design's margin against 1.8 %.
+**Ratio spread over 40 seeds missed on the extraction.** The ratio_spread row read 1.84 to 2.02 % at 3 sigma on the extractions of the drawings tried, against 1.58 % on the schematic. Over 80 seeds the two agree (sigma of ratio_dev 0.605 % extracted, 0.573 % on the schematic, where 3 sigma is 1.79 %), so the drawing adds no mismatch. The extraction lists its devices in another order, and the same seeds then fall on other devices. The row rests on the design's margin against 1.8 %. With the Ib sources at four times their area (twelve 8/9.17 um segments) the row reads 1.67 % on the extraction at typ, and the sigma of ratio_dev is 0.51 %. The longer Ib pair would have widened its row past the capacitor row, so the cascode load was moved to the row above.
 
 ## Conversion blocks
 
