@@ -8,8 +8,8 @@ Kimro channel, conversion and count
 .include counter_dig.sp
 .model counter_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/counter/kimro_counter.vvp"]
 
-* Give every node 1 TOhm to ground, under 1 pA at any node. Without it the
-* transient stopped with 'timestep too small' at a trip at slow_cold.
+* Give every node 1 TOhm to ground, under 1 pA at any node, to help the
+* run through the trips.
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * supply and reference

@@ -6,8 +6,8 @@ Kimro quiescent supply current at 10 nA
 .include ../netlist/channel.sp
 .include references.sp
 
-* Give every node 1 TOhm to ground, under 1 pA at any node. Without it the
-* transient stopped with 'timestep too small' at a trip at slow_cold.
+* Give every node 1 TOhm to ground, under 1 pA at any node, to help the
+* run through the trips.
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * channel supply, with the reference current drawn from it

@@ -59,9 +59,15 @@ XBUFN1 TRIP_N SECOND VSS VSS sg13_lv_nmos w=1u l=0.13u $ strong, threshold near 
 XBUFP2 TRIP TRIP_N VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the set gate and its wire
 XBUFN2 TRIP TRIP_N VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the set gate and its wire
 
-* wire loads
-CWFIRST FIRST VSS 3f $ wire load
-CWSECOND SECOND VSS 3f $ wire load
-CWTRIP TRIP VSS 10f $ wire load to the one-shot
+* Give every inner node its wire and junction load. With 3 fF on FIRST and
+* SECOND alone the channel transient stopped with 'timestep too small' at a
+* trip at slow_cold.
+CWTAIL TAIL VSS 10f
+CWDIODE DIODE VSS 5f
+CWFIRST FIRST VSS 10f
+CWSECOND SECOND VSS 10f
+CWHYST HYST VSS 5f
+CWTRIPN TRIP_N VSS 5f
+CWTRIP TRIP VSS 10f $ to the one-shot
 
 .ends kimro_comparator
