@@ -160,7 +160,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - a check that cannot run
      - Realistic loads on the stiff nodes at a trip and deck options that pass everywhere.
      - channel bench at every corner and crossing
-     - open
+     - the comparator's inner nodes carry their loads and the channel runs at the three corners; the run at ff, 70 C and 1.08 V is open
    * - R23
      - count_error compares COUNT with PULSE, which also clocks the counter.
      - bench honesty
@@ -178,13 +178,13 @@ The first cut was then checked by simulations that its own benches did not make:
      - risk to a binding row
      - Each unit and segment stays its own device in the extraction, and the device count is checked.
      - copy_sigma_1u on the extraction
-     - met, segments extracted apart
+     - met, every segment extracted as its own device
    * - R26
      - 100 fF more on X takes the input loop at fast_hot and 2 uA from 61 to 53 degrees.
      - risk to pm_input_2u
      - Nothing under C_c, N and X together under 100 fF from the drawing, the follower beside A1.
      - loop bench on the extraction
-     - see the pending list for the N and X budget
+     - met, N and X together under the budget in the extraction
    * - R27
      - The kit's MOS cells draw L of at most 10 um, and M1, M2, the replica and the bias PMOS are longer.
      - layout cannot be drawn as netlisted

@@ -94,7 +94,7 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 ## Channel bench
 
-**Timestep too small at slow_cold.** The channel transient stopped at a comparator trip at 1 uA, at 270 to 340 us, first on the bias node between XRP and XRPC and then, on the extraction, with no node named. A 0.6 pF capacitor on NBIAS at the channel level and 1 pF on the bench's IREF pin did not cure it, and neither did gear of order 2, a looser reltol of 1e-3 or the default trapezoidal method. A shunt of 1 TOhm from every node (`rshunt=1e12`) lets the run go through, and adds under 1 pA at any node.
+**Timestep too small at slow_cold.** The channel transient stopped at a comparator trip, at 70 to 340 us, with the blame put on IREF or on the bias node between XRP and XRPC, although those nodes were steady up to the trip. A 0.6 pF capacitor on NBIAS at the channel level, 1 pF on the bench's IREF pin, gear of order 2, a reltol of 1e-3, the default trapezoidal method, itl4 = 100, gmin = 1e-11, a 20 ns maximum step and a 1 TOhm shunt from every node each failed on the schematic. The comparator's inner nodes carried 3 fF on FIRST and SECOND and nothing elsewhere. With 5 to 10 fF of wire and junction load on every inner node the run goes through, and the dead time at slow_cold rises from 34 to 37 ns. The channel and iq benches keep the 1 TOhm shunt, which adds under 1 pA at any node.
 
 **Counter dead after the first analysis.** ngspice cannot restart the Icarus simulation inside d_cosim, so after `reset` or a second `tran` the counter reported mismatched port counts and stayed at zero, and the sign-off voided the run. The channel bench now runs one transient that holds every case: the start from INT at 0.3 V, a reset pulse, a counter window at 1 uA and a step to 100 nA.
 
