@@ -2,13 +2,13 @@
 .subckt kimro_amp_in IN VREF VC VPF VPC G RST_N VNA NB ZU ZN VDD VSS
 
 * input pair
-XA1 E IN S VSS sg13_lv_nmos w=4u l=4u $ weak inversion at 37 nA, gm near 1.1 uS
+XA1 E IN S VSS sg13_lv_nmos w=4u l=4u $ weak inversion at 37 nA, gm near 1.3 uS
 XA2 M VREF S VSS sg13_lv_nmos w=4u l=4u $ equal to XA1
 
 * folded cascode
-* Fold the pair into PMOS cascodes over a long NMOS mirror, so that N
-* swings from about 0.15 V to VDD less 0.2 V. G spans 0.14 to 0.47 V over
-* corners and current, and N sits a follower's VGS above it.
+* Fold the pair into PMOS cascodes over an NMOS mirror, so that N swings
+* from about 0.25 V to VDD less 0.2 V. G spans 0.14 to 0.47 V over corners
+* and current, and N sits a follower's VGS above it.
 XA3 E VPF VDD VDD sg13_lv_pmos w=6u l=4u $ 150 nA folding source, weak inversion for a low VDSAT
 XA4 M VPF VDD VDD sg13_lv_pmos w=6u l=4u $ equal to XA3
 XA6 P VPC E VDD sg13_lv_pmos w=8u l=1u $ cascode
@@ -35,8 +35,8 @@ XIP RST RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ reset inverter
 XIN RST RST_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ reset inverter
 
 * lag network on N
-* XRZ saturates once X rises above about 0.1 V, and without XCL the input loop
-* then settles into a limit cycle after power-up. XCL takes over near 0.2 V.
+* Clamp X near 0.2 V with XCL, which draws nothing at rest. A start-up left
+* X high enough for a limit cycle before the clamp was added.
 XCC1 N X cap_cmim w=60u l=60u $ C_c of 10.8 pF in two units puts the zero near 9 kHz, three times below the lowest crossover
 XCC2 N X cap_cmim w=60u l=60u
 XRZ X VC VSS kimro_lag_resistor $ R_z, strong inversion from VC, so it stays linear over +/-0.3 V
@@ -47,11 +47,11 @@ XF VDD N G VSS sg13_lv_nmos w=16u l=1u ng=2 $ weak inversion, so N sits only 0.2
 XK G VNA VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ 4 uA from the tail bias, weak inversion so that G may fall to 0.14 V
 
 * slew boost on G
-* Pull G directly while IN is more than about 25 mV off VREF, so that G
-* moves with the photodiode edge and N and C_c stay in their small-signal
-* range. Each detector is a pair whose mirror takes twice the current of
-* the other side, so it stays off until one side carries two thirds of its
-* tail. A pull-down at G makes the follower carry more and lowers G below N.
+* Pull G directly while IN is more than about 15 mV off VREF, so that G
+* moves with the photodiode edge. Each detector is a pair whose mirror takes
+* 1.5 times the current of the other side, so it stays off until one side
+* carries 60 % of its tail. A pull-down at G makes the follower carry more
+* and lowers G below N.
 XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion at 0.25 uA
 XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
 XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
@@ -69,9 +69,10 @@ XDO ZN ZD VDD VDD sg13_lv_pmos w=2u l=0.5u $ twice XDZ into the NMOS diode
 XDN ZN ZN VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode
 XDG G ZN VSS VSS sg13_lv_nmos w=10u l=0.5u $ pull-down, 10 uA at full excess
 
-* Move the charge of C_c straight across while IN is off VREF. N gains
-* what X loses, so R_z carries only the mismatch of the two and C_c takes
-* the level that G needs without a long tail through R_z.
+* Move N and the charge of C_c while IN is off VREF. On a rising edge N
+* gains what X loses, so C_c takes its new level without a long tail
+* through R_z. On a falling edge N loses more than X gains, and the rest
+* through R_z pulls N down at once.
 XDNS N ZN VSS VSS sg13_lv_nmos w=0.75u l=0.5u $ three quarters of XDN, 0.75 uA at full excess
 XDXS X ZD VDD VDD sg13_lv_pmos w=0.25u l=0.5u $ quarter of XDZ, 0.13 uA at full excess
 XUNS N ZU VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ half of XUZ, 0.25 uA at full excess

@@ -10,7 +10,7 @@ XB3 E VPF VDD VDD sg13_lv_pmos w=4u l=4u $ 100 nA folding source
 XB4 M VPF VDD VDD sg13_lv_pmos w=4u l=4u $ equal to XB3
 XB6 K VPC M VDD sg13_lv_pmos w=2u l=1u $ cascode
 XB7 P VPC E VDD sg13_lv_pmos w=2u l=1u $ equal to XB6
-XB9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 77 nA at rest, as in A1
+XB9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 77 nA at rest, strongly inverted as in A1
 XB9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
 XB9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
 XB10 K P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9
