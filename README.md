@@ -153,7 +153,7 @@ make channel
 make test
 ```
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. The channel bench is the long one, about 5 to 8 minutes a corner on a loaded machine.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. One whole CI run on eight cores, with two more simulations running beside it, took about 29 minutes: 44 s for the drawn core, and 1611 s for the channel configuration (881 s for the rows, 729 s for the planted faults). The channel bench is the long one, 870 to 942 s a corner on the extracted core in that run, so its time-out is 30 minutes. The other benches took 4 s (margins) to 98 s (pulse) a run.
 
 These make targets run records that CI leaves out. Their figures are in doc/crossings.md.
 

@@ -36,13 +36,13 @@ Three cases miss or fail:
 
 The frequency-ratio row (f(1 uA)/f(100 nA), 9.7 to 10.3) is judged without mismatch. Its mismatch budget is carried by the copy bench's ratio_dev, the 1 uA to 100 nA copy ratio against the input ratio, over the 40 fixed seeds at typ. `make worst-seeds` checks that budget on the whole channel. It runs the copy bench's 40 samples at typ and the nominal channel bench at typ and slow_cold, and then benches/worst_seeds.py picks the two seeds with the largest |ratio_dev|. The script reruns the channel deck of each corner with the kit's mismatch sections and that seed, measures it with the channel bench's own measurement script, and prints one line for each seed and corner. It fails when a sample, a run or a figure is missing. The runs are kept in build/worst_seeds.
 
-Every figure below comes from one `make worst-seeds` on the schematic core (`--schematic`). The deviation is taken from the nominal channel ratio of the same corner, 9.9014 at typ.
+Every figure below comes from one `make worst-seeds` on this revision, with the schematic core (`--schematic`). The deviation is taken from the nominal channel ratio of the same corner, 9.898 at typ and 9.907 at slow_cold.
 
-| Seed | ratio_dev, copy bench at typ | Channel ratio at typ | Deviation at typ | Channel ratio at slow_cold |
-|---|---|---|---|---|
-| 32 | -1.064 % | 9.803, within 9.7 to 10.3 | -0.99 % | failed, no figure |
-| 38 | +0.937 % | 9.991, within 9.7 to 10.3 | +0.90 % | failed, no figure |
+| Seed | ratio_dev, copy bench at typ | Channel ratio at typ | Deviation at typ | Channel ratio at slow_cold | Deviation at slow_cold |
+|---|---|---|---|---|---|
+| 35 | -1.371 % | 9.760, within 9.7 to 10.3 | -1.39 % | 9.759, within 9.7 to 10.3 | -1.49 % |
+| 25 | -1.247 % | 9.778, within 9.7 to 10.3 | -1.21 % | 9.782, within 9.7 to 10.3 | -1.27 % |
 
-These runs were made on an earlier revision, before the Ib sources were drawn at four times their area and before the comparator's inner nodes got their wire and junction loads, so they are to be repeated on this one. The deviation of the channel ratio at typ agrees with the copy bench's ratio_dev in sign and to within 0.08 % in size at both seeds. A seed therefore draws the core's devices alike in both decks, which place the core ahead of every other device.
+The deviation of the channel ratio at typ agrees with the copy bench's ratio_dev in sign and to within 0.04 % in size at both seeds, so a seed draws the core's devices alike in both decks, which place the core ahead of every other device. At slow_cold the deviation is 0.02 to 0.12 % larger.
 
-Every slow_cold channel transient of the run stopped with 'timestep too small' at a comparator trip (INT at 0.65 V) in the 1 uA part of the run. The nominal run stopped at 339.7 us on the bias node xdut.xcore.xbias.q1, and the runs at seeds 32 and 38 stopped at 298.4 us and 292.8 us on IREF. The nominal channel now runs through at slow_cold (results table of the README), but `make worst-seeds` has not been run again since, so the ratios at slow_cold at the two seeds are still not known.
+The target exited non-zero. Its copy run printed the row ratio_spread as missed on the schematic, at 1.89 % over the 40 seeds against 1.8 %, while the same row on the extracted core reads 1.67 % at typ in the sign-off. The seeds draw the schematic and the extraction differently because the extraction lists the devices in another order. Over 120 seeds the schematic reads 1.70 % (doc/notes.md), so the spread sits close to its budget either way.
