@@ -56,6 +56,8 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **Bias currents 15 % high.** 0.5 um wide PMOS sources on VP1 carried 0.29 uA for 0.25 uA, because of the narrow-width effect, and moved VREF and VB. Every VP1 source is now at least 2 um wide.
 
+**A lost loop under mismatch at fast_hot, not mended.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The cause is not found yet. A likely one is a detector held partly on by the offsets of A1 and of the detector pair against the 15 mV dead zone, which adds a high-gain path at 2 uA.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
