@@ -28,6 +28,11 @@ COUNT_READ_DELAY = 0.5
 # Treat count bits this close to VDD/2 as unknown (fraction of VDD)
 UNKNOWN_BAND = 0.1
 
+# Count a reset on INT when it comes within this of VTH and then returns
+# within this of VRST. The comparator trips a few mV either side of VTH, so
+# a strict crossing of VTH would miss resets.
+RESET_BAND = 0.02
+
 COUNT_BITS = 20
 MIN_EDGES_FOR_FREQUENCY = 3
 MIN_RESETS_FOR_COUNT = 10
@@ -117,6 +122,32 @@ def sample(time, values, moment):
     return values[low] + fraction * (values[high] - values[low])
 
 
+def int_resets(time, values, vth, vrst):
+    """Return the moments at which INT is reset, seen on INT alone.
+
+    A reset is a ramp that reaches VTH (within RESET_BAND) followed by a
+    return to VRST (within RESET_BAND). Its moment is the rising crossing of
+    the level halfway between them.
+    """
+    middle = (vth + vrst) / 2
+    low_seen = False
+    moment = None
+    resets = []
+    for k in range(1, len(values)):
+        level = values[k]
+        if level <= vth + RESET_BAND:
+            low_seen = True
+            moment = None
+        elif low_seen and moment is None and values[k - 1] < middle <= level:
+            fraction = (middle - values[k - 1]) / (level - values[k - 1])
+            moment = time[k - 1] + fraction * (time[k] - time[k - 1])
+        if moment is not None and level >= vrst - RESET_BAND:
+            resets.append(moment)
+            low_seen = False
+            moment = None
+    return resets
+
+
 def mean_frequency(rising, label):
     if len(rising) < MIN_EDGES_FOR_FREQUENCY:
         note(f"{label}: {len(rising)} PULSE rising edge(s), "
@@ -147,7 +178,7 @@ def read_count(waves, vdd, moment):
     return count
 
 
-def measure(folder, vdd, vrst, clock_period, window_cycles, step_time, settle_time):
+def measure(folder, vdd, vth, vrst, clock_period, window_cycles, step_time, settle_time):
     figures = {}
     threshold = vdd / 2
     count_columns = [f"v(c{bit})" for bit in range(COUNT_BITS)]
@@ -197,14 +228,17 @@ def measure(folder, vdd, vrst, clock_period, window_cycles, step_time, settle_ti
     else:
         note("ratio: needs both frequencies")
 
-    # Compare the count with the resets in the window after the last release
+    # Compare the count with the resets that INT shows in the window after
+    # the last release. PULSE also clocks the counter, so a fault on PULSE
+    # must not reach both sides.
+    resets_on_int = int_resets(time, waves["v(int)"], vth, vrst)
     valid_rising, _ = crossings(time, waves["v(valid)"], threshold)
     valid_rising = [moment for moment in valid_rising if moment > releases[-1]]
     window = window_cycles * clock_period
     if valid_rising:
         window_end = valid_rising[0] - SYNC_LATENCY_CYCLES * clock_period
         window_start = window_end - window
-        resets = sum(1 for moment in rising if window_start < moment <= window_end)
+        resets = sum(1 for moment in resets_on_int if window_start < moment <= window_end)
         figures["resets_in_window"] = resets
         count = read_count(waves, vdd, valid_rising[0] + COUNT_READ_DELAY * clock_period)
         if count is not None:
@@ -248,6 +282,7 @@ def measure(folder, vdd, vrst, clock_period, window_cycles, step_time, settle_ti
 
 def main():
     parser = argparse.ArgumentParser(description="Measure the Kimro channel runs.")
+    parser.add_argument("--vth", type=float, required=True, help="comparator threshold (V)")
     parser.add_argument("--vrst", type=float, required=True, help="reset level (V)")
     parser.add_argument("--clk-period", type=float, required=True, help="CLK period (s)")
     parser.add_argument("--window-cycles", type=int, required=True,
@@ -272,13 +307,13 @@ def main():
         note(f"error: SIGNOFF_VDD is not a number: {supply}")
         return 2
     if (vdd <= 0 or arguments.clk_period <= 0 or arguments.window_cycles <= 0
-            or arguments.settle_time < 0):
+            or arguments.settle_time < 0 or not 0 < arguments.vth < arguments.vrst):
         note("error: VDD, the clock period and the window must be positive, "
-             "and the settling time not negative")
+             "the settling time not negative, and VTH between 0 and VRST")
         return 2
 
     try:
-        figures = measure(folder, vdd, arguments.vrst, arguments.clk_period,
+        figures = measure(folder, vdd, arguments.vth, arguments.vrst, arguments.clk_period,
                           arguments.window_cycles, arguments.step_time,
                           arguments.settle_time)
     except InputError as error:

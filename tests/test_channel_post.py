@@ -73,13 +73,15 @@ def pulse_points(rises, widths):
     return points
 
 
-def int_points(start, rises, widths, restarts_mv):
-    """Breakpoints of INT, each ramp starting at VRST minus the restart error."""
+def int_points(start, rises, widths, restarts_mv, short_ramp=None):
+    """Breakpoints of INT, each ramp starting at VRST minus the restart error.
+    The ramp ending at short_ramp stops 50 mV above VTH."""
     points = [(0.0, start)]
     for rise, width, restart in zip(rises, widths, restarts_mv):
         level = VRST - restart * 1e-3
         fall = rise + width
-        points += [(rise, VTH), (rise + 10 * NS, level), (fall, level)]
+        bottom = VTH + 0.05 if short_ramp and abs(rise - short_ramp) < NS else VTH
+        points += [(rise, bottom), (rise + 10 * NS, level), (fall, level)]
     return points
 
 
@@ -131,8 +133,10 @@ def count_signals(count, valid_rise=VALID_RISE):
 
 def make_run(folder, widths=None, restarts_mv=None, count=RESETS_IN_WINDOW,
              strong_period=STRONG_PERIOD, weak_pulses=WEAK_PULSES, low_pulses=4,
-             valid_rise=VALID_RISE, low_first=LOW_FIRST, low_width=20 * NS):
-    """Write chan.txt with known answers."""
+             valid_rise=VALID_RISE, low_first=LOW_FIRST, low_width=20 * NS,
+             glitch=None, short_ramp=None):
+    """Write chan.txt with known answers. glitch adds a PULSE with no reset
+    on INT."""
     low = [low_first + k * LOW_PERIOD for k in range(low_pulses)]
     strong = strong_rises(strong_period)
     weak = [WEAK_FIRST + k * WEAK_PERIOD for k in range(weak_pulses)]
@@ -143,8 +147,11 @@ def make_run(folder, widths=None, restarts_mv=None, count=RESETS_IN_WINDOW,
     rises = low + weak + strong
     all_widths = [low_width] * len(low) + [20 * NS] * len(weak) + widths
     all_restarts = [0.0] * len(low) + [0.0] * len(weak) + restarts_mv
-    signals = {"v(int)": int_points(0.3, rises, all_widths, all_restarts),
-               "v(pulse)": pulse_points(rises, all_widths),
+    pulses = sorted(rises + ([glitch] if glitch else []))
+    pulse_widths = [all_widths[rises.index(rise)] if rise in rises else 20 * NS
+                    for rise in pulses]
+    signals = {"v(int)": int_points(0.3, rises, all_widths, all_restarts, short_ramp),
+               "v(pulse)": pulse_points(pulses, pulse_widths),
                "v(rst_n)": reset_points()}
     signals.update(count_signals(count, valid_rise))
     write_waves(folder / "chan.txt", END, signals)
@@ -155,7 +162,7 @@ def run_post(folder, drop=(), step_time=STEP_TIME):
     for name in drop:
         environment.pop(name, None)
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--vrst", str(VRST),
+        [sys.executable, str(SCRIPT), "--vth", str(VTH), "--vrst", str(VRST),
          "--clk-period", str(CLOCK_PERIOD), "--window-cycles", str(WINDOW_CYCLES),
          "--step-time", str(step_time), "--settle-time", str(SETTLE_TIME)],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
@@ -217,6 +224,25 @@ def test_latency_of_two_cycles(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["resets_in_window"] == RESETS_IN_WINDOW + 1
     assert figures["count_error"] == 0
+
+
+def test_count_error_from_int_not_pulse(tmp_path):
+    # A PULSE glitch at 300.5 us, inside the window, with no reset on INT.
+    # The counter counts it, so the count error must show it.
+    make_run(tmp_path, count=RESETS_IN_WINDOW + 1, glitch=300.5 * US)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["resets_in_window"] == RESETS_IN_WINDOW
+    assert figures["count_error"] == 1
+
+
+def test_ramp_short_of_vth_is_no_reset(tmp_path):
+    # The ramp ending at 302 us stops at 0.7 V, 50 mV above VTH
+    make_run(tmp_path, short_ramp=302 * US)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["resets_in_window"] == RESETS_IN_WINDOW - 1
+    assert figures["count_error"] == 1
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
