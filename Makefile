@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
+.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds linearity clean
 
 all: counter
 
@@ -88,6 +88,14 @@ worst-seeds: counter
 	$(SIGNOFF) sim signoff/kimro.toml channel --corner typ,slow_cold --schematic -j 2 || status=1; \
 	$(PYTHON) benches/worst_seeds.py || status=1; \
 	exit $$status
+
+# Full linearity sweep on the model at every corner
+# The model bench extracts each corner's parameters from its block runs, and
+# the sweep reuses them. doc/linearity.md is written even when a corner misses
+# the limit, and the target fails after.
+linearity: counter layout
+	$(SIGNOFF) sim signoff/kimro.toml model --corner typ,slow_cold,fast_hot -j 3
+	$(PYTHON) benches/linearity.py --points 200 --output doc/linearity.md
 
 # Plots for the documents, generated from fresh channel and pulse runs
 plots: channel
