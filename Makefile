@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
+.PHONY: all counter counter-bench channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
 
 all: counter
 
@@ -31,6 +31,10 @@ layout-plot: layout
 # Main job: the channel at 1 uA, typical corner
 channel: counter layout
 	$(SIGNOFF) sim signoff/kimro.toml channel --corner typ
+
+# Counter bench and reset test in Icarus, against the model's pulses
+counter-bench:
+	$(SIGNOFF) sim signoff/kimro.toml counter --corner typ
 
 # Conversion blocks alone against a bench current sink
 reset:

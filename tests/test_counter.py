@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 MODEL = ROOT / "model" / "kimro_model.sv"
 SWEEP = ROOT / "benches" / "model_sweep_tb.sv"
 STEP = CASES / "model_step_tb.sv"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import counter  # noqa: E402
+from counter import BenchError  # noqa: E402
 
 POINT = re.compile(r"^point current_a=(\S+) frequency_hz=(\S+)$")
 
@@ -169,3 +174,78 @@ def test_garbled_current_fails(build):
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "points =" not in run.stdout
+
+
+# Command bench: reading the testbench output
+
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+def test_known_failures_read():
+    assert counter.finish_run(0, log("counter_known.log"), "failures") == 3
+
+
+def test_known_unknown_outputs_read():
+    assert counter.finish_run(0, log("counter_reset_known.log"), "unknown_outputs") == 2
+
+
+def test_missing_final_line_fails():
+    with pytest.raises(BenchError, match="missing"):
+        counter.finish_run(0, log("counter_missing.log"), "failures")
+
+
+def test_garbled_final_line_fails():
+    with pytest.raises(BenchError, match="garbled"):
+        counter.finish_run(0, log("counter_garbled.log"), "failures")
+
+
+def test_other_figure_is_not_read():
+    with pytest.raises(BenchError, match="missing"):
+        counter.finish_run(0, log("counter_known.log"), "unknown_outputs")
+
+
+def test_nonzero_exit_fails_whatever_it_printed():
+    with pytest.raises(BenchError, match="status 1"):
+        counter.finish_run(1, log("counter_known.log"), "failures")
+
+
+def test_run_reads_final_line_of_process(tmp_path):
+    script = f"import sys; sys.stdout.write(open({str(CASES / 'counter_known.log')!r}).read())"
+    assert counter.run_bench([sys.executable, "-c", script], tmp_path / "run.log", "failures") == 3
+    assert (tmp_path / "run.log").read_text() == log("counter_known.log")
+
+
+def test_run_that_exits_nonzero_fails(tmp_path):
+    script = "print('failures = 0'); raise SystemExit(1)"
+    with pytest.raises(BenchError, match="status 1"):
+        counter.run_bench([sys.executable, "-c", script], tmp_path / "run.log", "failures")
+
+
+def test_nominal_plusargs_name_every_parameter():
+    plusargs = counter.read_plusargs(CASES / "model_nominal.args")
+    assert sorted(arg[1:].split("=")[0] for arg in plusargs) == sorted(IDEAL)
+
+
+def test_garbled_plusargs_fail():
+    with pytest.raises(BenchError, match=":3: 'offset_a=0'"):
+        counter.read_plusargs(CASES / "counter_garbled.args")
+
+
+def test_fatal_testbench_prints_no_figure(tmp_path, monkeypatch, capsys):
+    bench = tmp_path / "fatal_tb.sv"
+    bench.write_text("module fatal_tb;\n    initial begin\n        $display(\"failures = 0\");\n"
+                     "        $fatal(1, \"stopped\");\n    end\nendmodule\n")
+    monkeypatch.setattr(counter, "SOURCES", [])
+    monkeypatch.setattr(counter, "RUNS", [("fatal_tb", bench, "failures")])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert counter.main(["counter.py", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_failed_compile_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(counter, "SOURCES", [tmp_path / "missing.sv"])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert counter.main(["counter.py", str(tmp_path / "run")]) == 1
+    assert capsys.readouterr().out == ""

@@ -51,7 +51,7 @@ RST_N must be held low for at least 50 us after the supply and IREF settle. The 
 
 ## Results
 
-Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this revision. Rows that list the core simulate the extraction of the drawn core (extracted). The margins and reset benches simulate the schematic, and the channel, iq and startup benches simulate the extracted core with the conversion blocks as schematics (extracted core). Where a row is taken at VOUT of 0.65 and 0.95 V, the worse figure is given. The model, counter-bench and flow rows have no bench yet and are listed in signoff/pending.
+Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this revision. Rows that list the core simulate the extraction of the drawn core (extracted). The margins and reset benches simulate the schematic, and the channel, iq and startup benches simulate the extracted core with the conversion blocks as schematics (extracted core). Where a row is taken at VOUT of 0.65 and 0.95 V, the worse figure is given. The model and flow rows have no bench yet and are listed in signoff/pending. The counter rows are logic runs in Icarus, judged at typ only.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -83,6 +83,8 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 | Saturation margin, M1C and M2C | 0 or more | 46.0 mV | 63.1 mV | 23.0 mV | margins | schematic |
 | Saturation margin, Ib sources and cascodes | 0 or more | 42.9 mV | 55.8 mV | 28.4 mV | margins | schematic |
 | Dead time at the 1 uA ramp | 40 ns or less | 28.0 ns | 37.1 ns | 23.3 ns | reset | schematic |
+| Counter bench failures against the model's pulses | 0 | 0 | typ only | typ only | counter | RTL and model |
+| Unknown counter outputs after reset | 0 | 0 | typ only | typ only | counter | RTL and model |
 | Copy error at 1 nA (stretch) | within 2 % | 0.106 % | -0.107 % | 1.63 % | copy | extracted |
 | Copy error within 0.1 % (stretch) | within 0.1 % | met | met | 0.179 % at 10 nA, missed | copy | extracted |
 
@@ -99,6 +101,69 @@ The plot shows the current into IN, the copy into INT and the photodiode node ov
 The plot shows INT and PULSE over the channel bench at typ, on the extracted core. It starts from INT at 0.3 V, runs at 100 nA, and steps to 1 uA at 220 us. It is made by doc/plots/plot_channel.py with `make plots`.
 
 Figures at the crossings of the supply and temperature ranges, and of transistors against passives, are in doc/crossings.md, with the channel at the worst mismatch seeds.
+
+## Model
+
+model/kimro_model.sv is a real-number SystemVerilog model of the conversion from the current into IN to PULSE. The mirror's copy and the integrator's leakage discharge C_int, so INT follows
+
+    copy = gain * I_IN + offset_a
+    leakage(V) = leak_a + leak_a_per_v * (vrst - V)
+    C_int dV/dt = -(copy + leakage(V))
+
+from the restart level vrst - restart_v down to the trip level vth - hyst_v/2. With u(V) = copy + leakage(V) and k = leak_a_per_v, the ramp takes
+
+    t_ramp = C_int (V_start - V_trip) / u          for k = 0
+    t_ramp = (C_int / k) ln(u(V_trip) / u(V_start))  otherwise
+
+and the period is t_ramp + dead_s. PULSE rises dead_s - pulse_s after the trip and falls when the reset switch opens, dead_s after the trip, and the next ramp starts there. The model computes each trip in closed form and schedules it, so its time resolution is the 1 fs of its timescale. When the photocurrent changes during a ramp, INT is moved to its value at that instant and the trip is rescheduled. Where u is not positive over the whole ramp, INT never reaches the trip level and no pulse follows. While RST_N is low, INT is held at vrst and PULSE is low.
+
+Every parameter is read at run time from a plusarg, and a missing or unreadable one stops the simulation with a fatal error that names it. So does a restart level at or below the release level vth + hyst_v/2, where the comparator would never release.
+
+| Plusarg | Unit | Meaning |
+|---|---|---|
+| gain | | copy gain |
+| offset_a | A | copy offset |
+| leak_a | A | current drawn from INT besides the copy, with INT at VRST (positive discharges INT) |
+| leak_a_per_v | A/V | slope of that leakage with VRST - INT |
+| vth | V | comparator threshold, the centre of its hysteresis |
+| hyst_v | V | hysteresis, trip at vth - hyst_v/2 falling and release at vth + hyst_v/2 rising |
+| dead_s | s | time from the trip to the opening of the reset switch |
+| pulse_s | s | PULSE width, at most dead_s |
+| cint_f | F | integration capacitance |
+| vrst | V | reset level |
+| restart_v | V | VRST minus INT just after the switch opens |
+
+benches/model_sweep_tb.sv runs the model over a list of currents. It takes the eleven plusargs, +currents= with a file of currents in A (one a line, # comments and blank lines ignored), +skip= (pulses skipped after release, 2 by default) and +periods= (periods timed, 10 by default). For each current it holds RST_N low for 1 us, releases it and prints `point current_a=... frequency_hz=...`, and it ends with `points = N`. Each wait for a pulse is bounded at 1000 ideal periods, C_int (vrst - vth) / I, of simulation time. A missed pulse prints `error: no pulse at current ...` and stops the run with $fatal, which makes vvp exit with status 1. You run it with
+
+```
+iverilog -g2012 -o sweep.vvp model/kimro_model.sv benches/model_sweep_tb.sv
+vvp -n sweep.vvp $(grep -v '^#' tests/cases/model_nominal.args) +currents=currents.txt
+```
+
+The nominal plusargs in tests/cases/model_nominal.args are a round set for the logic benches (no leakage, 10 mV of hysteresis, 30 ns of dead time, a 20 ns pulse, 20 pF) and come from no corner.
+
+## Counter bench
+
+`make counter-bench` runs benches/counter.py through `signoff sim`. It compiles rtl/kimro_counter.sv with the model and each testbench from the working tree, runs both in vvp with the nominal plusargs, and prints `failures = N` and `unknown_outputs = N`. A figure is printed only when its run exited with status 0 and its final line was read, and the script exits non-zero otherwise.
+
+benches/counter_tb.sv drives the counter's PULSE with the model's pulses and with directed pulses of its own. It predicts COUNT and VALID cycle by cycle from its own view of the PULSE and CLK edges. That prediction models the toggle flop, the three-flop synchroniser (a toggle sampled on one CLK edge is counted two edges later), the two-edge reset release and the window of 2^(8+4 WIN) cycles with WIN taken on its first edge. Two PULSE edges within one CLK cycle cancel in the toggle, and the prediction does the same. Half a cycle after every CLK edge the bench compares COUNT and VALID with the prediction. It also measures each window's length in CLK cycles between the edges at which the counter's outputs change, wherever both ends of the window change them. Each window gets a directed pulse that is counted in its last cycle and one that is counted in the next window's first cycle, each from 1 fs to 2 ns before or after a CLK edge, and every second window gets two more, so that consecutive counts differ. CLK edges are offset by 123.457 ps from the 10 ns grid on which the model's pulses fall with round parameters, and the bench counts a PULSE edge on a CLK edge as a failure, because the expected count would be undecided.
+
+| Part of the run | WIN | Photocurrent | Windows checked |
+|---|---|---|---|
+| from reset | 0 | 1 uA | 4 |
+| WIN changed to 1 in mid-window, then back to 0 in mid-window | 0, 1, 0 | 2 uA | 5 (one of WIN 1) |
+| reset in mid-window | 1 | 100 nA | 3 |
+| reset, WIN changed to 3 in the second window and to 0 in the WIN 3 window | 2, 3, 0 | 10 nA, then 1 uA, then 2 uA | 6 (two of WIN 2, one of WIN 3) |
+
+benches/counter_reset_tb.sv asserts RST_N in a procedure at time zero with CLK stopped, checks COUNT and VALID once at 1 us, starts CLK under reset, releases reset, and asserts it again in mid-count for 5 cycles. It counts every X or Z on COUNT or VALID, 10 ns after every CLK edge and just after the mid-count reset.
+
+| Figure | Result |
+|---|---|
+| failures | 0, over 18 windows (11 of WIN 0, 4 of WIN 1, 2 of WIN 2, 1 of WIN 3), every length measured |
+| unknown_outputs | 0, over 1400 checks |
+| counter_short_window fault (every window one cycle short) | 43 failures, the first at the end of the first window (255 cycles measured against 256) |
+
+These figures were printed by `signoff sim signoff/kimro.toml counter --corner typ`, which took 18 s, most of it the WIN 3 window (2^20 cycles, 524 ms of simulated time). The fault figure comes from the same script run by hand on a copy of the project with tests/faults/counter_short_window.patch applied.
 
 ## Layout
 
@@ -139,7 +204,7 @@ You need these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 |---|---|
 | signoff | the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending |
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
-| Icarus Verilog 13 (iverilog, with ngspice's ivlng) | the counter inside the channel bench |
+| Icarus Verilog 13 (iverilog, with ngspice's ivlng) | the counter inside the channel bench, the model and the counter bench |
 | KLayout with its Python | drawing the core |
 | Python 3 with pytest | the loop bench, the channel measurement, the worst-seed runs and their tests |
 | matplotlib | the plots (`make plots` installs it when it is missing) |
@@ -170,11 +235,12 @@ These make targets run records that CI leaves out. Their figures are in doc/cros
 |---|---|
 | netlist/ | one hand-written subcircuit a block: mirror, amp_in, amp_out, bias, core, integrator, comparator, oneshot, channel, and the series stacks of the long devices |
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), and the loop bench (loop.py with loop_netlist.py) |
+| model/kimro_model.sv | the real-number model of the conversion |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the model's sweep testbench, and the counter bench and reset test with their script (counter.py) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configuration of the passives crossings, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench and the worst-seed runs with their cases, and the planted faults |
+| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model and the counter script with their cases, and the planted faults |
 | doc/ | the design review, the design notes, the record of runs outside CI, and the plots |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the results table.
