@@ -72,13 +72,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - counter bench cannot judge
      - The bench predicts counts cycle by cycle with the synchroniser's latency, checks the window length for each WIN, and sends pulses in a window's first and last cycle. WIN is taken at a window's start.
      - counter bench and its planted short-window patch
-     - open, the counter bench is not built yet
+     - built, 0 failures (signoff sim, typ), and 43 from the short-window patch in a hand run on a copy of the project
    * - R11
      - A window of 2^(8+3 WIN) cycles gives 65.5 ms at WIN = 3, not the 1.05 s the port table promised.
      - counter bench can fail
      - The window is 2^(8+4 WIN) cycles (128 us, 2.05 ms, 32.8 ms, 524 ms at 2 MHz).
      - counter bench at every WIN
-     - RTL built, bench open
+     - built, windows measured at 256, 4096, 65536 and 1048576 cycles (signoff sim, typ)
    * - R12
      - A fault planted in the mirror netlist is not seen once the rows simulate the extracted core.
      - fault not caught

@@ -161,7 +161,7 @@ benches/counter_reset_tb.sv asserts RST_N in a procedure at time zero with CLK s
 |---|---|
 | failures | 0, over 18 windows (11 of WIN 0, 4 of WIN 1, 2 of WIN 2, 1 of WIN 3), every length measured |
 | unknown_outputs | 0, over 1400 checks |
-| counter_short_window fault (every window one cycle short) | 43 failures, the first at the end of the first window (255 cycles measured against 256) |
+| counter_short_window fault (every window one cycle short) | 43 failures, among them every measured window one cycle short at every WIN (255, 4095, 65535 and 1048575 cycles) |
 
 These figures were printed by `signoff sim signoff/kimro.toml counter --corner typ`, which took 18 s, most of it the WIN 3 window (2^20 cycles, 524 ms of simulated time). The fault figure comes from the same script run by hand on a copy of the project with tests/faults/counter_short_window.patch applied.
 
