@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
+.PHONY: all counter channel reset flow test signoff setup plots layout layout-plot crossings worst-seeds clean
 
 all: counter
 
@@ -35,6 +35,10 @@ channel: counter layout
 # Conversion blocks alone against a bench current sink
 reset:
 	$(SIGNOFF) sim signoff/kimro.toml reset --corner typ
+
+# Counter through the stock flow, timed at the slow and fast Liberty corners
+flow:
+	$(SIGNOFF) sim signoff/kimro.toml flow --corner typ
 
 # Project tests
 setup:

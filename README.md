@@ -51,7 +51,7 @@ RST_N must be held low for at least 50 us after the supply and IREF settle. The 
 
 ## Results
 
-Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this revision. Rows that list the core simulate the extraction of the drawn core (extracted). The margins and reset benches simulate the schematic, and the channel, iq and startup benches simulate the extracted core with the conversion blocks as schematics (extracted core). Where a row is taken at VOUT of 0.65 and 0.95 V, the worse figure is given. The model, counter-bench and flow rows have no bench yet and are listed in signoff/pending.
+Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this revision. Rows that list the core simulate the extraction of the drawn core (extracted). The margins and reset benches simulate the schematic, and the channel, iq and startup benches simulate the extracted core with the conversion blocks as schematics (extracted core). Where a row is taken at VOUT of 0.65 and 0.95 V, the worse figure is given. The model and counter-bench rows have no bench yet and are listed in signoff/pending. The counter's flow rows are under Counter flow.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -131,6 +131,26 @@ Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are la
 
 The picture is generated from build/layout/kimro_core.gds by layout/plot_core.py with `make layout-plot`.
 
+## Counter flow
+
+The counter is placed and routed by the stock OpenROAD flow (ORFS) for ihp-sg13g2 with the sg13g2_stdcell cells. flow/config.mk holds the settings and flow/constraint.sdc the constraints. CLK is a 500 ns clock, and PULSE is a clock of its own, 2000 ns with a 15 ns high phase, asynchronous to CLK because the toggle reaches the CLK domain only through its synchroniser. RST_N, WIN, COUNT and VALID are given 100 ns of the CLK period for the logic outside the block, and every cell and net delay is derated by 5 % early and late. The flow repairs against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once with 0.1 ns of setup and hold margin, and repairs again after the clock tree in flow/post_cts.tcl, which reads the SDC on the built tree. The tree's leaves drive at most 8 flops, because the cells' fanout limit of 8 binds the clock too. The counter's 69 flops sit in a core at 30 % utilisation.
+
+The flow bench, benches/flow.py, runs the flow on two threads into its own run folder under build/. It then times the routed netlist with its extracted parasitics in OpenSTA (benches/flow_sta.tcl), once for each corner with only that corner's Liberty loaded, and reads the final violation count of the detailed router. A failed stage, a missing report, a line it can't read, a driven net without parasitics or a design with no timed path stops it with an error. You run it with:
+
+```
+make flow
+```
+
+| Row | Limit | Figure |
+|---|---|---|
+| Setup slack, slow corner, 5 % derate | 0 ns or more | 398.99 ns |
+| Setup slack, fast corner, 5 % derate | 0 ns or more | 399.58 ns |
+| Hold slack, slow corner, 5 % derate | 0 ns or more | 0.273 ns |
+| Hold slack, fast corner, 5 % derate | 0 ns or more | 0.115 ns |
+| Violations after detailed routing | 0 | 0 |
+
+The figures were printed by `signoff sim signoff/kimro.toml flow --corner typ` on the sources of this revision, in a run that took 2 min 11 s. The setup slack is set by the 100 ns output budget of COUNT, and the hold slack at the fast corner by the shift between synchroniser flops. Setup and hold include the recovery and removal checks of the asynchronous resets. The flow and the bench read the Liberty files that ORFS ships for the platform. The kit's own copies are a later revision with other timing tables and were not used. The flow's `make lvs` fails as installed, so the layout's LVS is not run here.
+
 ## Tools
 
 You need these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
@@ -141,7 +161,8 @@ You need these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, with ngspice's ivlng) | the counter inside the channel bench |
 | KLayout with its Python | drawing the core |
-| Python 3 with pytest | the loop bench, the channel measurement, the worst-seed runs and their tests |
+| Python 3 with pytest | the loop bench, the channel measurement, the worst-seed runs, the flow bench and their tests |
+| OpenROAD flow scripts with Yosys, OpenROAD and OpenSTA, under `$FLOW_HOME` | the counter flow |
 | matplotlib | the plots (`make plots` installs it when it is missing) |
 
 ## Running
@@ -170,11 +191,12 @@ These make targets run records that CI leaves out. Their figures are in doc/cros
 |---|---|
 | netlist/ | one hand-written subcircuit a block: mirror, amp_in, amp_out, bias, core, integrator, comparator, oneshot, channel, and the series stacks of the long devices |
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), and the loop bench (loop.py with loop_netlist.py) |
+| flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configuration of the passives crossings, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench and the worst-seed runs with their cases, and the planted faults |
+| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs and the flow bench's report reading with their cases, and the planted faults |
 | doc/ | the design review, the design notes, the record of runs outside CI, and the plots |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the results table.
