@@ -149,7 +149,7 @@ make flow
 | Hold slack, fast corner, 5 % derate | 0 ns or more | 0.115 ns |
 | Violations after detailed routing | 0 | 0 |
 
-The figures were printed by `signoff sim signoff/kimro.toml flow --corner typ` on the sources of this revision, in a run that took 2 min 11 s. The setup slack is set by the 100 ns output budget of COUNT, and the hold slack at the fast corner by the shift between synchroniser flops. Setup and hold include the recovery and removal checks of the asynchronous resets. The flow and the bench read the Liberty files that ORFS ships for the platform. The kit's own copies are a later revision with other timing tables and were not used. The flow's `make lvs` fails as installed, so the layout's LVS is not run here.
+The figures were printed by `signoff sim signoff/kimro.toml flow --corner typ` on the sources of this revision. Two such runs gave the same figures and took 2 min 11 s and 2 min 33 s on a shared machine. The setup slack is set by the 100 ns output budget of COUNT, and the hold slack at the fast corner by the shift between synchroniser flops. Setup and hold include the recovery and removal checks of the asynchronous resets. The flow and the bench read the Liberty files that ORFS ships for the platform. The kit's own copies are a later revision with other timing tables and were not used. The flow's `make lvs` fails as installed, so the layout's LVS is not run here.
 
 ## Tools
 
