@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter counter-bench channel reset test signoff setup plots layout layout-plot crossings worst-seeds linearity clean
+.PHONY: all counter counter-bench channel reset flow test signoff setup plots layout layout-plot crossings worst-seeds linearity clean
 
 all: counter
 
@@ -39,6 +39,10 @@ counter-bench:
 # Conversion blocks alone against a bench current sink
 reset:
 	$(SIGNOFF) sim signoff/kimro.toml reset --corner typ
+
+# Counter through the stock flow, timed at the slow and fast Liberty corners
+flow:
+	$(SIGNOFF) sim signoff/kimro.toml flow --corner typ
 
 # Project tests
 setup:
