@@ -62,6 +62,8 @@ foreach ipd 1n 10n 100n 300n 1u 2u
   if $ipd eq 1u
     set iin_1u = "$&iin"
     set iout_1u = "$&iout"
+    let in_y2_uv = 1e6*(v(in)-v(xcore.y2))
+    print in_y2_uv
   end
   if $ipd eq 2u
     set vin_2u = "$&v(in)"

@@ -122,7 +122,8 @@ def fit_leakage(points, vrst):
 
 
 def conversion_parameters(rows):
-    """Mean dead time, pulse width, restart level, C_int and VRST over the cycles."""
+    """Mean dead time, pulse width, restart level, C_int and VRST over the cycles.
+    C_int here holds the integrator, the comparator input and the wire."""
     columns = list(zip(*rows))
     _, dead, width, restart, slope, reset_level = (sum(column) / len(column) for column in columns)
     if not (dead > 0 and width > 0 and slope > 0):
@@ -134,10 +135,12 @@ def conversion_parameters(rows):
 
 def extract(directory, vdd):
     """Simulate the blocks at this corner and return the model parameters."""
-    say("copy gain and offset of the core")
-    copy = tagged_rows(simulate("model_copy.sp", directory), "copy_point", 2, COPY_POINTS,
-                       "model_copy")
-    gain, offset = fit_copy(copy)
+    say("copy gain, offset and output capacitance of the core")
+    copy_log = simulate("model_copy.sp", directory)
+    gain, offset = fit_copy(tagged_rows(copy_log, "copy_point", 2, COPY_POINTS, "model_copy"))
+    core_load = tagged_rows(copy_log, "output_load", 1, 1, "model_copy")[0][0]
+    if not 0 < core_load < 10e-12:
+        raise BenchError(f"core output and wire capacitance of {core_load:g} F is not plausible")
 
     say("conversion blocks at 1 uA, first the comparator's trip levels")
     falling, rising = tagged_rows(simulate("model_comparator.sp", directory), "trip_levels",
@@ -161,7 +164,8 @@ def extract(directory, vdd):
                   "leak_a_per_v": leak_a_per_v, "vth": (falling + rising) / 2,
                   "hyst_v": rising - falling}
     parameters.update(timing)
-    return parameters
+    parameters["cint_f"] += core_load
+    return parameters, core_load
 
 
 def channel_frequency(directory, vdd):
@@ -183,6 +187,7 @@ def plusargs(parameters):
 
 def run_model(parameters, currents, directory, name="sweep"):
     """Reset frequency of the model at each current."""
+    directory = Path(directory).resolve()
     executable = directory / f"{name}.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(executable)] + [
         str(source) for source in MODEL_SOURCES]
@@ -295,7 +300,7 @@ def run():
         f'sim_args=["{ROOT / "build" / "counter" / "kimro_counter.vvp"}"]\n')
 
     # Extract, then run the model
-    parameters = extract(directory, vdd)
+    parameters, core_load = extract(directory, vdd)
     write_parameters(parameters, directory / "model_parameters.args")
     for name in PARAMETERS:
         say(f"{name} = {parameters[name]:.6g}")
@@ -319,6 +324,7 @@ def run():
         ("dead_ns", parameters["dead_s"] * 1e9),
         ("pulse_ns", parameters["pulse_s"] * 1e9),
         ("cint_pf", parameters["cint_f"] * 1e12),
+        ("core_load_ff", core_load * 1e15),
         ("restart_mv", parameters["restart_v"] * 1e3),
     ]
     for name, value in figures:

@@ -45,18 +45,18 @@ set numdgt=10
 save v(in) v(pulse)
 tran 2n 90u 0 50n
 
-* Time the third to eleventh PULSE rising edges
+* Time the third to ninth PULSE rising edges
 let half = 0.5*vddc
 let edge_early = -1
 let edge_late = -1
 meas tran edge_early when v(pulse)=$&half rise=3
-meas tran edge_late when v(pulse)=$&half rise=11
+meas tran edge_late when v(pulse)=$&half rise=9
 if (edge_early > 0) & (edge_late > edge_early)
   meas tran in_mean avg v(in) from=$&edge_early to=$&edge_late
-  let frequency = 8/(edge_late - edge_early)
+  let frequency = 6/(edge_late - edge_early)
   echo "channel_point $&frequency $&in_mean"
 else
-  echo "model_channel: fewer than eleven resets"
+  echo "model_channel: fewer than nine resets"
 end
 .endc
 .end

@@ -33,7 +33,7 @@ CPULSE pulse 0 20f
 set num_threads=1
 set numdgt=10
 save int vrst reset_n pulse
-tran 2n 34u
+tran 2n 42u
 
 * Measure the second to fourth cycles, clear of the start
 let half = 0.5*vddc
@@ -49,7 +49,7 @@ while cycle <= 4
     meas tran rising when v(pulse)=$&half rise=1 td=$&crossing
     meas tran falling when v(pulse)=$&half fall=1 td=$&crossing
   end
-  if (crossing > 0) & (opening > crossing) & (falling > rising) & (rising > crossing) & (opening < 29u)
+  if (crossing > 0) & (opening > crossing) & (falling > rising) & (rising > crossing) & (opening < 37u)
     * Take the restart level from the ramp extrapolated back to the opening
     let near = opening + 5n
     let far = opening + 25n

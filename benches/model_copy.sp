@@ -14,8 +14,10 @@ VSENSE pd in 0
 VRSTN rst_src 0 {vdd}
 RRSTN rst_src rst_n 1k
 
-* output held at the middle of the ramp
-VOUT out 0 0.8
+* output held at the middle of the ramp, with the channel's wire from the
+* core to the integrator and comparator
+VOUT out 0 dc 0.8 ac 1
+CWINT out 0 40f
 
 * core, then the comparator tail unit that NBIAS feeds
 Xcore in out iref rst_n nbias vdd 0 kimro_core
@@ -39,5 +41,11 @@ foreach current 10n 100n 1u 2u
     echo "copy_point $&pin $&copy"
   end
 end
+
+* Print the output capacitance with its wire at 1 uA, which adds to C_int
+alter iin dc=1u
+ac lin 1 100k 100k
+let load = -imag(i(vout))/(2*pi*100e3)
+echo "output_load $&load"
 .endc
 .end
