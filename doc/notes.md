@@ -107,3 +107,15 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 **Restart level read the ramp as error.** INT was first sampled 2 ns after PULSE fell, and at 1 uA the ramp alone moves INT by 0.1 mV in that time. The ramp is now taken at 5 and 20 ns after the falling edge and extrapolated back to it.
 
 **Reset bench voided under the sign-off.** Its loop over PULSE falling edges ends on a measure that finds nothing, and the sign-off voids a run on a failed measure that other lines use. The bench lists that measure (tfall) as one that may fail, as the startup bench does for settled.
+
+## Model bench
+
+Figures in this section come from `signoff sim signoff/kimro.toml model --corner CORNER`, with the core extracted and the conversion blocks as schematics, unless it says otherwise.
+
+**Model 0.6 % fast at typ.** The first model bench took C_int from the integrator, the comparator input and their wires alone, and the model ran 0.63 % above the transistor channel at 1 uA. INT also carries the output of the core (M3's drain and its wiring) and the 40 fF wire between the blocks, 0.16 pF in all. The copy deck now measures that capacitance with an AC run at 100 kHz with the wire on its output and adds it to C_int. The agreement became -0.15 % at typ and slow_cold and -0.05 % at fast_hot.
+
+**Channel run stopped at the first trip.** The model's transistor channel, written without the counter, stopped with 'timestep too small' on IREF at the first or second trip at slow_cold and fast_hot. A 10 pF capacitor on IREF, a 10 ns maximum step, no shunt and the trapezoidal method each failed at one corner or another in hand runs. With the counter in d_cosim and its clock, as in the channel bench, the run goes through at the three corners. The cause was not found.
+
+**Conversion run stopped with the wire load on INT.** With the 40 fF channel wire added to INT in the conversion deck, the run stopped with 'timestep too small' on VTH at fast_hot, and with gear and a 1 TOhm shunt it still stopped at slow_cold. The wire load moved to the copy deck's AC run, where it is counted the same way, and the conversion deck keeps the reset bench's options.
+
+**One-shot fault not seen by the linearity row.** With the delay capacitor at ten times its area, the fault planted until then, the model bench measured dead times of 141, 166 and 135 ns at typ, slow_cold and fast_hot. By the model's equation those bend the 10 nA to 2 uA line by only about 0.7 % of full scale, because a dead time must pass about 200 ns before the bend reaches 1 %. The planted slip is now the capacitor drawn at 70 by 70 um instead of 7 by 7 um, which gives a pulse of 1.2 to 1.4 us and a linearity figure of 5.2 % at typ and 5.5 % at slow_cold in the model bench on a patched copy. The dead-time row catches both slips.
