@@ -37,7 +37,7 @@ def plot_copy(output, label):
                           [figures[name] for name, _ in COPY_POINTS], style, marker="o",
                           markersize=3, color=COLOURS[corner], linewidth=0.9,
                           label=f"{corner}, INT at {vout} V")
-    axis.axhspan(-0.5, 0.5, color="0.92", zorder=0, label="limit, 10 nA to 2 uA")
+    axis.fill_between([10e-9, 2e-6], -0.5, 0.5, color="0.9", zorder=0, label="limit, 10 nA to 2 uA")
     axis.set_ylim(-0.6, 2.0)
     axis.set_xlabel("current into IN (A)")
     axis.set_ylabel("copy error (%)")

@@ -65,7 +65,32 @@ RESULTS_TABLE
 
 ## Copy error
 
-COPY_SECTION
+The copy error is (I_INT - I_IN) / I_IN, with I_IN the current into the pin and INT held at 0.65 or 0.95 V. Without mismatch it stays within 0.02 % from 10 nA to 2 uA at typ and slow_cold. At fast_hot the leakage of the core's junctions adds about 19 pA, 0.18 % at 10 nA and 1.6 % at 1 nA.
+
+![Copy error against current](plots/copy_error.png)
+
+The plot shows the copy bench's six currents at the three corners on the extracted core, without mismatch (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`, drawn by doc/plots/plot_datasheet.py with `make plots`).
+
+Mismatch adds an offset and a gain error, which the copy bench gives apart over its 40 fixed seeds at typ on the extracted core:
+
+| Figure | Mean | Sigma |
+|---|---|---|
+| Offset | -0.14 nA | 0.57 nA |
+| Gain error | -0.059 % | 0.211 % |
+| Copy ratio at 1 uA | 99.93 % | 0.262 % |
+
+An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma at typ.
+
+The copy error splits among four sources:
+
+| Source | Found from | Effect |
+|---|---|---|
+| Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.7 mV from A2's systematic offset | at most -0.0021 % at 1 uA and -0.0096 % at 10 nA (the whole error without mismatch) |
+| Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (4.6 mV sigma) times the slope of the copy ratio against it | 0.014 % sigma at 1 uA |
+| Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.262 % sigma at 1 uA |
+| Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current that the integrator and comparator draw from INT at 0.8 V at fast_hot (model bench) | 19 pA from the core, HOT_SWITCH pA at INT |
+
+The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
 
 ## Pulsed light
 
@@ -77,11 +102,27 @@ TRANSFER_SECTION
 
 ## Counter
 
-COUNTER_SECTION
+The counter (rtl/kimro_counter.sv) synchronises PULSE to CLK through a toggle flop and three flops, so a reset is counted two to three CLK cycles after it happens, and two resets within one CLK cycle count as none. Resets come at most every 2.8 us (2 uA at fast_hot), so this never happens in use. RST_N clears every flop at once, and the CLK domain leaves reset on the second CLK edge after RST_N rises.
+
+| Check | Limit | Result | Run |
+|---|---|---|---|
+| Counter bench failures against the model's pulses, every WIN | 0 | 0 over 18 windows | counter bench, RTL and model in Icarus |
+| Unknown outputs after reset, RST_N low at time zero with CLK stopped | 0 | 0 over 1400 checks | counter bench, RTL in Icarus |
+| Setup slack, slow Liberty corner, 5 % derate | 0 ns or more | 398.99 ns | flow bench, routed by the stock ORFS flow |
+| Setup slack, fast Liberty corner, 5 % derate | 0 ns or more | 399.58 ns | flow bench |
+| Hold slack, slow Liberty corner, 5 % derate | 0 ns or more | 0.273 ns | flow bench |
+| Hold slack, fast Liberty corner, 5 % derate | 0 ns or more | 0.115 ns | flow bench |
+| Violations after detailed routing | 0 | 0 | flow bench |
+
+The counter bench and the flow bench were run with `signoff sim signoff/kimro.toml counter` and `signoff sim signoff/kimro.toml flow`. The counter bench checks the count against a cycle-by-cycle prediction with the synchroniser's latency, measures every window's length in CLK cycles and sends pulses in the first and last cycle of each window. A counter whose windows are one cycle short gives 43 failures in it.
 
 ## Layout
 
-LAYOUT_SECTION
+The mirror core (both branches, both amplifiers, the edge detectors and the bias block) is drawn in 349 by 242 um by a klayout.db script with the kit's PCells. It passes the kit's DRC deck and LVS, and every row that lists the core is simulated on its extraction by Magic. The integrator, comparator, one-shot and counter are not drawn, and their rows come from their schematics (the counter's from its routed layout).
+
+![Drawn core](plots/core_layout.png)
+
+M1 and M2 are a common-centroid array of eight units with a dummy at each end of each row, and M1C and M2C, the amplifiers' input pairs and the Ib sources are interdigitated or mirrored pairs. The capacitors sit in a row above the transistors with nothing beneath them. The picture is drawn from the layout by layout/plot_core.py (`make layout-plot`).
 
 ## Open items
 
