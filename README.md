@@ -6,101 +6,7 @@ The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (S
 
 An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 15 mV off it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
 
-## Block diagram
-
-```
-                 VDD                                        VRST   VTH
-                  |                                          |      |
-   photodiode   +-+----------------------- core -----+   integrator  comparator
-   20 pF, 1 GOhm|  Ib1, Ib2, VB, VREF (bias)          |      |      |
-        IN o----+--> A1 --> follower --> G (M1, M2)   |      |      |
-                |   edge detectors --> G, C_c, K      |      |      |
-                |   M1C/M1 input branch               |      |      |
-                |   M2/M2C --> Y2 --> A2 --> K --> M3-+--> INT ----+--> TRIP
-                +-------------------------------------+      ^             |
-                                                             |             v
-                                                          RESET_N <-- one-shot --> PULSE --> counter --> COUNT, VALID
-                                                                                               ^
-                                                                                              CLK, WIN
-```
-
-## Pins
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | one supply for every block |
-| IN | input | 0.55 to 0.65 V | photodiode anode, the photocurrent flows into the pin |
-| IREF | input | diode to VSS | 1 uA reference current |
-| VTH | input | 0.65 V | comparator threshold, no DC current |
-| VRST | input | 0.95 V | reset level, 6 pC each reset |
-| RST_N | input | CMOS | low holds INT at VRST and starts the amplifiers |
-| INT | output | 0.65 to 0.95 V | integrator node, the copy's output |
-| PULSE | output | CMOS | one pulse for each reset |
-| CLK | input | CMOS, 2 MHz | counter window clock |
-| WIN[1:0] | input | CMOS | window length, taken at the start of each window |
-| COUNT[19:0], VALID | output | CMOS | resets in the last window, held until the next |
-
-| WIN | Window in CLK cycles | Window at 2 MHz |
-|---|---|---|
-| 0 | 2^8 | 128 us |
-| 1 | 2^12 | 2.05 ms |
-| 2 | 2^16 | 32.8 ms |
-| 3 | 2^20 | 524 ms |
-
-RST_N must be held low for at least 50 us after the supply and IREF settle. The first window after RST_N rises is not used.
-
-## Results
-
-Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this revision. Rows that list the core simulate the extraction of the drawn core (extracted). The margins and reset benches simulate the schematic, and the channel, iq and startup benches simulate the extracted core with the conversion blocks as schematics (extracted core). Where a row is taken at VOUT of 0.65 and 0.95 V, the worse figure is given. The counter rows are logic runs in Icarus, judged at typ only, and the counter's flow rows are under Counter flow.
-
-| Row | Limit | typ | slow_cold | fast_hot | Bench | Source |
-|---|---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | -0.010 % | -0.020 % | 0.179 % | copy | extracted |
-| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0029 % | -0.0042 % | copy | extracted |
-| Copy error at 2 uA | within 0.5 % | -0.0020 % | -0.0027 % | -0.0043 % | copy | extracted |
-| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less | 0.262 % | 0.281 % | 0.235 % | copy | extracted |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.26 mV | 1.95 mV | 2.94 mV | copy | extracted |
-| Phase margin, input loop, 10 nA | 45 deg or more | 55.2 deg | 53.8 deg | 56.0 deg | loop | extracted |
-| Phase margin, input loop, 2 uA | 45 deg or more | 54.1 deg | 59.4 deg | 45.6 deg | loop | extracted |
-| Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.9 deg | loop | extracted |
-| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.1 deg | 88.4 deg | loop | extracted |
-| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.90 | 9.91 | 9.87 | channel | extracted core |
-| Reset frequency at 1 uA | 150 to 183 kHz | 163.6 kHz | typ only | typ only | channel | extracted core |
-| Count error in one window at 1 uA | within 1 | 0 | 0 | 0 | channel | extracted core and RTL |
-| Reset pulse width | 15 to 30 ns | 17.1 ns | 20.2 ns | 17.1 ns | channel | extracted core |
-| Restart level, VRST minus INT | within 0.1 mV | 0.151 mV, missed | 0.082 mV | 0.235 mV, missed | channel | extracted core |
-| Resets after a start from INT at 0.3 V | 1 or more | 1 | 1 | 1 | channel | extracted core |
-| Quiescent supply current | 60 uA or less | 41.6 uA | typ only | typ only | iq | extracted core |
-| Start-up, copy within 1 % after release | 200 us or less | 126.9 us | 114.9 us | 103.8 us | startup | extracted |
-| Copied charge, 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.203 % | 0.087 % | 0.401 % | pulse | extracted |
-| Copied charge, 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.003 % | -0.002 % | -0.003 % | pulse | extracted |
-| Copy 30 us after each edge, 10 nA to 2 uA, of the step | 1 % or less | 0.530 % | 0.502 % | 0.525 % | pulse | extracted |
-| Copy 30 us after each edge, 100 nA to 1 uA, of the step | 1 % or less | 0.541 % | 0.485 % | 0.524 % | pulse | extracted |
-| 1 uA to 100 nA copy ratio, 3 sigma over 40 samples | within 1.8 % | 1.67 % | 1.80 % | 1.47 % | copy | extracted |
-| Smallest saturation margin, A1 and follower | 0 or more | 69.9 mV | 13.4 mV | 12.7 mV | margins | schematic |
-| Smallest saturation margin, A2 | 0 or more | 42.1 mV | 28.4 mV | 55.9 mV | margins | schematic |
-| Saturation margin, M1 and M2 | 0 or more | 56.3 mV | 51.8 mV | 64.5 mV | margins | schematic |
-| Saturation margin, M1C and M2C | 0 or more | 46.0 mV | 63.1 mV | 23.0 mV | margins | schematic |
-| Saturation margin, Ib sources and cascodes | 0 or more | 42.9 mV | 55.8 mV | 28.4 mV | margins | schematic |
-| Dead time at the 1 uA ramp | 40 ns or less | 28.0 ns | 37.1 ns | 23.3 ns | reset | schematic |
-| Counter bench failures against the model's pulses | 0 | 0 | typ only | typ only | counter | RTL and model |
-| Unknown counter outputs after reset | 0 | 0 | typ only | typ only | counter | RTL and model |
-| Copy error at 1 nA (stretch) | within 2 % | 0.106 % | -0.107 % | 1.63 % | copy | extracted |
-| Copy error within 0.1 % (stretch) | within 0.1 % | met | met | 0.179 % at 10 nA, missed | copy | extracted |
-
-The drawn core's own configuration, signoff/core.toml, judges the same copy bench at 1 uA on the core alone, with its DRC, LVS and extraction. The own rows below the loops come from the design review's findings (doc/design_review.rst). The pulse rows hold the copy of a 60 us LED pulse, the ratio row holds the mismatch budget of the frequency ratio, the margin rows hold the headroom at 10 nA and 2.5 uA, and the dead-time row holds the frequency ratio's systematic budget. The ratio row is judged at every corner, although its budget is set at typ. Its figure at slow_cold meets the limit by 0.003 %, and over 120 seeds on the schematic at typ it reads 1.70 % (doc/notes.md). The input loop at fast_hot and 2 uA keeps 0.6 degrees over its limit on the extraction, against 52 degrees on the schematic, and the copied charge at fast_hot keeps 0.1 % of its 0.5 %.
-
-The restart level misses its row, and the row stays in signoff/pending. The reset switch's opening kick sets it, and the kick changes sign with the supply.
-
-![LED pulse at the typical corner](doc/plots/pulse_typ.png)
-
-The plot shows the current into IN, the copy into INT and the photodiode node over a 60 us pulse from 10 nA to 2 uA at typ, on the extracted core. It is made by doc/plots/plot_pulse.py from the pulse bench with `make plots`.
-
-![Channel at the typical corner](doc/plots/channel_typ.png)
-
-The plot shows INT and PULSE over the channel bench at typ, on the extracted core. It starts from INT at 0.3 V, runs at 100 nA, and steps to 1 uA at 220 us. It is made by doc/plots/plot_channel.py with `make plots`.
-
-Figures at the crossings of the supply and temperature ranges, and of transistors against passives, are in doc/crossings.md, with the channel at the worst mismatch seeds.
+You find the pins, how to operate the channel and its results at every corner in the datasheet (doc/datasheet.md). The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
 
 ## Model
 
@@ -132,6 +38,18 @@ Every parameter is read at run time from a plusarg, and a missing or unreadable 
 | cint_f | F | integration capacitance |
 | vrst | V | reset level |
 | restart_v | V | VRST minus INT just after the switch opens |
+
+The model bench (benches/model.py, a command bench that lists the core, the integrator, the comparator and the one-shot) takes these parameters at each corner from block runs through the netlist that the sign-off gives, the core's extraction and the other blocks' schematics:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| model_copy.sp | core, INT held at 0.8 V, DC at 10 nA, 100 nA, 1 uA and 2 uA into the pin, then AC at 1 uA | gain and offset_a (least squares, each point weighted by its relative error), and the capacitance of the core's output and the 40 fF wire between the blocks |
+| model_comparator.sp | comparator loaded by the one-shot held in reset, INT ramped down and up at 1 mV/us | vth and hyst_v from the two trip levels |
+| model_conversion.sp | integrator, comparator and one-shot, 1 uA drawn from INT, three cycles | dead_s, pulse_s, restart_v and vrst, and C_int from the ramp's slope |
+| model_leak.sp | integrator with the switch open and the comparator input, INT held at 0.65, 0.8 and 0.95 V | leak_a and leak_a_per_v (least squares) |
+| model_channel.sp | the whole channel with the counter, 1 uA photocurrent with the bench photodiode | the reset frequency over six periods, and V(IN) for the current into the pin |
+
+cint_f is the conversion run's C_int plus the core's output and wire capacitance. The bench then runs the model at the current that entered the channel's pin and at ten currents in equal steps from 10 nA to 2 uA, and prints agree_pct (the model's frequency against the transistors' at 1 uA) and linearity_pct_fs (the largest deviation from the least-squares line, in % of the frequency at 2 uA), with every parameter. `make linearity` reruns the bench at the three corners and the model at 200 currents with each corner's parameters, and writes doc/linearity.md.
 
 benches/model_sweep_tb.sv runs the model over a list of currents. It takes the eleven plusargs, +currents= with a file of currents in A (one a line, # comments and blank lines ignored), +skip= (pulses skipped after release, 2 by default) and +periods= (periods timed, 10 by default). For each current it holds RST_N low for 1 us, releases it and prints `point current_a=... frequency_hz=...`, and it ends with `points = N`. Each wait for a pulse is bounded at 1000 ideal periods, C_int (vrst - vth) / I, of simulation time. A missed pulse prints `error: no pulse at current ...` and stops the run with $fatal, which makes vvp exit with status 1. You run it with
 
@@ -241,14 +159,17 @@ make test
 
 `signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. One whole CI run on eight cores, with two more simulations running beside it, took about 29 minutes: 44 s for the drawn core, and 1611 s for the channel configuration (881 s for the rows, 729 s for the planted faults). The channel bench is the long one, 870 to 942 s a corner on the extracted core in that run, so its time-out is 30 minutes. The other benches took 4 s (margins) to 98 s (pulse) a run.
 
-These make targets run records that CI leaves out. Their figures are in doc/crossings.md.
+These make targets run records that CI leaves out, or one part of CI alone.
 
-| Target | Runs |
-|---|---|
-| `make crossings` | copy, margins, loop, pulse and reset at fast_hot with VDD at 1.08 V, at slow_cold with VDD at 1.32 V, and at four corners of transistors against passives from crossings/passives.toml |
-| `make worst-seeds` | the channel at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold |
-| `make reset` | the reset bench alone at typ, which prints pulse width, dead time, restart level and the effective C_int |
-| `make plots` | the channel and LED pulse plots from fresh runs at typ |
+| Target | Runs | Figures in |
+|---|---|---|
+| `make crossings` | copy, margins, loop, pulse and reset at fast_hot with VDD at 1.08 V, at slow_cold with VDD at 1.32 V, and at four corners of transistors against passives from crossings/passives.toml | doc/crossings.md |
+| `make worst-seeds` | the channel at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold | doc/crossings.md |
+| `make linearity` | the model bench at the three corners, then the model at 200 currents from 10 nA to 2 uA with each corner's parameters | doc/linearity.md |
+| `make plots` | the channel and copy benches at the three corners, the pulse bench at typ and `make linearity`, then every plot of the datasheet and the copy error split | doc/datasheet.md |
+| `make reset` | the reset bench alone at typ, which prints pulse width, dead time, restart level and the effective C_int | |
+| `make counter-bench` | the counter bench and reset test | |
+| `make flow` | the counter through the stock ORFS flow | |
 
 ## Files
 
