@@ -94,7 +94,20 @@ The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV betw
 
 ## Pulsed light
 
-PULSE_SECTION
+The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 15 mV at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
+
+| Figure, pulse bench on the extracted core | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Copied charge, 60 us from 10 nA to 2 uA and back, over the pulse and 140 us after it | within 0.5 % | 0.203 % | 0.087 % | 0.401 % |
+| Copied charge, 60 us from 100 nA to 1 uA and back | within 0.5 % | -0.003 % | -0.002 % | -0.003 % |
+| Copy 30 us after each edge, 10 nA to 2 uA, distance from final in % of the step | 1 % or less | 0.530 % | 0.502 % | 0.525 % |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.541 % | 0.485 % | 0.524 % |
+
+The photodiode node falls at most 39 mV below its resting level during either pulse at typ. The copy takes longer than 30 us to come within 1 % of a 10 nA final value after the falling edge, because the lag network's zero lies near 8.6 us and the loop crosses over near 60 kHz at 10 nA, but the charge row holds the total. If your system samples the copy within a pulse, allow 30 us after each edge.
+
+![LED pulse at the typical corner](plots/pulse_typ.png)
+
+The plot shows the current into IN, the copy into INT and the photodiode node over a 60 us pulse from 10 nA to 2 uA at typ (pulse bench, `signoff sim signoff/kimro.toml pulse --corner typ`, extracted core, drawn by doc/plots/plot_pulse.py with `make plots`).
 
 ## Transfer and linearity
 
