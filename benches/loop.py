@@ -3,13 +3,12 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import loop_netlist
 from loop_netlist import NetlistError
+from spice_run import BenchError, environment, run_ngspice
 
 CELL = "kimro_core"
 OPENED_CELL = "kimro_core_open"
@@ -91,10 +90,6 @@ let gain_db = db(gain)
 let phase = 180 + 180/pi*cph(gain)
 wrdata {data} gain_db phase
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 def say(text):
@@ -181,22 +176,8 @@ def opened_deck(header, netlist, ports):
 
 def simulate(deck, directory, name):
     deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"can't run ngspice: {error}")
-    text = log_path.read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if re.search(r"\berror\b|transient op|no convergence|timestep too small", line, re.I)]
-    if result.returncode != 0 or trouble:
-        for line in (trouble or text.splitlines())[-10:]:
-            print(f"  {line}", file=sys.stderr)
-        raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}), see {log_path}")
-    return text
+    return run_ngspice(deck_path)
 
 
 def operating_points(log_text, source):
@@ -267,13 +248,6 @@ def crossover(frequencies, gain_db, phase):
 
 
 # Main
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set, so run the bench through signoff")
-    return value
-
 
 def run():
     header = Path(environment("SIGNOFF_HEADER"))

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_run import BenchError, environment, run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL_SOURCES = [ROOT / "model" / "kimro_model.sv", BENCHES / "model_sweep_tb.sv"]
@@ -32,11 +34,6 @@ SWEEP_POINTS = 10
 PARAMETERS = ["gain", "offset_a", "leak_a", "leak_a_per_v", "vth", "hyst_v",
               "dead_s", "pulse_s", "cint_f", "vrst", "restart_v"]
 
-ERROR_PATTERN = re.compile(r"\berror\b|transient op|no convergence|timestep too small", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 def say(message):
@@ -48,20 +45,7 @@ def say(message):
 def simulate(deck, directory):
     """Run one deck of benches/ in the run folder and return its log."""
     shutil.copy(BENCHES / deck, directory / deck)
-    log_path = directory / (Path(deck).stem + ".log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=directory,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"can't run ngspice: {error}")
-    text = log_path.read_text(errors="replace")
-    trouble = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    if result.returncode != 0 or trouble:
-        for line in (trouble or text.splitlines())[-10:]:
-            print(f"  {line}", file=sys.stderr)
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log_path}")
-    return text
+    return run_ngspice(directory / deck)
 
 
 def tagged_rows(text, tag, columns, count, source):
@@ -271,13 +255,6 @@ def read_parameters(path):
 
 
 # Main
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set, so run the bench through signoff")
-    return value
-
 
 def run():
     directory = Path(environment("SIGNOFF_DIR"))
