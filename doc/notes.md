@@ -58,6 +58,17 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **A lost loop under mismatch at fast_hot, not mended.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The cause is not found yet. A likely one is a detector held partly on by the offsets of A1 and of the detector pair against the 15 mV dead zone, which adds a high-gain path at 2 uA.
 
+**Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, not mended yet.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
+
+| Attempt | Change | pm_input_2u at fast_hot, 1.08 V | Outcome |
+|---|---|---|---|
+| 1 | XUM at 2 times XUD (dead zone about 25 mV) | 49.9 deg | missed: pulse_settle_1u 1.338 % at slow_cold (rising edge), pulse_charge_2u 0.508 % at fast_hot and 1.08 V, pulse_settle_1u 0.971 % at typ |
+| 2 | XUM at 1.75 times XUD | 48.4 deg | not finished in the time given, see below |
+
+Attempt 1 met every loop row at the three corners (input loop 54.9 and 55.6 deg at typ, 53.2 and 61.3 at slow_cold, 54.0 and 51.6 at fast_hot, for 10 nA and 2 uA), but the wider dead zone leaves more of a rising edge to the lag network. Attempt 2 gave pulse_settle_1u 0.775 % at slow_cold and 0.880 % at typ, and at fast_hot with 1.08 V pulse_charge_2u 0.494 %, pulse_settle_2u 0.517 % and pulse_settle_1u 0.474 %, with pm_input_10n 56.4 deg there. Its copy, margins, startup and iq runs, its loop runs at the three corners, its pulse run at fast_hot with 1.32 V and its runs at slow_cold with 1.32 V were not made, so it is not taken. With 0.494 % against 0.5 % it has no margin on the charge row at the crossing.
+
+A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
