@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before circuit work the plan of the channel was checked against the specification alone by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the counter's sequences, the CPU time of the longest run). Only faults shown with a failing case were kept. The table gives each finding with the fix taken and the bench or run that covers it. The status column gives the result of the covering run on the schematic, from a whole sign-off run at the three corners unless it says otherwise.
+Before circuit work the plan of the channel was checked against the specification alone by working concrete cases through it (headroom, range, stability and start-up at the worst corner, the counter's sequences, the CPU time of the longest run). Only faults shown with a failing case were kept. The table gives each finding with the fix taken and the bench or run that covers it. The status column gives the result of the covering run on the present revision, printed by `signoff sim signoff/kimro.toml BENCH` at the three corners, with the source of each figure (extracted core, schematic or model).
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks the input phase-margin rows
      - The lag network sits on A1's gain node N, an NMOS follower drives G, and R_z is a MOS biased from A1's current so that it tracks gm of A1.
      - loop bench (pm_in_10n, pm_in_2u with crossovers) at every corner
-     - built, 58.5 deg worst at the three corners on the schematic
+     - built; 45.6 deg worst at the three corners (fast_hot, 2 uA, extracted); 38.7 deg at fast_hot with 1.08 V, listed in signoff/pending
    * - R2
      - M1 and M2 at 100 um2 and gm/Id of 17 /V give about 1.4 % ratio sigma, and with their drains at 0.15 V they sit in triode, where the cascode threshold mismatch passes into the ratio.
      - blocks copy_sigma_1u
      - M1 and M2 at gm/Id of about 10 /V and about 450 um2 each, Ib1 cut to 0.25 uA, VB from a replica of M1C on M1, IN and Y2 raised to 0.40 to 0.50 V.
      - copy bench saturation margins at every corner, 40-sample sigma
-     - built, 0.42 % on the schematic
+     - met; copy sigma 0.262, 0.281 and 0.235 % at typ, slow_cold and fast_hot (40 samples, extracted)
    * - R3
      - A large resistor that RST_N cuts off leaves each quasi-floating node to gate leakage, drifting 10 mV/s to 1 V/s, and an operating point with RST_N high finds the end of that drift.
      - circuit stops working
      - The cut-off MOS stays in place permanently and a separate start-up switch in parallel closes while RST_N is low. R_large C_bat is at least 50 us at fast_hot.
      - copy and loop benches, which solve the operating point with RST_N high, and the startup bench
-     - built, start-up within 108 us at the three corners
+     - met; start-up 126.9, 114.9 and 103.8 us (extracted)
    * - R4
      - A NAND edge one-shot ends when the comparator recovers, so a 5 ns reset leaves INT 41 mV short and f(1 uA) reads 193 kHz. An integrator that starts below VTH never gives an edge and the channel locks up.
      - blocks freq_1u and the model, and locks up
@@ -48,13 +48,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks model_agreement
      - The model takes C_int and the restart level from block runs at its corner.
      - model bench agree_pct at every corner
-     - open, the model is not built yet
+     - met; the model is 0.15 % below the transistor channel at typ and slow_cold and 0.05 % below at fast_hot (model bench)
    * - R7
      - A short M3 at slow_cold, 2 uA and INT at 0.65 V needs its gate at 1.03 V, above what A2 can reach at 1.08 V.
      - blocks copy_error_2u and pm_output_2u at slow_cold
      - M3 is long (L of 2 um or more) in weak inversion, with its gate at most VDD - 0.2 V at slow_cold.
      - copy bench vg_m3 and m3_headroom_mv
-     - built, 274 mV of headroom at slow_cold
+     - met; 262.6 mV of headroom for M3's gate at slow_cold (copy bench, extracted)
    * - R8
      - A 40 ns pulse alone fills a 40 ns dead-time budget, and the 1 GOhm shunt costs up to 0.91 %, so the ratio error reached -2.5 %.
      - margin
@@ -72,13 +72,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - counter bench cannot judge
      - The bench predicts counts cycle by cycle with the synchroniser's latency, checks the window length for each WIN, and sends pulses in a window's first and last cycle. WIN is taken at a window's start.
      - counter bench and its planted short-window patch
-     - built, 0 failures (signoff sim, typ), and 43 from the short-window patch in a hand run on a copy of the project
+     - met; 0 failures over 18 windows (counter bench), 43 under the planted short-window patch
    * - R11
      - A window of 2^(8+3 WIN) cycles gives 65.5 ms at WIN = 3, not the 1.05 s the port table promised.
      - counter bench can fail
      - The window is 2^(8+4 WIN) cycles (128 us, 2.05 ms, 32.8 ms, 524 ms at 2 MHz).
      - counter bench at every WIN
-     - built, windows measured at 256, 4096, 65536 and 1048576 cycles (signoff sim, typ)
+     - met; windows measured at 256, 4096, 65536 and 1048576 cycles (counter bench)
    * - R12
      - A fault planted in the mirror netlist is not seen once the rows simulate the extracted core.
      - fault not caught
@@ -90,13 +90,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - fault not caught
      - The layout fault wires one unit of M2 to the drain of M1, which LVS refuses.
      - lvs under the planted layout patch
-     - open, the core is not drawn yet
+     - built; LVS refuses the planted layout patch (signoff/core.toml)
    * - R14
      - The output loop had no compensation listed, and it needs a capacitor on the gate of M3.
      - margin
      - C_c3 of 2 to 5 pF with A2 at about 30 nA keeps the crossover below 80 kHz.
      - loop bench pm_out_10n and pm_out_2u
-     - built, 71.4 deg worst
+     - met; 66.9 deg worst (fast_hot, 10 nA, extracted)
    * - R15
      - Twelve long channel runs, not six, once the faults rerun their rows.
      - margin
@@ -124,31 +124,31 @@ The first cut was then checked by simulations that its own benches did not make:
      - breaks pulsed light
      - Two dead-zone detectors compare IN with VREF and act beyond about 15 mV in either direction. They pull G, move N and the charge of C_c, and move the gate of M3 with the edge. Quiescent current and small-signal compensation are unchanged.
      - pulse bench (pulse_charge_2u, pulse_charge_1u) at every corner
-     - met at the three corners
+     - met at the three corners; charge within 0.401 % (fast_hot, extracted)
    * - R17
      - After a step the copy takes 100 to 500 us to go from 1 % to 0.1 %, because A1's tail node is displaced and returns through the large resistor.
      - breaks pulsed light
      - The detectors carry the edge, so the tail is displaced little, and they draw nothing once IN is back within the dead zone. Nothing is stored on a battery.
      - pulse bench (pulse_settle_2u, pulse_settle_1u)
-     - met at the three corners
+     - met at the three corners; within 0.541 % of the step 30 us after each edge (extracted)
    * - R18
      - M1 and M2 carry I + Ib1, so their mismatch is an offset of about 1.8 nA sigma, and the 1 uA to 100 nA copy ratio has 1.38 % sigma over the 40 seeds.
      - breaks the frequency ratio under mismatch
      - Ib1 and Ib2 cut to 91 nA from 220 um2 PMOS stacks, M1 and M2 at 1.5 times their area. The copy bench prints the offset and the gain error apart.
      - copy bench ratio_spread over 40 seeds at typ; channel at the two worst seeds (make worst-seeds, outside CI)
-     - ratio_spread met; worst seeds in doc/crossings.md
+     - met; offset sigma 0.573 nA at typ, ratio_spread within 1.80 % at the three corners (extracted); worst seeds in doc/crossings.md
    * - R19
      - The copy bench refused a point with an error above 20 %, so mismatch samples silently lost their 10 nA figure and the margins skipped them.
      - bench honesty
      - The copy bench judges a point by V(IN) alone and prints every sample. The margins moved to their own bench.
      - copy bench under 40 samples
-     - built
+     - built; every sample prints its figures
    * - R20
      - At slow_cold, 1.08 V and 2 uA N sits at VDD less 77 mV, and at fast_hot, 1.08 V and 10 nA the output cascodes of A1 and A2 sit 110 to 120 mV into triode.
      - margin at required crossings
      - Folded-cascode A1 and A2 whose outputs reach from about 0.2 V to VDD less 0.2 V, a weakly inverted follower, VP1 sources at a quarter of their former density, a wider M3.
      - margins bench (margin_a1, margin_a2, margin_mirror, margin_cascodes, margin_sources) at every corner; make crossings
-     - met at the three corners and both supply crossings
+     - met at the three corners and both supply crossings (margins bench, schematic)
    * - R21
      - The restart error is the reset switch's kick, which changes sign with the supply, not the 85 Ohm drop.
      - a project row cannot close
@@ -172,19 +172,19 @@ The first cut was then checked by simulations that its own benches did not make:
      - rows not judged as specified
      - A command bench on kimro_core opens both loops in the netlist that the sign-off gives, found by net name, and checks the operating point against the closed circuit.
      - loop bench and its tests
-     - built, runs on the extraction
+     - built; runs on the extraction and checks the operating point
    * - R25
      - M1 and M2 written as one instance with m=4 give 0.52 % copy sigma against 0.42 % as separate units.
      - risk to a binding row
      - Each unit and segment stays its own device in the extraction, and the device count is checked.
      - copy_sigma_1u on the extraction
-     - met, every segment extracted as its own device
+     - met; every segment extracted as its own device
    * - R26
      - 100 fF more on X takes the input loop at fast_hot and 2 uA from 61 to 53 degrees.
      - risk to pm_input_2u
      - Nothing under C_c, N and X together under 100 fF from the drawing, the follower beside A1.
      - loop bench on the extraction
-     - met, N and X together under the budget in the extraction
+     - met; N and X together under the budget in the extraction; their pole still costs about 10 deg at fast_hot and 1.08 V (doc/notes.md)
    * - R27
      - The kit's MOS cells draw L of at most 10 um, and M1, M2, the replica and the bias PMOS are longer.
      - layout cannot be drawn as netlisted
@@ -208,16 +208,16 @@ The first cut was then checked by simulations that its own benches did not make:
      - breaks the fix of R16
      - The lag resistor is a strongly inverted stack on VC, linear over +/-0.3 V, and the detectors move charge across C_c. The pulse bench prints the largest change across C_c (nx_max_mv).
      - pulse bench
-     - met at the three corners
+     - met at the three corners; the largest change across C_c is printed
    * - R31
      - Each offset lever alone breaks the loops or the headroom.
      - the fix of R18 breaks the loops
      - The bias current is the main lever, with C_c doubled to 10.8 pF for the wider loop-gain range and M1 and M2 at 1.5 times their area.
      - loop bench at every corner; copy bench offset
-     - met at the three corners
+     - met at the three corners, except the input loop at fast_hot and 1.08 V, listed in signoff/pending
    * - R32
      - An offset sigma of 0.7 nA and -2.4 % of systematic error put the ratio at 9.57.
      - breaks the frequency ratio under mismatch
      - Dead time at most 40 ns at slow_cold and a written mismatch budget of 1.8 % at 3 sigma.
      - reset bench (dead_time); copy bench ratio_spread
-     - met at the three corners
+     - met at the three corners; dead time and ratio_spread rows
