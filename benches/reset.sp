@@ -33,8 +33,11 @@ CPULSE pulse 0 20f
 .ic v(int)={icint}
 
 * Keep the default integration method. With method=gear the transient
-* stopped with 'timestep too small' at vth on a trip.
-.options reltol=1e-4
+* stopped with 'timestep too small' at vth on a trip. Tighten chgtol from
+* its 10 fC default to 0.1 fC, because the restart level is a charge of a
+* few fC on C_int. At the default the openings at 100 nA scattered by 0.1 mV
+* with the time step.
+.options reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -94,6 +94,28 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **Restart level worse with the shorter pulse.** The channel bench at typ reads 0.134 mV with the 17 ns pulse, against 0.111 mV before, while the reset bench shows no change. The restart row stays open and is taken up with the reset switch's kick.
 
+## Reset switch release
+
+Figures in this section come from `signoff sim signoff/kimro.toml BENCH --corner CORNER`, with `--at vdd=1.08` at fast_hot or `--at vdd=1.32` at slow_cold for the supply crossings. The channel bench simulates the extracted core with the conversion blocks as schematics, and the reset bench the schematics alone. Figures named as hand runs come from a deck of the integrator and one-shot alone on the schematic, with INT released from VRST at 1 uA after one bench trip.
+
+**Kick sign set by the supply.** Hand runs split the old kick into its parts. The 72 um switch alone lifted INT by 2.8 mV (slow_cold) to 4.4 mV (fast_hot), and by nearly the same at either supply, because its channel charge follows VRST less the PMOS threshold. The NMOS dummy took 2.8 to 4.5 mV away in proportion to VDD, because it holds only overlap and weak-inversion charge swung by the full supply. The two agreed within 2 % only at each corner's own supply, so fast_hot at 1.08 V and slow_cold at 1.32 V missed by 0.6 to 0.8 mV. An NMOS dummy driven from VRST lost the process tracking (0.71 to 0.87 of the switch's kick). A 40 ns gate edge on the switch still left 1.5 mV at typ, so steering the channel charge to VRST costs more time than the dead time allows. A PMOS dummy of the switch's length took 0.594 to 0.603 of the switch's kick per 20 um at all five cases, but on INT it leaks 0.35 to 1.5 nA of gate current at ff, 70 C and 1.08 V.
+
+**Isolated PMOS dummy, attempt 1.** The dummy sits on its own node DUMMY, and XJOIN ties DUMMY to INT during the reset and for about 2 ns after it, so the dummy takes its charge from INT and its gate current then drains DUMMY instead. The switch was widened from 72 to 86 um, because at slow_cold and 1.32 V the reset left 0.28 mV unsettled in the 16 ns pulse. XJOIN first opened on a slow RC edge, and the restart level moved by 0.3 mV as that delay went from 1.6 to 5 ns in hand runs; a sharp edge after the RC stage removed the dependence. The reset bench at slow_cold and 1.32 V stopped with 'timestep too small' on VTH at a trip until LATE_N and JOIN_N carried 5 fF each. Restart level (reset bench): -0.072 mV typ, 0.074 mV slow_cold, -0.147 mV fast_hot, 0.150 mV fast_hot at 1.08 V, 0.054 mV slow_cold at 1.32 V, so fast_hot and its crossing missed. Two causes were found. The reset bench releases RST_N with a 10 ns edge, which reached the switch gate through the HOLD gate with a slow foot, and that first opening read 0.14 mV above the others. The openings at 100 nA also scattered by up to 0.1 mV from run to run, because ngspice's default charge tolerance of 10 fC is coarser than the few fC at stake. RST_N now passes two inverters before the HOLD gate, and the reset bench sets chgtol to 0.1 fC.
+
+**Attempt 2.** With both fixes the reset deck read -0.072 mV typ, -0.044 mV slow_cold, -0.102 mV fast_hot, -0.049 mV fast_hot at 1.08 V and -0.075 mV slow_cold at 1.32 V (hand runs of the reset bench deck with the new netlists). The channel bench read 0.095 mV at typ and 0.106 mV at fast_hot, so fast_hot missed. The two benches differ in their reference. The reset bench subtracts INT from the VRST pin, and the channel bench from 0.95 V, so the channel figure carries the 0.06 mV droop of the 100 nF pin after each 6 pC reset. In the channel the 1 uA resets also read 0.095 to 0.115 mV above the 100 nA resets, of which about 0.065 mV is the drop across the switch and the VRST feed and the rest comes from the core's output after each jump of INT.
+
+**Attempt 3.** The dummy was trimmed from 42.9 to 42.4 um to centre the channel figure, and the one-shot delay capacitor grew from 7 to 7.3 um a side (pulse about 1 ns longer) to settle the reset at slow_cold and 1.32 V. The channel bench reads:
+
+| Case | Resets at 100 nA | Resets after the step to 1 uA | restart_mv |
+|---|---|---|---|
+| typ | -0.062 mV | 0.029 to 0.040 mV | -0.062 mV |
+| slow_cold | -0.022 mV | 0.060 to 0.065 mV | 0.064 mV |
+| fast_hot | -0.101 mV | -0.026 to 0.035 mV | -0.102 mV, missed |
+| fast_hot at 1.08 V | -0.050 mV | 0.012 to 0.052 mV | 0.052 mV |
+| slow_cold at 1.32 V | -0.024 mV | 0.080 to 0.089 mV | 0.089 mV |
+
+fast_hot misses by 0.002 mV. The five cases span 0.19 mV against a window of 0.2 mV, of which the 100 nA to 1 uA difference takes half, so no trim of the dummy holds every case with margin. The restart row stays open after three attempts. A lower switch resistance would narrow the spread, but the switch already leaks 0.46 nA into INT at ff, 70 C and 1.08 V against 0.5 nA. The dead time at slow_cold rose from 37.1 to 38.4 ns, because the longer pulse and a restart level about 0.1 mV higher at 1 uA both lengthen the period.
+
 ## Channel bench
 
 **Timestep too small at slow_cold.** The channel transient stopped at a comparator trip, at 70 to 340 us, with the blame put on IREF or on the bias node between XRP and XRPC, although those nodes were steady up to the trip. A 0.6 pF capacitor on NBIAS at the channel level, 1 pF on the bench's IREF pin, gear of order 2, a reltol of 1e-3, the default trapezoidal method, itl4 = 100, gmin = 1e-11, a 20 ns maximum step and a 1 TOhm shunt from every node each failed on the schematic. The comparator's inner nodes carried 3 fF on FIRST and SECOND and nothing elsewhere. With 5 to 10 fF of wire and junction load on every inner node the run goes through, and the dead time at slow_cold rises from 34 to 37 ns. The channel and iq benches keep the 1 TOhm shunt, which adds under 1 pA at any node.
