@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings worst-seeds clean
+.PHONY: all counter channel reset test signoff setup plots layout layout-plot crossings leak worst-seeds clean
 
 all: counter
 
@@ -77,6 +77,14 @@ crossings: counter layout
 	done; \
 	grep -h "^[a-z]* [a-z_0-9]* .*=" $(BUILD)/crossings/*.log; \
 	exit $$status
+
+# Reset switch leakage into INT at ff, 70 C and 1.08 V
+# The whole channel runs at 10 nA and at 0 nA, and benches/leak_post.py reads
+# the VRST feed current while the switch is open and the current into INT of
+# a held integrator. The corner is not in the lock, so its configuration
+# stays outside signoff/.
+leak: layout
+	$(SIGNOFF) sim crossings/leak.toml leak --corner fast_hot_low_supply
 
 # Channel at the two worst copy-ratio seeds, typ and slow_cold
 # Runs on the schematic core, two simulations at a time. The seed runs go on

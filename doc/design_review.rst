@@ -66,7 +66,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - margin at a required crossing
      - Leakage budget of 0.5 nA at fast_hot and at that crossing, carried by the model, with stacked or longer switch devices as needed.
      - crossing run of the channel at 10 nA and 0 nA at ff, 70 C, 1.08 V
-     - open, the integrator alone leaked 0.30 nA at the crossing in a hand run, and the channel crossing run is not made
+     - met, 0.46 nA into INT from the held integrator and 0.29 nA through the VRST feed with the channel at 10 nA (make leak)
    * - R10
      - A counter bench that compares against pulse times misses the synchroniser's two to three cycles of delay, so a correct counter differs by one count in up to half the windows while a short window shows in only 8 to 19 %.
      - counter bench cannot judge
@@ -154,13 +154,13 @@ The first cut was then checked by simulations that its own benches did not make:
      - a project row cannot close
      - Charge-balanced switch or two-step release, and the model carries the restart level.
      - channel bench restart_level at every corner and crossing
-     - open, the pending reason names the kick
+     - open, an isolated PMOS dummy cancels the kick at every supply, and the row misses at fast_hot by 0.002 mV after three attempts
    * - R22
      - The channel transient stops with 'timestep too small' at ff, 70 C and 1.08 V, so the leakage crossing cannot run.
      - a check that cannot run
      - Realistic loads on the stiff nodes at a trip and deck options that pass everywhere.
      - channel bench at every corner and crossing
-     - the comparator's inner nodes carry their loads and the channel runs at the three corners; the run at ff, 70 C and 1.08 V is open
+     - met, the channel runs at the three corners and at both supply crossings
    * - R23
      - count_error compares COUNT with PULSE, which also clocks the counter.
      - bench honesty

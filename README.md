@@ -64,11 +64,11 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 | Phase margin, input loop, 2 uA | 45 deg or more | 54.1 deg | 59.4 deg | 45.6 deg | loop | extracted |
 | Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.9 deg | loop | extracted |
 | Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.1 deg | 88.4 deg | loop | extracted |
-| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.90 | 9.91 | 9.87 | channel | extracted core |
-| Reset frequency at 1 uA | 150 to 183 kHz | 163.6 kHz | typ only | typ only | channel | extracted core |
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.90 | 9.91 | 9.89 | channel | extracted core |
+| Reset frequency at 1 uA | 150 to 183 kHz | 164.1 kHz | typ only | typ only | channel | extracted core |
 | Count error in one window at 1 uA | within 1 | 0 | 0 | 0 | channel | extracted core and RTL |
-| Reset pulse width | 15 to 30 ns | 17.1 ns | 20.2 ns | 17.1 ns | channel | extracted core |
-| Restart level, VRST minus INT | within 0.1 mV | 0.151 mV, missed | 0.082 mV | 0.235 mV, missed | channel | extracted core |
+| Reset pulse width | 15 to 30 ns | 18.1 ns | 21.5 ns | 18.1 ns | channel | extracted core |
+| Restart level, VRST minus INT | within 0.1 mV | -0.062 mV | 0.064 mV | -0.102 mV, missed | channel | extracted core |
 | Resets after a start from INT at 0.3 V | 1 or more | 1 | 1 | 1 | channel | extracted core |
 | Quiescent supply current | 60 uA or less | 41.6 uA | typ only | typ only | iq | extracted core |
 | Start-up, copy within 1 % after release | 200 us or less | 126.9 us | 114.9 us | 103.8 us | startup | extracted |
@@ -82,13 +82,13 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 | Saturation margin, M1 and M2 | 0 or more | 56.3 mV | 51.8 mV | 64.5 mV | margins | schematic |
 | Saturation margin, M1C and M2C | 0 or more | 46.0 mV | 63.1 mV | 23.0 mV | margins | schematic |
 | Saturation margin, Ib sources and cascodes | 0 or more | 42.9 mV | 55.8 mV | 28.4 mV | margins | schematic |
-| Dead time at the 1 uA ramp | 40 ns or less | 28.0 ns | 37.1 ns | 23.3 ns | reset | schematic |
+| Dead time at the 1 uA ramp | 40 ns or less | 30.9 ns | 38.4 ns | 27.6 ns | reset | schematic |
 | Copy error at 1 nA (stretch) | within 2 % | 0.106 % | -0.107 % | 1.63 % | copy | extracted |
 | Copy error within 0.1 % (stretch) | within 0.1 % | met | met | 0.179 % at 10 nA, missed | copy | extracted |
 
 The drawn core's own configuration, signoff/core.toml, judges the same copy bench at 1 uA on the core alone, with its DRC, LVS and extraction. The own rows below the loops come from the design review's findings (doc/design_review.rst). The pulse rows hold the copy of a 60 us LED pulse, the ratio row holds the mismatch budget of the frequency ratio, the margin rows hold the headroom at 10 nA and 2.5 uA, and the dead-time row holds the frequency ratio's systematic budget. The ratio row is judged at every corner, although its budget is set at typ. Its figure at slow_cold meets the limit by 0.003 %, and over 120 seeds on the schematic at typ it reads 1.70 % (doc/notes.md). The input loop at fast_hot and 2 uA keeps 0.6 degrees over its limit on the extraction, against 52 degrees on the schematic, and the copied charge at fast_hot keeps 0.1 % of its 0.5 %.
 
-The restart level misses its row, and the row stays in signoff/pending. The reset switch's opening kick sets it, and the kick changes sign with the supply.
+The restart level misses its row at fast_hot by 0.002 mV, and the row stays in signoff/pending. A PMOS dummy of half the switch's channel, tied to INT only around the release, cancels the switch's opening kick at every corner and supply, but the 100 nA and 1 uA resets still differ by about 0.1 mV (the drop across the switch and the core's response to each reset). The reset, pulse, restart and frequency rows above come from the revision with that dummy, and the dead time at slow_cold keeps 1.6 ns of its 40 ns.
 
 ![LED pulse at the typical corner](doc/plots/pulse_typ.png)
 
@@ -160,6 +160,7 @@ These make targets run records that CI leaves out. Their figures are in doc/cros
 | Target | Runs |
 |---|---|
 | `make crossings` | copy, margins, loop, pulse and reset at fast_hot with VDD at 1.08 V, at slow_cold with VDD at 1.32 V, and at four corners of transistors against passives from crossings/passives.toml |
+| `make leak` | the channel at 10 nA and 0 nA at ff, 70 C and 1.08 V, with the reset switch's leakage into INT, from crossings/leak.toml |
 | `make worst-seeds` | the channel at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold |
 | `make reset` | the reset bench alone at typ, which prints pulse width, dead time, restart level and the effective C_int |
 | `make plots` | the channel and LED pulse plots from fresh runs at typ |
@@ -170,11 +171,11 @@ These make targets run records that CI leaves out. Their figures are in doc/cros
 |---|---|
 | netlist/ | one hand-written subcircuit a block: mirror, amp_in, amp_out, bias, core, integrator, comparator, oneshot, channel, and the series stacks of the long devices |
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), and the loop bench (loop.py with loop_netlist.py) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset and leak, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the leakage deck and its measurement script, the worst-seed runs (worst_seeds.py), and the loop bench (loop.py with loop_netlist.py) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
-| crossings/ | the configuration of the passives crossings, kept out of signoff/ because the lock holds no such corners |
+| crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench and the worst-seed runs with their cases, and the planted faults |
+| tests/ | tests of the channel and leakage measurements, the loop bench and the worst-seed runs with their cases, and the planted faults |
 | doc/ | the design review, the design notes, the record of runs outside CI, and the plots |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the results table.

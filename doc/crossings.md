@@ -4,7 +4,7 @@ The runs recorded here are too long for CI or need corners and seeds that the si
 
 ## Crossings of the ranges
 
-`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow and the locked corners do not hold. The supply crossings move the locked corners with `--at vdd=`: fast_hot (ff, 70 C) at 1.08 V, and slow_cold (ss, 0 C) at 1.32 V. The crossings of transistors against passives come from crossings/passives.toml, which keeps its own corners out of signoff/: ss transistors at 1.08 V and 0 C with bcs resistors and capacitors (ss_passives_fast), ff at 1.32 V and 70 C with wcs passives (ff_passives_slow), and tt at 1.2 V and 27 C with wcs and with bcs passives. The core is the extraction of the drawn core, except in the margins and reset benches, which simulate the schematic. Every figure below comes from one `make crossings` on this revision, and the limits are those of the rows in signoff/kimro.toml.
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow and the locked corners do not hold. The supply crossings move the locked corners with `--at vdd=`: fast_hot (ff, 70 C) at 1.08 V, and slow_cold (ss, 0 C) at 1.32 V. The crossings of transistors against passives come from crossings/passives.toml, which keeps its own corners out of signoff/: ss transistors at 1.08 V and 0 C with bcs resistors and capacitors (ss_passives_fast), ff at 1.32 V and 70 C with wcs passives (ff_passives_slow), and tt at 1.2 V and 27 C with wcs and with bcs passives. The core is the extraction of the drawn core, except in the margins and reset benches, which simulate the schematic. The copy, margins, loop and pulse rows below come from one `make crossings` before the reset switch was revised, and those benches hold none of the conversion blocks. The reset rows were run again on this revision, one case at a time with `signoff sim` as `make crossings` calls it. The limits are those of the rows in signoff/kimro.toml.
 
 | Figure | Limit | fast_hot at 1.08 V | slow_cold at 1.32 V | ss_passives_fast | ff_passives_slow | tt_passives_slow | tt_passives_fast |
 |---|---|---|---|---|---|---|---|
@@ -21,16 +21,44 @@ The runs recorded here are too long for CI or need corners and seeds that the si
 | Smallest margin, A2 (margins) | 0 or more | 26.5 mV | 32.5 mV | 28.4 mV | 55.9 mV | 42.1 mV | 42.1 mV |
 | Margin of M1C and M2C (margins) | 0 or more | 11.6 mV | 72.7 mV | 63.1 mV | 23.0 mV | 46.0 mV | 46.0 mV |
 | Margin of the Ib sources (margins) | 0 or more | 20.1 mV | 65.7 mV | 55.8 mV | 28.4 mV | 42.9 mV | 42.9 mV |
-| Dead time at 1 uA (reset) | 40 ns or less | 36.1 ns | 16.2 ns | 34.8 ns | 24.8 ns | 28.7 ns | failed |
-| Restart level (reset) | within 0.1 mV | -0.717 mV, missed | 0.735 mV, missed | -0.109 mV, missed | 0.132 mV, missed | 0.076 mV | failed |
+| Dead time at 1 uA (reset) | 40 ns or less | 27.6 ns | 33.4 ns | 35.8 ns | 29.3 ns | 31.9 ns | 29.8 ns |
+| Restart level against the VRST pin (reset) | within 0.1 mV | -0.111 mV, missed | -0.119 mV, missed | -0.094 mV | -0.143 mV, missed | -0.115 mV, missed | -0.132 mV, missed |
 
 The copy and margins benches are DC runs, so the passives corners at tt repeat the typical figures: the core has no resistor, and capacitors play no part at DC.
 
-Three cases miss or fail:
+Two cases miss:
 
 - The input loop at fast_hot, 1.08 V and 2 uA has 38.7 degrees, against 45.6 degrees at fast_hot and 1.32 V. This case is listed in signoff/pending under crossings and is not mended yet.
-- The restart level misses at both supply crossings and at the ff and ss passives crossings. The reset switch's kick sets it and changes sign with the supply, as the design review found (R21). It is open with the restart row.
-- The reset bench at tt with bcs passives stopped with 'timestep too small' at 165 us, at the trip on the 100 nA ramp, on node VTH. No figure comes from that run. It is listed in signoff/pending under crossings.
+- The reset bench's restart level reads -0.094 to -0.143 mV. It subtracts INT from the VRST pin, which still droops by about 0.06 mV after each reset, while the restart row is judged on the channel bench against 0.95 V, so the reset bench reads about 0.06 mV lower. The channel bench at the supply crossings is recorded below, and at the passives crossings it was not run. The restart row is open (doc/notes.md, Reset switch release).
+
+The reset bench at tt with bcs passives, which stopped with 'timestep too small' on the previous revision, now runs.
+
+## Channel at the supply crossings
+
+The whole channel (extracted core, conversion blocks as schematics) was run at both supply crossings with `signoff sim signoff/kimro.toml channel --corner fast_hot --at vdd=1.08` and `--corner slow_cold --at vdd=1.32`. Both runs went through every trip, so the transient at ff, 70 C and 1.08 V no longer stops with 'timestep too small' (design review, R22). No deck option was changed for it; the loads on the comparator's inner nodes carry it.
+
+| Figure | Limit | fast_hot at 1.08 V | slow_cold at 1.32 V |
+|---|---|---|---|
+| Restart level (channel) | within 0.1 mV | 0.052 mV | 0.089 mV |
+| Reset pulse, narrowest and widest (channel) | 15 to 30 ns | 20.9 ns | 17.1 ns |
+| Frequency ratio (channel) | 9.7 to 10.3 | 9.922 | 9.897 |
+| Reset frequency at 1 uA (channel) | typ only | 181.6 kHz | 149.5 kHz |
+| Count error (channel) | within 1 | 0 | 0 |
+| Resets after a start from INT at 0.3 V (channel) | 1 or more | 1 | 1 |
+
+## Reset switch leakage
+
+`make leak` runs benches/leak.sp from crossings/leak.toml at ff, 70 C and 1.08 V with bcs passives, a corner that the lock does not hold. The whole channel (extracted core, conversion blocks as schematics) runs at 10 nA, which ramps INT from VRST to VTH, and at 0 nA. benches/leak_post.py averages the current of the VRST feed into the integrator once the switch has been open for 2 us, in 50 mV bands of INT. The feed misses the current that the switch's n-well junction and XJOIN put into INT, so the deck also holds a second integrator with its switch open and INT held by the bench, and sweeps INT from 0.65 to 0.95 V. Positive currents flow into INT. The design review's budget (R9) is 0.5 nA.
+
+| Figure | Value |
+|---|---|
+| VRST feed at 10 nA, INT 0.65 to 0.70 V | 0.286 nA |
+| VRST feed at 10 nA, INT 0.75 to 0.80 V | 0.276 nA |
+| VRST feed at 10 nA, INT 0.90 to 0.95 V | 0.115 nA |
+| VRST feed at 0 nA, INT near 0.945 V | -0.021 nA |
+| Held integrator into INT, worst over 0.65 to 0.95 V (at 0.65 V) | 0.463 nA |
+
+The held integrator meets the budget with 0.04 nA to spare, so the switch cannot be made wider. The run took 40 s.
 
 ## Channel at the worst mismatch seeds
 
