@@ -181,7 +181,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
 | benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
-| crossings/ | the configuration of the passives crossings, kept out of signoff/ because the lock holds no such corners |
+| crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
 | tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, and the flow bench's report reading, with their cases, and the planted faults |
 | doc/ | the design review, the design notes, the record of runs outside CI, and the plots |
