@@ -2,7 +2,7 @@
 
 Kimro turns the photocurrent of a pulse oximeter's photodiode into a count. It holds the photodiode node still, copies 10 nA to 2 uA of photocurrent into a 20 pF MIM integrator within 0.5 % without trimming, and resets the integrator each time it ramps from the reset level VRST down to the threshold VTH. A gated counter counts the resets in a window timed by a 2 MHz clock, so the count is proportional to the charge that the photodiode delivered in the window. The channel is built in IHP SG13G2 on sg13_lv devices for a supply of 1.08 to 1.32 V and 0 to 70 C.
 
-The copy is made by an amplified low-voltage cascode mirror after "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, so the node moves only a few millivolts over the whole current range. Amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage, which makes the copy independent of the integrator's voltage. Both amplifiers are adaptively biased folded-cascode stages with a cut-off MOS as their large resistor and a MIM battery capacitor (Fig. 3 of the same paper). Two edge detectors wake only when the photodiode node leaves its reference by about 15 mV, and they carry the mirror through the edges of an LED pulse.
+The copy is made by an amplified low-voltage cascode mirror after "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, so the node moves only a few millivolts over the whole current range. Amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage, which makes the copy independent of the integrator's voltage. Both amplifiers are adaptively biased folded-cascode stages with a cut-off MOS as their large resistor and a MIM battery capacitor (Fig. 3 of the same paper). Two edge detectors wake only when the photodiode node leaves its reference by about 15 mV downwards or 20 mV upwards, and they carry the mirror through the edges of an LED pulse.
 
 ## Block diagram
 
@@ -61,7 +61,50 @@ You select WIN before a window starts. A change in the middle of a window takes 
 
 ## Characteristics
 
-RESULTS_TABLE
+Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the sources of this revision, one bench at a time. The source column says what was simulated: the extraction of the drawn core (extracted), the extracted core with the integrator, comparator and one-shot as schematics (extracted core), the schematic, or the model. Where a row is taken with INT at 0.65 and at 0.95 V, the worse figure is given.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | 0 C | wcs |
+| fast_hot | ff | 1.32 V | 70 C | bcs |
+
+### Mirror core
+
+| Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Copy error at 10 nA | within 0.5 % | -0.010 % | -0.020 % | 0.179 % | copy | extracted |
+| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0029 % | -0.0042 % | copy | extracted |
+| Copy error at 2 uA | within 0.5 % | -0.0020 % | -0.0027 % | -0.0043 % | copy | extracted |
+| Copy error at 1 nA (stretch) | within 2 % | 0.106 % | -0.107 % | 1.63 % | copy | extracted |
+| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less | 0.262 % | 0.281 % | 0.235 % | copy | extracted |
+| 1 uA to 100 nA copy ratio, 3 sigma about the mean, 40 samples | within 1.8 % | 1.67 % | 1.80 % | 1.47 % | copy | extracted |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.26 mV | 1.95 mV | 2.94 mV | copy | extracted |
+| Phase margin, input loop, 10 nA | 45 deg or more | 55.2 deg | 53.8 deg | 56.0 deg | loop | extracted |
+| Phase margin, input loop, 2 uA | 45 deg or more | 54.1 deg | 59.4 deg | 45.6 deg | loop | extracted |
+| Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.9 deg | loop | extracted |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.1 deg | 88.4 deg | loop | extracted |
+| Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 126.9 us | 114.9 us | 103.8 us | startup | extracted |
+
+The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.179 %).
+
+### Conversion
+
+CONVERSION_TABLE
+
+### Headroom
+
+Every device of both amplifiers, the mirror, its cascodes and the bias sources must stay saturated at 10 nA and at 2.5 uA. The margins bench probes each device's drain-source voltage against its saturation voltage on the schematic, because device probes are not available on the extraction.
+
+| Smallest saturation margin | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| A1 and its follower | 0 mV or more | 69.9 mV | 13.4 mV | 12.7 mV | schematic |
+| A2 | 0 mV or more | 42.1 mV | 28.4 mV | 55.9 mV | schematic |
+| M1 and M2 | 0 mV or more | 56.3 mV | 51.8 mV | 64.5 mV | schematic |
+| M1C and M2C | 0 mV or more | 46.0 mV | 63.1 mV | 23.0 mV | schematic |
+| Ib sources and their cascodes | 0 mV or more | 42.9 mV | 55.8 mV | 28.4 mV | schematic |
+
+Runs at the crossings of the supply and temperature ranges (fast_hot at 1.08 V, slow_cold at 1.32 V) and of transistors against passives are recorded in doc/crossings.md.
 
 ## Copy error
 
@@ -94,7 +137,7 @@ The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV betw
 
 ## Pulsed light
 
-The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 15 mV at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
+The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 15 mV downwards or 20 mV upwards at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
 
 | Figure, pulse bench on the extracted core | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|

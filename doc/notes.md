@@ -56,7 +56,7 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **Bias currents 15 % high.** 0.5 um wide PMOS sources on VP1 carried 0.29 uA for 0.25 uA, because of the narrow-width effect, and moved VREF and VB. Every VP1 source is now at least 2 um wide.
 
-**A lost loop under mismatch at fast_hot, not mended.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The cause is not found yet. A likely one is a detector held partly on by the offsets of A1 and of the detector pair against the 15 mV dead zone, which adds a high-gain path at 2 uA.
+**A lost loop under mismatch at fast_hot.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The pull-up detector was the cause: its mirror XUM at 1.5 times XUD left a dead zone of about 15 mV, which A1's offset and the detector pair's own mismatch and DIBL used up at fast_hot and 2 uA, so the detector was partly on and added a high-gain path to the input loop (see the input-loop entry below). With XUM at 1.75 times XUD (a dead zone of about 20 mV) the same seed reads 0.22 % at 2 uA and 3.6 mV of node movement (`signoff sim signoff/kimro.toml copy --corner fast_hot --samples 8`, extracted).
 
 **Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, not mended yet.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
 
