@@ -33,10 +33,12 @@ VNL nbias_load 0 0.6
 .control
 set num_threads=1
 set numdgt=8
-set valid = 1
+set ratio_valid = 1
+set move_valid = 1
 
 * Judge a point by its operating point alone, so every mismatch sample
-* prints its error however large it is.
+* prints its error however large it is. A point off its range voids only
+* the figures taken from it.
 foreach ipd 1n 10n 100n 300n 1u 2u
   echo "copy: operating point at $ipd"
   alter ipd dc=$ipd
@@ -45,8 +47,19 @@ foreach ipd 1n 10n 100n 300n 1u 2u
   let iout = -i(vout)
   let err = 100*(iout-iin)/iin
   if v(in) < 0.3 or v(in) > 0.7
-    echo "copy: V(IN) = $&v(in) V at $ipd is off its range, no figures"
-    set valid = 0
+    echo "copy: V(IN) = $&v(in) V at $ipd is off its range, no figures from it"
+    if $ipd eq 100n
+      set ratio_valid = 0
+    end
+    if $ipd eq 1u
+      set ratio_valid = 0
+    end
+    if $ipd eq 10n
+      set move_valid = 0
+    end
+    if $ipd eq 2u
+      set move_valid = 0
+    end
   else
     echo "err_$ipd = $&err"
   end
@@ -75,14 +88,17 @@ end
 
 * Take the range figures from variables, because each operating point
 * starts a new plot.
-if $valid = 1
+if $move_valid = 1
   let pd_move_mv = 1e3*($vin_2u - $vin_10n)
+  print pd_move_mv
+end
+if $ratio_valid = 1
   let ratio_1u = 100*$iout_1u/$iin_1u
   let ratio_dev = 100*(($iout_1u/$iin_1u)/($iout_100n/$iin_100n) - 1)
   let gain = ($iout_1u - $iout_100n)/($iin_1u - $iin_100n)
   let gain_error = 100*(gain - 1)
   let offset_na = 1e9*($iout_100n - gain*$iin_100n)
-  print ratio_1u ratio_dev gain_error offset_na pd_move_mv
+  print ratio_1u ratio_dev gain_error offset_na
 end
 .endc
 .end

@@ -56,18 +56,19 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **Bias currents 15 % high.** 0.5 um wide PMOS sources on VP1 carried 0.29 uA for 0.25 uA, because of the narrow-width effect, and moved VREF and VB. Every VP1 source is now at least 2 um wide.
 
-**A lost loop under mismatch at fast_hot.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The pull-up detector was the cause: its mirror XUM at 1.5 times XUD left a dead zone of about 15 mV, which A1's offset and the detector pair's own mismatch and DIBL used up at fast_hot and 2 uA, so the detector was partly on and added a high-gain path to the input loop (see the input-loop entry below). With XUM at 1.75 times XUD (a dead zone of about 20 mV) the same seed reads 0.22 % at 2 uA and 3.6 mV of node movement (`signoff sim signoff/kimro.toml copy --corner fast_hot --samples 8`, extracted).
+**A lost loop under mismatch at fast_hot, not mended.** The copy bench's 40 mismatch samples at fast_hot on the extracted core give one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures are normal. No row judges that sample's 2 uA point (the copy-ratio sigma is taken at 1 uA and is met). The pull-up detector takes part: its mirror XUM at 1.5 times XUD leaves a dead zone of about 15 mV, which A1's offset and the detector pair's mismatch and DIBL use up at fast_hot and 2 uA (see the input-loop entry below). With XUM at 1.75 times XUD the same seed read 0.22 % at 2 uA, but seed 16 then read -47.8 % at 100 nA and the 1 uA to 100 nA ratio spread at fast_hot rose to 45.8 % at 3 sigma against 1.8 % (`signoff sim signoff/kimro.toml copy --corner fast_hot`, 40 samples, extracted), so the change was taken back. Both figures are operating points, so a second DC state of the core under mismatch, reached by the solver, is as likely as a lost loop. A transient start-up of those seeds has not been run.
 
-**Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, not mended yet.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
+**Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, not mended after three attempts.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
 
 | Attempt | Change | pm_input_2u at fast_hot, 1.08 V | Outcome |
 |---|---|---|---|
 | 1 | XUM at 2 times XUD (dead zone about 25 mV) | 49.9 deg | missed: pulse_settle_1u 1.338 % at slow_cold (rising edge), pulse_charge_2u 0.508 % at fast_hot and 1.08 V, pulse_settle_1u 0.971 % at typ |
-| 2 | XUM at 1.75 times XUD | 48.4 deg | not finished in the time given, see below |
+| 2 | XUM at 1.75 times XUD | 48.4 deg | taken back: every locked row met at the three corners except ratio_spread, 45.8 % at fast_hot (seed 16 at -47.8 % at 100 nA) |
+| 3 | lag resistor 25 % lower, hand runs only | 48.9 deg | missed: pm_input_10n 44.9 deg at typ and 42.4 deg at slow_cold |
 
 Attempt 1 met every loop row at the three corners (input loop 54.9 and 55.6 deg at typ, 53.2 and 61.3 at slow_cold, 54.0 and 51.6 at fast_hot, for 10 nA and 2 uA), but the wider dead zone leaves more of a rising edge to the lag network. Attempt 2 gave pulse_settle_1u 0.775 % at slow_cold and 0.880 % at typ, and at fast_hot with 1.08 V pulse_charge_2u 0.494 %, pulse_settle_2u 0.517 % and pulse_settle_1u 0.474 %, with pm_input_10n 56.4 deg there. Its copy, margins, startup and iq runs, its loop runs at the three corners, its pulse run at fast_hot with 1.32 V and its runs at slow_cold with 1.32 V were not made, so it is not taken. With 0.494 % against 0.5 % it has no margin on the charge row at the crossing.
 
-A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover.
+A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover. Attempt 2 was finished with `signoff sim` at the three corners on the extraction: loop 51.2 deg worst at 2 uA (fast_hot), pulse charge 0.439 % at fast_hot, settle 0.880 % at typ, start-up 155.8 us at slow_cold, all met, and at the crossing the loop read 48.4 deg and the pulse charge 0.494 %. Its 40-sample copy run at fast_hot then lost seed 16 at 100 nA (see the lost-loop entry above), so the pull-up mirror stays at 1.5 times and the crossing stays listed.
 
 ## Drawn core
 
