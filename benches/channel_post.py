@@ -280,6 +280,31 @@ def measure(folder, vdd, vth, vrst, clock_period, window_cycles, step_time, sett
     return figures
 
 
+def run_environment():
+    """Return the run folder and the supply that signoff gives, or (None, None)."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder:
+        note("error: SIGNOFF_DIR is not set")
+        return None, None
+    if not supply:
+        note("error: SIGNOFF_VDD is not set")
+        return None, None
+    try:
+        return folder, float(supply)
+    except ValueError:
+        note(f"error: SIGNOFF_VDD is not a number: {supply}")
+        return None, None
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Measure the Kimro channel runs.")
     parser.add_argument("--vth", type=float, required=True, help="comparator threshold (V)")
@@ -293,18 +318,8 @@ def main():
                         help="time after the step before 1 uA resets are measured (s)")
     arguments = parser.parse_args()
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder:
-        note("error: SIGNOFF_DIR is not set")
-        return 2
-    if not supply:
-        note("error: SIGNOFF_VDD is not set")
-        return 2
-    try:
-        vdd = float(supply)
-    except ValueError:
-        note(f"error: SIGNOFF_VDD is not a number: {supply}")
+    folder, vdd = run_environment()
+    if folder is None:
         return 2
     if (vdd <= 0 or arguments.clk_period <= 0 or arguments.window_cycles <= 0
             or arguments.settle_time < 0 or not 0 < arguments.vth < arguments.vrst):
@@ -320,11 +335,7 @@ def main():
         note(f"error: {error}")
         return 1
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -139,7 +139,8 @@ def table(figures):
         f"| Hot leakage | 10 nA copy error at fast_hot less that at typ, and the current that the "
         f"integrator and the comparator draw from INT at 0.8 V at fast_hot | "
         f"{figures['core_leak_pa']:.1f} pA from the core, "
-        f"{figures['switch_leak_pa']:.1f} pA drawn at INT |",
+        f"{abs(figures['switch_leak_pa']):.1f} pA "
+        f"{'drawn from' if figures['switch_leak_pa'] >= 0 else 'into'} INT |",
     ])
 
 

@@ -5,7 +5,7 @@ import argparse
 import os
 import sys
 
-from channel_post import InputError, crossings, note, read_waves
+from channel_post import InputError, crossings, note, print_figures, read_waves, run_environment
 
 # Wait for the 100 nF at the VRST pin to recover after the release
 # (1 Ohm feed, 100 ns time constant) before the feed current is read
@@ -142,18 +142,8 @@ def measure(folder, vdd):
 
 def main():
     argparse.ArgumentParser(description="Measure the reset switch leakage runs.").parse_args()
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder:
-        note("error: SIGNOFF_DIR is not set")
-        return 2
-    if not supply:
-        note("error: SIGNOFF_VDD is not set")
-        return 2
-    try:
-        vdd = float(supply)
-    except ValueError:
-        note(f"error: SIGNOFF_VDD is not a number: {supply}")
+    folder, vdd = run_environment()
+    if folder is None:
         return 2
 
     try:
@@ -162,8 +152,7 @@ def main():
         note(f"error: {error}")
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -36,13 +36,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks freq_1u and the model, and locks up
      - The comparator sets a latch at its level, the latch drives the switch and PULSE and is cleared by its own delayed output. RST_N low closes the switch so INT starts at VRST.
      - channel bench restart level and pulse width, and its run from INT at 0.3 V
-     - built, pulse 19.9 to 27.8 ns and a reset from 0.3 V at the three corners
+     - met; pulse 18.1 to 21.5 ns and one finished reset from INT at 0.3 V at the three corners (channel, extracted core)
    * - R5
      - The reset settling rule counted R_on only. A 520 Ohm VRST path gives 29 mV of residual in a 30 ns pulse.
      - blocks freq_1u and the model
      - (R_on + R_VRST) C_int stays below one eighth of the shortest pulse. The bench feeds VRST through 1 Ohm and 1 nH with 100 nF at the pin.
      - channel bench restart level
-     - open, 0.15 mV at fast_hot against 0.1 mV, mostly the drop of 1 uA across the switch
+     - met for the drop; the restart level is set by the kick, see R21
    * - R6
      - cap_cmim moves by 10 % with the capacitor corner, so a model with a fixed 20 pF is 10 % off at slow_cold and fast_hot.
      - blocks model_agreement
@@ -60,13 +60,13 @@ Before circuit work the plan of the channel was checked against the specificatio
      - margin
      - Dead time at most 80 ns at slow_cold. The copy gain error cancels in the ratio, which leaves -2.4 % at worst. The model carries the dead time of its corner.
      - channel bench ratio at every corner
-     - built, 9.86 to 9.90
+     - met; ratio 9.899, 9.907 and 9.888 (channel, extracted core)
    * - R9
      - At ff, 70 C and 1.08 V the reset switch gate is only 0.13 V above VRST and a 20 um PMOS leaks about 1 nA into INT, 1 % of 100 nA.
      - margin at a required crossing
      - Leakage budget of 0.5 nA at fast_hot and at that crossing, carried by the model, with stacked or longer switch devices as needed.
      - crossing run of the channel at 10 nA and 0 nA at ff, 70 C, 1.08 V
-     - met, 0.46 nA into INT from the held integrator and 0.29 nA through the VRST feed with the channel at 10 nA (make leak)
+     - met; at most 0.463 nA into INT at ff, 70 C and 1.08 V (make leak, extracted core with the integrator schematic), recorded in doc/crossings.md
    * - R10
      - A counter bench that compares against pulse times misses the synchroniser's two to three cycles of delay, so a correct counter differs by one count in up to half the windows while a short window shows in only 8 to 19 %.
      - counter bench cannot judge
@@ -84,7 +84,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - fault not caught
      - Circuit faults are planted in blocks that stay schematic, the integrator capacitor and the one-shot delay.
      - each fault in a whole sign-off run
-     - built, both caught in a whole sign-off run
+     - built; half_c_int caught by freq_1u, long_oneshot_delay by dead_time and, through the model, by linearity
    * - R13
      - A dropped dummy with every terminal on VSS is removed by LVS and passes.
      - fault not caught
@@ -102,7 +102,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - margin
      - Each channel run stays under 5 minutes on one core, and each fault aims at the shortest row that catches it.
      - one whole timed sign-off run, recorded per bench
-     - 209 s and 234 s for two whole runs on eight cores, each channel run about 2 minutes
+     - the channel run misses its 5 minutes, 870 to 942 s a corner under load in the last whole CI run, which took 22 minutes before the model, counter and flow benches joined it; the closing CI run of this revision is timed in its log
 
 Review of the first cut
 -----------------------
@@ -154,19 +154,19 @@ The first cut was then checked by simulations that its own benches did not make:
      - a project row cannot close
      - Charge-balanced switch or two-step release, and the model carries the restart level.
      - channel bench restart_level at every corner and crossing
-     - open, an isolated PMOS dummy cancels the kick at every supply, and the row misses at fast_hot by 0.002 mV after three attempts
+     - open after three recorded attempts; a PMOS dummy on its own node tracks the kick, -0.102 mV at fast_hot and within 0.1 mV at typ, slow_cold and both supply crossings (channel, extracted core); the model carries the restart level
    * - R22
      - The channel transient stops with 'timestep too small' at ff, 70 C and 1.08 V, so the leakage crossing cannot run.
      - a check that cannot run
      - Realistic loads on the stiff nodes at a trip and deck options that pass everywhere.
      - channel bench at every corner and crossing
-     - met, the channel runs at the three corners and at both supply crossings
+     - met; the channel runs at the three corners, at both supply crossings and at ff, 70 C and 1.08 V
    * - R23
      - count_error compares COUNT with PULSE, which also clocks the counter.
      - bench honesty
      - Count the resets that INT shows.
      - channel bench
-     - open
+     - built; count_error counts the resets that INT shows, 0 at the three corners
    * - R24
      - The loop bench wires the four blocks itself, so once the core is drawn its margins still come from the schematic.
      - rows not judged as specified
@@ -196,7 +196,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - margin
      - RST_N low for at least 50 us after the supply and IREF settle, and the first window after release is not used.
      - startup bench
-     - built, the datasheet is open
+     - built; the datasheet gives the 50 us reset and the unused first window; start-up 126.9, 114.9 and 103.8 us (extracted)
    * - R29
      - 1 % of the final copy 20 us after a falling edge to 10 nA cannot be met with a 8.6 us lag zero and a 60 kHz crossover.
      - a row that cannot be met

@@ -103,3 +103,12 @@ def test_too_few_samples_fail():
     samples = [{"ratio_1u": 100, "in_y2_uv": 1, "offset_na": 0, "gain_error": 0}] * 2
     with pytest.raises(SplitError):
         copy_split.split(samples, nominal, nominal, 0.0)
+
+
+@pytest.mark.parametrize("leak, words", [(-164.8, "164.8 pA into INT"), (81.2, "81.2 pA drawn from INT")])
+def test_table_names_the_leakage_direction(leak, words):
+    print(f"split: table with {leak} pA at INT")
+    nominal = {"err_10n": 0.0, "err_1u": 0.0, "in_y2_uv": 0.0}
+    samples = [{"ratio_1u": 100 + 0.003 * d, "in_y2_uv": d, "offset_na": 0, "gain_error": 0}
+               for d in (-20.0, 5.0, 30.0, -12.0)]
+    assert words in copy_split.table(copy_split.split(samples, nominal, nominal, leak))

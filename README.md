@@ -184,10 +184,10 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, and the flow bench's report reading, with their cases, and the planted faults |
-| doc/ | the design review, the design notes, the record of runs outside CI, and the plots |
+| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
+| doc/ | the datasheet, the design review, the design notes, the record of runs outside CI, the linearity sweep, and the plots with their scripts |
 
-The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the results table.
+The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the datasheet's conversion table. It counts the resets on INT itself (a fall to within 20 mV of VTH followed by a return to within 20 mV of VRST), so a fault on PULSE, which also clocks the counter, can't reach both sides of count_error.
 
 The loop bench is a command on the cell kimro_core, so it judges the netlist that signoff gives, the extraction of the drawn core. It flattens that netlist, naming inner nets as the extraction does (x1/n becomes x1_n), and writes a copy with both loops opened. The input loop is opened at the source of the follower, the NMOS with its gate on A1's node N (Xamp_in_N) and its channel from VDD to G, and the output loop at the gate of M3 on K. Every finger of either device is opened, because the extraction gives one device for each finger. A double-injection probe (0 V and 0 A at DC) is placed in each opening. The bench checks that V(IN), V(G), V(K) and V(Y2) of the opened circuit are within 0.1 mV of the closed one's at 10 nA and 2 uA, and then prints the phase margins, the crossovers and the loop gain at 0.01 Hz. It stops with an error when one of those nets is missing, when the follower or the gate of M3 can't be found, or when a line of the netlist can't be read.
 

@@ -28,7 +28,7 @@ The copy and margins benches are DC runs, so the passives corners at tt repeat t
 
 Two cases miss:
 
-- The input loop at fast_hot, 1.08 V and 2 uA has 38.7 degrees, against 45.6 degrees at fast_hot and 1.32 V. This case is listed in signoff/pending under crossings and is not mended yet.
+- The input loop at fast_hot, 1.08 V and 2 uA has 38.7 degrees, against 45.6 degrees at fast_hot and 1.32 V. The pull-up edge detector is partly on at rest there and adds gain to the loop. With its mirror at 1.75 times its diode the loop read 48.4 degrees and the pulse charge 0.494 % at this crossing, but the 40-sample copy run at fast_hot then lost seed 16 at 100 nA, so that change was taken back. After three recorded attempts (doc/notes.md) the case stays listed in signoff/pending under crossings.
 - The reset bench's restart level reads -0.094 to -0.143 mV. It subtracts INT from the VRST pin, which still droops by about 0.06 mV after each reset, while the restart row is judged on the channel bench against 0.95 V, so the reset bench reads about 0.06 mV lower. The channel bench at the supply crossings is recorded below, and at the passives crossings it was not run. The restart row is open (doc/notes.md, Reset switch release).
 
 The reset bench at tt with bcs passives, which stopped with 'timestep too small' on the previous revision, now runs.

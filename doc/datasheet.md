@@ -90,7 +90,22 @@ The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA a
 
 ### Conversion
 
-CONVERSION_TABLE
+| Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.899 | 9.907 | 9.888 | channel | extracted core |
+| Reset frequency at 1 uA | 150 to 183 kHz at typ | 164.1 kHz | 149.2 kHz | 181.8 kHz | channel | extracted core |
+| Count error in one window at 1 uA, against the resets seen on INT | within 1 | 0 | 0 | 0 | channel | extracted core and RTL |
+| Reset pulse width | 15 to 30 ns | 18.1 ns | 21.5 ns | 18.1 ns | channel | extracted core |
+| Restart level, 0.95 V minus INT after each reset | within 0.1 mV | -0.062 mV | 0.064 mV | -0.102 mV, missed | channel | extracted core |
+| Resets after a start from INT at 0.3 V | 1 or more | 1 | 1 | 1 | channel | extracted core |
+| Dead time at the 1 uA ramp | 40 ns or less | 30.9 ns | 38.4 ns | 27.6 ns | reset | schematic |
+| Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | | | iq | extracted core |
+
+The conversion gain is held at typ only, because C_int follows the capacitor corner by about 10 %. The frequency ratio, which is what a pulse oximeter uses, holds at every corner.
+
+![Channel at the typical corner](plots/channel_typ.png)
+
+The plot shows INT and PULSE over the channel bench at typ: a start from INT at 0.3 V, 100 nA, and a step to 1 uA at 220 us (`signoff sim signoff/kimro.toml channel --corner typ`, extracted core, drawn by doc/plots/plot_channel.py with `make plots`).
 
 ### Headroom
 
@@ -131,9 +146,9 @@ The copy error splits among four sources:
 | Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.7 mV from A2's systematic offset | at most -0.0021 % at 1 uA and -0.0096 % at 10 nA (the whole error without mismatch) |
 | Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (4.6 mV sigma) times the slope of the copy ratio against it | 0.014 % sigma at 1 uA |
 | Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.262 % sigma at 1 uA |
-| Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current that the integrator and comparator draw from INT at 0.8 V at fast_hot (model bench) | 19 pA from the core, HOT_SWITCH pA at INT |
+| Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current of the integrator and comparator at INT at 0.8 V at fast_hot (model bench) | 19 pA from the core, 165 pA into INT from the integrator |
 
-The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
+The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
 
 ## Pulsed light
 
@@ -154,7 +169,34 @@ The plot shows the current into IN, the copy into INT and the photodiode node ov
 
 ## Transfer and linearity
 
-TRANSFER_SECTION
+The reset frequency is proportional to the current into IN, less the bend that the dead time gives at high currents. A real-number SystemVerilog model (model/kimro_model.sv) computes it from the equation in Operation, with the copy's gain and offset, the leakage at INT, the comparator's trip level and hysteresis, the dead time and pulse width, C_int and the restart level. The model bench takes every one of these from block runs at its corner (the core extracted, the integrator, comparator and one-shot as schematics) and compares the model with the whole transistor channel at 1 uA.
+
+![Reset frequency against current](plots/frequency.png)
+
+The lines are the model at 200 currents with each corner's parameters, the crosses the transistor channel (the channel bench at 100 nA and 1 uA, and the model bench's channel at 1 uA). The lower panel shows the deviation from the least-squares straight line. The plot is drawn by doc/plots/plot_datasheet.py from the model bench and `make linearity`.
+
+| Figure | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Model against transistors at 1 uA | within 3 % | -0.15 % | -0.15 % | -0.06 % | model bench (model and extracted core) |
+| Deviation from a straight line, 10 nA to 2 uA, ten currents | 1 % FS or less | 0.169 % | 0.179 % | 0.180 % | model bench (model) |
+| Deviation from a straight line, 200 currents | 1 % FS or less | 0.190 % | 0.200 % | 0.201 % | `make linearity` (model) |
+| Reset frequency at 2 uA | | 325.8 kHz | 296.1 kHz | 361.3 kHz | `make linearity` (model) |
+
+The model's parameters at each corner, as the model bench extracted them:
+
+| Parameter | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Copy gain error | -0.0020 % | -0.0026 % | -0.0041 % |
+| Copy offset | -0.39 pA | -1.73 pA | 9.09 pA |
+| Leakage drawn from INT at VRST, and its slope with VRST - INT | -3.1 pA, -51 pA/V | 3.0 pA, -19 pA/V | -104 pA, -406 pA/V |
+| Falling trip level | 650.22 mV | 650.04 mV | 650.42 mV |
+| Hysteresis | 10.5 mV | 9.2 mV | 12.1 mV |
+| Dead time, trip to switch opening | 35.2 ns | 40.8 ns | 33.6 ns |
+| PULSE width | 18.1 ns | 21.5 ns | 17.5 ns |
+| C_int with the core's output and wire | 20.24 pF | 22.25 pF | 18.25 pF |
+| Restart level | -0.057 mV | -0.016 mV | -0.117 mV |
+
+The dead time here runs from the moment INT crosses the comparator's static trip level, so it holds the comparator's delay. The restart level is taken against the VRST pin in the block run, while the channel's row takes it against the 0.95 V source. The full sweep is recorded in doc/linearity.md.
 
 ## Counter
 
@@ -182,4 +224,10 @@ M1 and M2 are a common-centroid array of eight units with a dummy at each end of
 
 ## Open items
 
-OPEN_SECTION
+These figures are not met yet, and each is listed in signoff/pending with its reason. The design notes (doc/notes.md) record the attempts made on each.
+
+- The restart level at fast_hot is -0.102 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.19 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
+- The input loop's phase margin at fast_hot with the supply at 1.08 V and 2 uA is 38.7 deg against 45 deg (extracted). The pull-up edge detector is partly on at rest there and adds gain to the loop. A narrower dead zone lost one mismatch seed at 100 nA, and a smaller lag resistor lost the 10 nA margin.
+- One of the 40 mismatch samples at fast_hot (seed 7) finds an operating point with the 2 uA copy 168 % off, while its 1 uA figures are normal. No row judges that point. Whether the core can settle in that state from a real start-up has not been simulated.
+
+Runs at the crossings of the ranges are recorded in doc/crossings.md. The reset switch leaks at most 0.463 nA into INT at ff, 70 C and 1.08 V (budget 0.5 nA), and the channel runs there at 10 nA and 0 nA.
