@@ -55,7 +55,7 @@ The copy discharges INT from VRST down to the falling trip level of the comparat
 
     f = I / (C_int (VRST - V_trip) + I t_dead)
 
-where t_dead is the time from the trip to the opening of the switch. With the nominal 20 pF and 0.3 V this is 166.7 kHz per microampere less the dead time's share, 0.5 % at 1 uA. The counter counts PULSE over a window of 2^(8+4 WIN) CLK cycles, raises VALID at the end of the first window, and holds COUNT until the next window ends. A window holds 21 resets at 1 uA with WIN = 0 and about 87 000 with WIN = 3.
+where t_dead is the time from the trip to the opening of the switch. With the nominal 20 pF and 0.3 V this is 166.7 kHz per microampere less the dead time's share, about 0.6 % at 1 uA. The counter counts PULSE over a window of 2^(8+4 WIN) CLK cycles, raises VALID at the end of the first window, and holds COUNT until the next window ends. A window holds 21 resets at 1 uA with WIN = 0 and about 87 000 with WIN = 3.
 
 You select WIN before a window starts. A change in the middle of a window takes effect at the start of the next one.
 
