@@ -33,21 +33,26 @@ def open_window(waves, vdd, label):
     return start, end
 
 
-def band_averages(waves, start, end):
-    """Return the time-averaged feed current for each INT band with data."""
+def open_steps(waves, start, end):
+    """Yield each time step inside the window as (step, mean INT, mean feed current)."""
     time = waves["time"]
     level = waves["v(int)"]
     feed = waves["feed"]
-    charge = [0.0] * (len(BAND_EDGES) - 1)
-    span = [0.0] * (len(BAND_EDGES) - 1)
     for k in range(1, len(time)):
         if time[k - 1] < start or time[k] > end:
             continue
-        step = time[k] - time[k - 1]
-        middle = 0.5 * (level[k - 1] + level[k])
+        yield (time[k] - time[k - 1], 0.5 * (level[k - 1] + level[k]),
+               0.5 * (feed[k - 1] + feed[k]))
+
+
+def band_averages(waves, start, end):
+    """Return the time-averaged feed current for each INT band with data."""
+    charge = [0.0] * (len(BAND_EDGES) - 1)
+    span = [0.0] * (len(BAND_EDGES) - 1)
+    for step, middle, current in open_steps(waves, start, end):
         for band in range(len(BAND_EDGES) - 1):
             if BAND_EDGES[band] <= middle < BAND_EDGES[band + 1]:
-                charge[band] += 0.5 * (feed[k - 1] + feed[k]) * step
+                charge[band] += current * step
                 span[band] += step
     averages = {}
     for band in range(len(BAND_EDGES) - 1):
@@ -58,15 +63,10 @@ def band_averages(waves, start, end):
 
 def window_average(waves, start, end):
     """Return the time-averaged feed current over the open switch."""
-    time = waves["time"]
-    feed = waves["feed"]
     charge = 0.0
     span = 0.0
-    for k in range(1, len(time)):
-        if time[k - 1] < start or time[k] > end:
-            continue
-        step = time[k] - time[k - 1]
-        charge += 0.5 * (feed[k - 1] + feed[k]) * step
+    for step, _, current in open_steps(waves, start, end):
+        charge += current * step
         span += step
     if span < MIN_BAND_TIME:
         raise InputError("the open switch lasts under "

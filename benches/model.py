@@ -117,7 +117,7 @@ def conversion_parameters(rows):
             "cint_f": CONVERSION_CURRENT / slope, "vrst": reset_level}
 
 
-def extract(directory, vdd):
+def extract(directory):
     """Simulate the blocks at this corner and return the model parameters."""
     say("copy gain, offset and output capacitance of the core")
     copy_log = simulate("model_copy.sp", directory)
@@ -277,7 +277,7 @@ def run():
         f'sim_args=["{ROOT / "build" / "counter" / "kimro_counter.vvp"}"]\n')
 
     # Extract, then run the model
-    parameters, core_load = extract(directory, vdd)
+    parameters, core_load = extract(directory)
     write_parameters(parameters, directory / "model_parameters.args")
     for name in PARAMETERS:
         say(f"{name} = {parameters[name]:.6g}")
