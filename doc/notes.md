@@ -70,6 +70,8 @@ Attempt 1 met every loop row at the three corners (input loop 54.9 and 55.6 deg 
 
 A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover. Attempt 2 was finished with `signoff sim` at the three corners on the extraction: loop 51.2 deg worst at 2 uA (fast_hot), pulse charge 0.439 % at fast_hot, settle 0.880 % at typ, start-up 155.8 us at slow_cold, all met, and at the crossing the loop read 48.4 deg and the pulse charge 0.494 %. Its 40-sample copy run at fast_hot then lost seed 16 at 100 nA (see the lost-loop entry above), so the pull-up mirror stays at 1.5 times and the crossing stays listed.
 
+**Ratio spread not measured at slow_cold.** With the pull-up mirror at 1.75 times, sample 37 at slow_cold had V(IN) at 0.284 V at 1 nA, below the copy bench's 0.3 V validity range, and the bench then printed none of its range figures, so ratio_spread had no value. A point off its range now voids only the figures taken from it (1 nA voids nothing but err_1n), and that sample's ratio then read within the row. The change that exposed it was taken back, and the bench keeps the narrower rule.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
