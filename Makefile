@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter counter-bench channel reset flow test signoff setup plots layout layout-plot crossings leak worst-seeds linearity clean
+.PHONY: all counter counter-bench channel reset flow test signoff setup plots layout layout-plot crossings leak worst-seeds linearity supply-noise clean
 
 all: counter
 
@@ -112,6 +112,14 @@ worst-seeds: counter
 linearity: counter layout
 	$(SIGNOFF) sim signoff/kimro.toml model --corner typ,slow_cold,fast_hot -j 3
 	$(PYTHON) benches/linearity.py --points 200 --output doc/linearity.md
+
+# Supply rejection and noise of the copy at every corner
+# Both benches run on the extracted core, and their tables in doc/datasheet.md
+# are rewritten from the logs.
+supply-noise: layout
+	$(SIGNOFF) sim signoff/kimro.toml supply --corner typ,slow_cold,fast_hot -j 3
+	$(SIGNOFF) sim signoff/kimro.toml noise --corner typ,slow_cold,fast_hot -j 3
+	$(PYTHON) benches/supply_noise_tables.py --datasheet doc/datasheet.md
 
 # Plots and the copy error split for the documents, from fresh runs
 # The channel and copy benches run at the three corners, the model at the

@@ -168,6 +168,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | `make linearity` | the model bench at the three corners, then the model at 200 currents from 10 nA to 2 uA with each corner's parameters | doc/linearity.md |
 | `make plots` | the channel and copy benches at the three corners, the pulse bench at typ and `make linearity`, then every plot of the datasheet and the copy error split | doc/datasheet.md |
 | `make leak` | the channel at 10 nA and 0 nA at ff, 70 C and 1.08 V with the reset switch's leakage into INT, from crossings/leak.toml | doc/crossings.md |
+| `make supply-noise` | the supply and noise benches at the three corners on the extracted core, then the tables of the datasheet's section on supply rejection and noise | doc/datasheet.md |
 | `make reset` | the reset bench alone at typ, which prints pulse width, dead time, restart level and the effective C_int | |
 | `make counter-bench` | the counter bench and reset test | |
 | `make flow` | the counter through the stock ORFS flow | |
@@ -180,11 +181,11 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
 | model/kimro_model.sv | the real-number model of the conversion |
 | flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup and reset, the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
+| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the supply and noise tables, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
 | doc/ | the datasheet, the design review, the design notes, the record of runs outside CI, the linearity sweep, and the plots with their scripts |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the datasheet's conversion table. It counts the resets on INT itself (a fall to within 20 mV of VTH followed by a return to within 20 mV of VRST), so a fault on PULSE, which also clocks the counter, can't reach both sides of count_error.

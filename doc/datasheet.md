@@ -150,6 +150,103 @@ The copy error splits among four sources:
 
 The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
 
+## Supply rejection and noise
+
+Two benches give the copy's response to supply ripple and its noise on the extracted core. Both wire the core as follows: the photodiode as a current source with 20 pF and 1 GOhm from VDD to IN through a 0 V sense source, IREF as an ideal 1 uA source with 1 pF on the pin, RST_N released to VDD through 1 kOhm (so it follows the supply), OUT held at 0.8 V by a voltage source, and the comparator's tail unit on NBIAS. Their figures are for the datasheet only, and no row of the sign-off judges them. You rerun both benches at the three corners and rewrite the tables below with `make supply-noise`, which runs
+
+```
+signoff sim signoff/kimro.toml supply --corner typ,slow_cold,fast_hot
+signoff sim signoff/kimro.toml noise --corner typ,slow_cold,fast_hot
+```
+
+and then benches/supply_noise_tables.py on their logs. Every figure below comes from those two commands on the extracted core at the three corners, without mismatch. The supply bench takes about 12 s a corner and the noise bench about 30 s.
+
+### Supply rejection
+
+The supply bench (benches/supply.sp) puts a 1 V AC source on VDD and reads the current into the OUT source (I_OUT) and into IN (I_IN) at 10 nA and 1 uA. Because the photodiode hangs from VDD, a ripple also drives a current into IN through the photodiode's 20 pF (126 nA/V at 1 kHz), and the core copies that current as it copies light. The core's own rejection is therefore given as the change of the copy error, I_OUT - I_IN, per volt of supply with the photodiode on a quiet supply. A 0 V source between VDD and the photodiode carries the ripple with the opposite sign for that run, so only the core sees it. The same figures with the photodiode on VDD are given for your system's budget, together with the copy and the input current that make them up. At 100 kHz the current through the photodiode's capacitance reaches microamperes per volt, and the copy error with the photodiode on VDD mostly shows the loop's limited bandwidth at that current rather than coupling from the supply.
+
+Magnitudes are given at 1 kHz and 100 kHz, and the signed value at DC. The DC figure is the small-signal sensitivity, taken from the same AC run at 1 uHz, where the response is flat to 0.1 Hz. Operating points at VDD +/- 10 mV were tried first, but their difference lay within the convergence tolerance of the copy (about 1 pA/V). To relate a figure to the copy, divide by the current, so 1 nA/V at 10 nA is 10 % of the copy per volt of supply.
+
+### Noise
+
+The noise bench (benches/noise.sp) runs `.noise` at the DC operating point at 10 nA and 1 uA. The input is the photocurrent source, so the input-referred noise is in A/sqrt(Hz). The output is the copy's current in the OUT source, read through a current-controlled voltage source of 1 Ohm on that source, which carries no current into the circuit, makes no noise and leaves the operating point as it is. The run uses ngspice's Sparse solver, because KLU breaks `.noise`.
+
+The noise holds the thermal and flicker noise of every MOS of the extracted core from the kit's models, the comparator's tail unit on NBIAS, the 1 kOhm on RST_N and the photodiode's 1 GOhm shunt (4.1 fA/sqrt(Hz) at 27 C). The shunt belongs to the photodiode's model, so it is in the main figures, and the figures marked "shunt silent" are the same runs with it made noiseless. Its share is below the tables' three digits. The core holds no kit resistor (its lag resistor R_z is a MOS stack), the extraction adds capacitance only, and the MIM capacitors are noiseless, so no resistor model's noise had to be checked. IREF is an ideal source, so the noise of your reference current is not included. The photocurrent's own shot noise, sqrt(2 q I), is printed beside the core's for comparison, and the band figures integrate from 0.5 to 5 Hz. At both currents the core's noise lies well above the photocurrent's shot noise, and flicker noise sets the band figure.
+
+These are estimates from a small-signal `.noise` run at a DC operating point. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the switched integrator, of the resets and of the LED pulses is not covered. The integrator, the comparator and the counter are not in the bench.
+
+<!-- supply and noise tables: make supply-noise -->
+Change of the copy error (I_OUT - I_IN) per volt of supply, photodiode on a quiet supply:
+
+| Current | Frequency | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 10 nA | DC | 0.00132 nA/V | -0.000213 nA/V | 0.0101 nA/V |
+| 10 nA | 1 kHz | 0.132 nA/V | 0.199 nA/V | 0.114 nA/V |
+| 10 nA | 100 kHz | 111 nA/V | 98.8 nA/V | 167 nA/V |
+| 1 uA | DC | -0.00107 nA/V | -0.00754 nA/V | 0.00807 nA/V |
+| 1 uA | 1 kHz | 0.133 nA/V | 0.198 nA/V | 0.109 nA/V |
+| 1 uA | 100 kHz | 4.94 nA/V | 7.86 nA/V | 2.68 nA/V |
+
+Change of the copy error per volt of supply, photodiode on VDD:
+
+| Current | Frequency | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 10 nA | DC | 0.00129 nA/V | -0.000247 nA/V | 0.00992 nA/V |
+| 10 nA | 1 kHz | 0.33 nA/V | 0.383 nA/V | 0.344 nA/V |
+| 10 nA | 100 kHz | 2560 nA/V | 1890 nA/V | 3620 nA/V |
+| 1 uA | DC | -0.00109 nA/V | -0.00756 nA/V | 0.00804 nA/V |
+| 1 uA | 1 kHz | 0.132 nA/V | 0.196 nA/V | 0.107 nA/V |
+| 1 uA | 100 kHz | 231 nA/V | 230 nA/V | 206 nA/V |
+
+Change of the copy (I_OUT) per volt of supply, photodiode on VDD:
+
+| Current | Frequency | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 10 nA | DC | 0.953 nA/V | 0.934 nA/V | 0.964 nA/V |
+| 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
+| 10 nA | 100 kHz | 2350 nA/V | 1730 nA/V | 3360 nA/V |
+| 1 uA | DC | 0.95 nA/V | 0.926 nA/V | 0.961 nA/V |
+| 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
+| 1 uA | 100 kHz | 12400 nA/V | 11300 nA/V | 13400 nA/V |
+
+Change of the current into IN per volt of supply, photodiode on VDD:
+
+| Current | Frequency | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 10 nA | DC | 0.952 nA/V | 0.935 nA/V | 0.955 nA/V |
+| 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
+| 10 nA | 100 kHz | 2950 nA/V | 2320 nA/V | 3860 nA/V |
+| 1 uA | DC | 0.951 nA/V | 0.934 nA/V | 0.953 nA/V |
+| 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
+| 1 uA | 100 kHz | 12300 nA/V | 11300 nA/V | 13300 nA/V |
+
+Noise of the copy referred to IN, 10 nA into IN:
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Input-referred noise at 1 Hz | 2.34 pA/sqrt(Hz) | 2.46 pA/sqrt(Hz) | 2.19 pA/sqrt(Hz) |
+| Input-referred noise at 10 Hz | 0.795 pA/sqrt(Hz) | 0.83 pA/sqrt(Hz) | 0.752 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz | 0.382 pA/sqrt(Hz) | 0.376 pA/sqrt(Hz) | 0.387 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.382 pA/sqrt(Hz) | 0.376 pA/sqrt(Hz) | 0.387 pA/sqrt(Hz) |
+| Input-referred noise, 0.5 to 5 Hz, rms | 3.58 pA | 3.76 pA | 3.35 pA |
+| Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 3.58 pA | 3.76 pA | 3.35 pA |
+| Shot noise of the photocurrent | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) |
+| Shot noise of the photocurrent, 0.5 to 5 Hz, rms | 0.12 pA | 0.12 pA | 0.12 pA |
+
+Noise of the copy referred to IN, 1 uA into IN:
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Input-referred noise at 1 Hz | 11.2 pA/sqrt(Hz) | 11.8 pA/sqrt(Hz) | 10.4 pA/sqrt(Hz) |
+| Input-referred noise at 10 Hz | 3.57 pA/sqrt(Hz) | 3.76 pA/sqrt(Hz) | 3.33 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz | 0.711 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.706 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.711 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.706 pA/sqrt(Hz) |
+| Input-referred noise, 0.5 to 5 Hz, rms | 17 pA | 17.9 pA | 15.8 pA |
+| Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 17 pA | 17.9 pA | 15.8 pA |
+| Shot noise of the photocurrent | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) |
+| Shot noise of the photocurrent, 0.5 to 5 Hz, rms | 1.2 pA | 1.2 pA | 1.2 pA |
+<!-- end of supply and noise tables -->
+
 ## Pulsed light
 
 The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 15 mV at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
