@@ -63,10 +63,10 @@ signoff: counter layout
 	done; \
 	exit $$status
 
-# Shortest benches of the blocks at the crossings of the specification's ranges
-# Supply crossings move the locked corners with --at. Passives against
-# transistors need corners that the lock does not hold, so their
-# configuration stays outside signoff/. Logs go to build/crossings.
+# Shortest benches of the blocks at the crossings of passives against transistors
+# These need corners that the lock does not hold, so their configuration
+# stays outside signoff/. The supply crossings are rows of the sign-off.
+# Logs go to build/crossings.
 CROSSING_BENCHES := copy margins loop pulse reset
 PASSIVE_CORNERS := ss_passives_fast ff_passives_slow tt_passives_slow tt_passives_fast
 
@@ -74,10 +74,6 @@ crossings: counter layout
 	mkdir -p $(BUILD)/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim signoff/kimro.toml $$bench --corner fast_hot --at vdd=1.08 \
-	    > $(BUILD)/crossings/$$bench.fast_hot_1v08.log 2>&1 || status=1; \
-	  $(SIGNOFF) sim signoff/kimro.toml $$bench --corner slow_cold --at vdd=1.32 \
-	    > $(BUILD)/crossings/$$bench.slow_cold_1v32.log 2>&1 || status=1; \
 	  for corner in $(PASSIVE_CORNERS); do \
 	    $(SIGNOFF) sim crossings/passives.toml $$bench --corner $$corner \
 	      > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \

@@ -221,3 +221,44 @@ The first cut was then checked by simulations that its own benches did not make:
      - Dead time at most 40 ns at slow_cold and a written mismatch budget of 1.8 % at 3 sigma.
      - reset bench (dead_time); copy bench ratio_spread
      - met at the three corners; dead time and ratio_spread rows
+
+Review after the specification stood
+------------------------------------
+
+The built design was checked again by reading its netlists, benches and records, and by runs that its own benches did not make: a transient staircase of 40 mismatch samples at fast_hot on the extracted core, a start-up of the worst copy sample from a supply ramp, and a supply dip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R33
+     - Each edge detector's dead zone is a 1.5 to 1 ratio of two 1 by 1 um PMOS in weak inversion. With A1's own offset it is about three sigma wide, and at fast_hot with 1.08 V the pull-up detector is partly on at rest, which takes the input loop to 38.7 deg at 2 uA.
+     - breaks a row at a required crossing, yield
+     - The mean margin between the rest point of IN and each pull's onset is at least six sigma at every corner and supply end, and the pull devices carry under 1 % of their full excess at rest in every sample.
+     - detector bench (detector_rest_pull, detector_margin_up, detector_margin_down, 40 samples at three corners and both supply ends); copy, loop and pulse rows
+     - open; the detectors are unchanged after four recorded attempts (doc/notes.md), and the three detector rows and pm_input_2u_supply are listed in signoff/pending
+   * - R34
+     - The 40-sample rows ran at typ alone in CI, because a row with samples runs at the typical corner unless it names its corners.
+     - rows not judged as recorded
+     - The project's own mismatch rows name typ, slow_cold and fast_hot.
+     - ratio_spread and the copy bench's mismatch rows in the sign-off
+     - STATUS_R34
+   * - R35
+     - At fast_hot, seed 7, the copy bench's chain of operating points landed at 2 uA on a solution with the copy 168 % off, which a transient start-up of the same draw never reaches.
+     - a false point read as a circuit fault
+     - Every sample's figures come from a state that a transient reaches, and every sample holds the node within 10 mV and copies 1 uA and 2 uA within 1.5 %.
+     - copy bench, rows mismatch_pd_movement, mismatch_copy_1u and mismatch_copy_2u at three corners
+     - STATUS_R35
+   * - R36
+     - The supply crossings ran outside CI, and the one that missed was only listed.
+     - a mended case must stay a row
+     - The copy, loop and pulse benches have rows at both supply ends of every corner.
+     - rows ending in _supply in signoff/kimro.toml
+     - STATUS_R36
+

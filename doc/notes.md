@@ -72,6 +72,21 @@ A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the e
 
 **Ratio spread not measured at slow_cold.** With the pull-up mirror at 1.75 times, sample 37 at slow_cold had V(IN) at 0.284 V at 1 nA, below the copy bench's 0.3 V validity range, and the bench then printed none of its range figures, so ratio_spread had no value. A point off its range now voids only the figures taken from it (1 nA voids nothing but err_1n), and that sample's ratio then read within the row. The change that exposed it was taken back, and the bench keeps the narrower rule.
 
+## Edge detectors over mismatch
+
+The detector bench (benches/detector.py) judges the detectors on the extraction. It brings the pull devices' drains on G out through ammeters, takes the rest current of each pull device and the rest offset of IN against VREF with the loops closed, then holds IN, G and N at rest through 1 kOhm and sweeps the detectors' own reference gates by 100 mV each way. The onset of a pull is the input at which it carries 1 % of its current at the end of its sweep (its full excess), and the margin is the distance from the rest offset to the onset. On the present detectors it reads, at typ without mismatch, a rest offset of +0.88 mV at 10 nA and +3.15 mV at 2 uA, onsets of +6.9 and -5.6 to -5.8 mV, margins of 3.78 mV up and 6.66 mV down, and a rest share of 0.066 % (`signoff sim signoff/kimro.toml detector --corner typ`, extracted). The 15 mV of the old description is the point where the mirror ratio balances, but the pull devices reach 1 % of full well before it, because the weakly inverted 1 by 1 um mirror leaves ZU about 0.1 V below VDD at rest.
+
+**Dead zone against the pulse rows, not mended after four attempts.** The design review asks for a mean margin of at least six sigma on each side. A1's offset between IN and VREF has a sigma of 1.5 mV at typ and 1.9 to 2.5 mV at fast_hot with 1.08 V and at slow_cold, and IN rests 1 to 5 mV above VREF without mismatch, more at 2 uA, because A1's gain is finite. A sharp onset at 15 to 20 mV is therefore needed, while the pulse rows were met only with the soft onset near 7 mV of the present detectors. The attempts were measured with a held-loop probe deck on the schematic that takes the same onsets as the detector bench, and with `signoff sim signoff/kimro.toml pulse --corner CORNER --schematic`.
+
+| Attempt | Change | Margins, 40 samples | Pulse rows (typ / slow_cold / fast_hot) | Outcome |
+|---|---|---|---|---|
+| 1 | Detector pairs 8/4 um, mirrors 8/2 and 12/2 um in weak inversion, ratio 1.5 | onsets +11 to +13.5 and -11 to -13.3 mV without mismatch; at fast_hot and 1.08 V the margin has a sigma of 2.6 mV (onset 1.2 mV, rest offset 1.9 mV) and the worst up-margin is 2.1 mV | not run | missed: about three sigma |
+| 2 | As 1 with pull-up ratio 2 and pull-down ratio 1.6, detector pairs 8/8 um, A1's pair 8/8 um and folding sources 12/8 um | margin sigma 2.0 to 2.4 mV, A1's offset sigma 1.4 to 2.0 mV; worst margins 11.1 mV up and 14.0 mV down at slow_cold | settle_1u 1.73 / 1.66 / 1.08 %, charge_2u 0.69 % at fast_hot | missed the pulse rows |
+| 3 | As 2 with both ratios at 1.5 | not run | settle_1u 1.73 / 1.66 / 1.07 %, charge_2u 0.67 % at fast_hot | missed the pulse rows |
+| 4 | Detectors referred to the rest level of IN, held on 2.4 pF by a cut-off MOS from IN and set while RST_N is low, ratio 1.25 | not run | one MOS: settle_1u 0.44 / 1.61 / 0.87 %, charge_2u 0.49 / 0.80 / 0.52 %; two MOS back to back: settle_1u 0.28 / 29.3 / 0.17 % | missed the pulse rows |
+
+With the sharp onset of attempts 2 and 3, IN is left 20 to 26 mV above its rest after a 100 nA to 1 uA edge and returns only with the lag network, so the photodiode's 20 pF keeps the copy about 3 % high at 30 us (slow_cold). In attempt 4 a single cut-off MOS conducts once IN rises above the held level, so the reference followed IN up through the rising edge and the pull-up never woke, and with two devices back to back the detector pairs' gate capacitance kicked the held level at each edge and at slow_cold it did not recover. The detectors stay as they were, and the detector rows stay open. A1's offset is the larger part of the spread, so the next attempt should lower it (A1's NMOS mirror and folding sources) before the onset is moved.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
