@@ -4,9 +4,13 @@ Kimro core copy accuracy, DC
 * defaults for hand runs, signoff sets its own
 .param vout=0.8 ipd=10n
 
-* supply and reference
-VDD vdd 0 {vdd}
+* supply, with a ramp that only a start-up switches in
+VDD vdd_dc 0 {vdd}
+VRAMP vdd vdd_dc PULSE(0 0 1 10u 10u 1 2)
+
+* reference through its pin capacitance
 IREF vdd iref 1u
+CIREF iref 0 1p
 
 * photodiode and sense source
 IPD vdd pd {ipd}
@@ -14,8 +18,9 @@ CPD vdd pd 20p
 RPD vdd pd 1G
 VSENSE pd in 0
 
-* reset released through a driver resistance
-VRST rst_src 0 {vdd}
+* reset released through a driver resistance, held low only in a start-up
+VRST rst_dc 0 {vdd}
+VHOLD rst_src rst_dc PULSE(0 0 1 10n 10n 1 2)
 RRST rst_src rst_n 1k
 
 * output held at vout
@@ -33,21 +38,85 @@ VNL nbias_load 0 0.6
 .control
 set num_threads=1
 set numdgt=8
+option noinit
 set ratio_valid = 1
 set move_valid = 1
 
-* Judge a point by its operating point alone, so every mismatch sample
-* prints its error however large it is. A point off its range voids only
-* the figures taken from it.
+* Take every figure from the operating point that opens a 200 us transient,
+* and only when the transient holds it: from 100 us on, IN within 0.1 mV
+* and the copy within 0.05 % or 5 pA, whichever is larger, of the point.
+* ngspice falls back to a 10 us transient when its DC iteration fails and
+* keeps that unsettled state as the operating point (fast_hot, seed 7,
+* 2 uA), so such a point is replaced by a start-up at the same current.
 foreach ipd 1n 10n 100n 300n 1u 2u
-  echo "copy: operating point at $ipd"
+  echo "copy: operating point at $ipd, held for 200 us"
   alter ipd dc=$ipd
-  op
-  let iin = i(vsense)
-  let iout = -i(vout)
-  let err = 100*(iout-iin)/iin
-  if v(in) < 0.3 or v(in) > 0.7
-    echo "copy: V(IN) = $&v(in) V at $ipd is off its range, no figures from it"
+  set held = 0
+  let attempt = 0
+  while attempt < 2
+
+    * start up from zero supply and release RST_N at 60 us
+    if attempt = 1
+      echo "copy: point at $ipd not held, starting the core up at $ipd"
+      alter @vramp[pulse] = [ -$supply 0 0 10u 10u 1 2 ]
+      alter @vhold[pulse] = [ -$supply 0 60u 10n 10n 1 2 ]
+      tran 0.2u 500u 0 2u
+      let last = length(time) - 1
+      let err = 100*(-i(vout) - i(vsense))/i(vsense)
+      let end_vin = v(in)[last]
+      let end_err = err[last]
+      set startup_vin = "$&end_vin"
+      set startup_err = "$&end_err"
+      alter @vramp[pulse] = [ 0 0 1 10u 10u 1 2 ]
+      alter @vhold[pulse] = [ 0 0 1 10n 10n 1 2 ]
+    end
+
+    * hold the operating point for 200 us
+    tran 1u 200u 0 20u
+    let late = time ge 100u
+    let iin = i(vsense)
+    let diff = -i(vout) - iin
+    let move_uv = 1e6*vecmax(late*abs(v(in) - v(in)[0]))
+    let drift_pa = 1e12*vecmax(late*abs(diff - diff[0]))
+    let drift = 100*drift_pa*1e-12/iin[0]
+    echo "copy: $ipd held within $&move_uv uV and $&drift % ($&drift_pa pA)"
+    let vdd_now = v(vdd)[0]
+    set supply = "$&vdd_now"
+    let ok = move_uv <= 100 and (drift <= 0.05 or drift_pa <= 5)
+
+    * The start-up ends near its state but not on it (the copy at 1 nA is
+    * still 5 to 10 % off after 500 us), so it only has to end within 1 mV
+    * on IN and 20 % on the copy of the new point.
+    if attempt = 1
+      let startup_uv = 1e6*abs(v(in)[0] - $startup_vin)
+      let startup_pct = abs(100*diff[0]/iin[0] - $startup_err)
+      echo "copy: start-up at $ipd ended $&startup_uv uV and $&startup_pct % from the point"
+      let ok = ok and startup_uv <= 1000 and startup_pct <= 20
+    end
+    if ok
+      set held = 1
+      break
+    end
+    let attempt = attempt + 1
+  end
+
+  * figures from the held point only
+  let iin = i(vsense)[0]
+  let iout = -i(vout)[0]
+  let vin = v(in)[0]
+  let err = 100*(iout - iin)/iin
+  set usable = $held
+  if $held = 0
+    echo "copy: no state reached at $ipd, no figures from it"
+  else
+    if vin < 0.3 or vin > 0.7
+      echo "copy: V(IN) of $&vin V at $ipd is off its range, no figures from it"
+      set usable = 0
+    else
+      echo "err_$ipd = $&err"
+    end
+  end
+  if $usable = 0
     if $ipd eq 100n
       set ratio_valid = 0
     end
@@ -60,13 +129,11 @@ foreach ipd 1n 10n 100n 300n 1u 2u
     if $ipd eq 2u
       set move_valid = 0
     end
-  else
-    echo "err_$ipd = $&err"
   end
 
   * keep the points that the range figures need
   if $ipd eq 10n
-    set vin_10n = "$&v(in)"
+    set vin_10n = "$&vin"
   end
   if $ipd eq 100n
     set iin_100n = "$&iin"
@@ -75,19 +142,23 @@ foreach ipd 1n 10n 100n 300n 1u 2u
   if $ipd eq 1u
     set iin_1u = "$&iin"
     set iout_1u = "$&iout"
-    let in_y2_uv = 1e6*(v(in)-v(xcore.y2))
-    print in_y2_uv
+    if $held = 1
+      let in_y2_uv = 1e6*(v(in)[0] - v(xcore.y2)[0])
+      print in_y2_uv
+    end
   end
   if $ipd eq 2u
-    set vin_2u = "$&v(in)"
-    let vg_m3 = v(xcore.k)
-    let m3_headroom_mv = 1e3*(v(vdd)-v(xcore.k))
-    print vg_m3 m3_headroom_mv
+    set vin_2u = "$&vin"
+    if $held = 1
+      let vg_m3 = v(xcore.k)[0]
+      let m3_headroom_mv = 1e3*(v(vdd)[0] - v(xcore.k)[0])
+      print vg_m3 m3_headroom_mv
+    end
   end
 end
 
-* Take the range figures from variables, because each operating point
-* starts a new plot.
+* Take the range figures from variables, because each transient starts a
+* new plot.
 if $move_valid = 1
   let pd_move_mv = 1e3*($vin_2u - $vin_10n)
   print pd_move_mv
