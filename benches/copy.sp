@@ -45,9 +45,9 @@ set move_valid = 1
 * Take every figure from the operating point that opens a 200 us transient,
 * and only when the transient holds it: from 100 us on, IN within 0.1 mV
 * and the copy within 0.05 % or 5 pA, whichever is larger, of the point.
-* ngspice falls back to a 10 us transient when its DC iteration fails and
-* keeps that unsettled state as the operating point (fast_hot, seed 7,
-* 2 uA), so such a point is replaced by a start-up at the same current.
+* A point that the transient leaves is replaced by a start-up at the same
+* current, because operating points taken in a chain once landed on a
+* state that no start-up reaches (fast_hot, seed 7, 2 uA).
 foreach ipd 1n 10n 100n 300n 1u 2u
   echo "copy: operating point at $ipd, held for 200 us"
   alter ipd dc=$ipd

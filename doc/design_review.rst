@@ -84,7 +84,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - fault not caught
      - Circuit faults are planted in blocks that stay schematic, the integrator capacitor and the one-shot delay.
      - each fault in a whole sign-off run
-     - built; half_c_int caught by freq_1u, long_oneshot_delay by dead_time and, through the model, by linearity
+     - built; half_c_int caught by reset_freq_1u on the reset bench, long_oneshot_delay by dead_time and, through the model, by linearity
    * - R13
      - A dropped dummy with every terminal on VSS is removed by LVS and passes.
      - fault not caught

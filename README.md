@@ -163,7 +163,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 
 | Target | Runs | Figures in |
 |---|---|---|
-| `make crossings` | copy, margins, loop, pulse and reset at fast_hot with VDD at 1.08 V, at slow_cold with VDD at 1.32 V, and at four corners of transistors against passives from crossings/passives.toml | doc/crossings.md |
+| `make crossings` | copy, margins, loop, pulse and reset at four corners of transistors against passives from crossings/passives.toml (the supply ends of every corner are rows of the sign-off) | doc/crossings.md |
 | `make worst-seeds` | the channel at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold | doc/crossings.md |
 | `make linearity` | the model bench at the three corners, then the model at 200 currents from 10 nA to 2 uA with each corner's parameters | doc/linearity.md |
 | `make plots` | the channel and copy benches at the three corners, the pulse bench at typ and `make linearity`, then every plot of the datasheet and the copy error split | doc/datasheet.md |
@@ -181,7 +181,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
 | model/kimro_model.sv | the real-number model of the conversion |
 | flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |

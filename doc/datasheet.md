@@ -88,6 +88,27 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 
 The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.179 %).
 
+### Both supply ends
+
+The core's rows are also taken at both ends of the supply range at every corner, which moves each corner's supply and keeps its process and temperature, so that fast_hot at 1.08 V and slow_cold at 1.32 V are covered. The copy and loop figures are the worse of INT at 0.65 and 0.95 V. Every figure comes from `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot` on the extracted core.
+
+| Parameter | Limit | typ 1.08 V | typ 1.32 V | slow_cold 1.08 V | slow_cold 1.32 V | fast_hot 1.08 V | fast_hot 1.32 V | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Copy error at 10 nA | within 0.5 % | -0.011 % | -0.008 % | -0.020 % | -0.019 % | 0.178 % | 0.179 % | copy |
+| Copy error at 1 uA | within 0.5 % | -0.0020 % | -0.0021 % | -0.0029 % | -0.0030 % | -0.0034 % | -0.0042 % | copy |
+| Copy error at 2 uA | within 0.5 % | -0.0020 % | -0.0020 % | -0.0027 % | -0.0028 % | -0.0033 % | -0.0043 % | copy |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.06 mV | 2.38 mV | 1.95 mV | 2.17 mV | 2.29 mV | 2.94 mV | copy |
+| Phase margin, input loop, 10 nA | 45 deg or more | 55.6 deg | 55.2 deg | 53.8 deg | 53.3 deg | 60.2 deg | 56.0 deg | loop |
+| Phase margin, input loop, 2 uA | 45 deg or more | 52.1 deg | 55.2 deg | 59.4 deg | 61.2 deg | 38.7 deg, missed | 45.6 deg | loop |
+| Phase margin, output loop, 10 nA | 45 deg or more | 74.0 deg | 74.1 deg | 81.8 deg | 81.9 deg | 67.1 deg | 66.9 deg | loop |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 89.2 deg | 90.1 deg | 90.2 deg | 88.3 deg | 88.4 deg | loop |
+| Copied charge of a 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.252 % | 0.171 % | 0.087 % | -0.059 % | 0.465 % | 0.401 % | pulse |
+| Copied charge of a 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.0025 % | -0.0026 % | -0.0024 % | -0.0029 % | -0.0039 % | -0.0034 % | pulse |
+| Copy 30 us after each edge, 10 nA to 2 uA | 1 % or less | 0.525 % | 0.536 % | 0.502 % | 0.523 % | 0.516 % | 0.525 % | pulse |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.460 % | 0.641 % | 0.485 % | 0.588 % | 0.385 % | 0.524 % | pulse |
+
+The input loop at fast_hot with 1.08 V and 2 uA misses, because the pull-up edge detector is partly on at rest there and adds gain to the loop (see Open items).
+
 ### Conversion
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
@@ -129,7 +150,15 @@ The copy error is (I_INT - I_IN) / I_IN, with I_IN the current into the pin and 
 
 The plot shows the copy bench's six currents at the three corners on the extracted core, without mismatch (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`, drawn by doc/plots/plot_datasheet.py with `make plots`).
 
-Mismatch adds an offset and a gain error, which the copy bench gives apart over its 40 fixed seeds at typ on the extracted core:
+Every mismatch figure of the copy bench comes from an operating point that a 200 us transient holds, with IN within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that the transient leaves is replaced by a start-up from a supply ramp at the same current, and a point that neither holds gives no figure and fails its rows. In the runs below every point of every sample held at the first try. The worst of the 40 fixed samples at each corner, at INT 0.8 V on the extracted core (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`):
+
+| Parameter | Limit, every sample | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.63 mV (sample 27) | 2.40 mV (sample 27) | 3.69 mV (sample 19) |
+| Copy error at 1 uA | within 1.5 % | 0.592 % (sample 35) | -0.629 % (sample 8) | 0.539 % (sample 35) |
+| Copy error at 2 uA | within 1.5 % | 0.458 % (sample 35) | 0.483 % (sample 35) | 0.419 % (sample 35) |
+
+The same runs split the copy error into an offset and a gain error. At typ:
 
 | Figure | Mean | Sigma |
 |---|---|---|
@@ -137,7 +166,7 @@ Mismatch adds an offset and a gain error, which the copy bench gives apart over 
 | Gain error | -0.059 % | 0.211 % |
 | Copy ratio at 1 uA | 99.93 % | 0.262 % |
 
-An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma at typ.
+An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma about its mean at typ, 1.80 % at slow_cold and 1.47 % at fast_hot, against the budget of 1.8 %.
 
 The copy error splits among four sources:
 
