@@ -63,21 +63,20 @@ signoff: counter layout
 	done; \
 	exit $$status
 
-# Shortest benches of the blocks at the crossings of passives against transistors
+# Shortest bench of each block, and the whole channel, at the crossings of
+# passives against transistors
 # These need corners that the lock does not hold, so their configuration
 # stays outside signoff/. The supply crossings are rows of the sign-off.
 # Logs go to build/crossings.
-CROSSING_BENCHES := copy margins loop pulse reset
-PASSIVE_CORNERS := ss_passives_fast ff_passives_slow tt_passives_slow tt_passives_fast
+CROSSING_BENCHES := copy margins loop pulse reset channel
+PASSIVE_CORNERS := ss_passives_fast,ff_passives_slow,tt_passives_slow,tt_passives_fast
 
 crossings: counter layout
 	mkdir -p $(BUILD)/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(PASSIVE_CORNERS); do \
-	    $(SIGNOFF) sim crossings/passives.toml $$bench --corner $$corner \
-	      > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	  done; \
+	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner $(PASSIVE_CORNERS) \
+	    > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
 	grep -h "^[a-z]* [a-z_0-9]* .*=" $(BUILD)/crossings/*.log; \
 	exit $$status

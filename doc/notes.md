@@ -76,6 +76,19 @@ A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the e
 
 The detector bench (benches/detector.py) judges the detectors on the extraction. It brings the pull devices' drains on G out through ammeters, takes the rest current of each pull device and the rest offset of IN against VREF with the loops closed, then holds IN, G and N at rest through 1 kOhm and sweeps the detectors' own reference gates by 100 mV each way. The onset of a pull is the input at which it carries 1 % of its current at the end of its sweep (its full excess), and the margin is the distance from the rest offset to the onset. On the present detectors it reads, at typ without mismatch, a rest offset of +0.88 mV at 10 nA and +3.15 mV at 2 uA, onsets of +6.9 and -5.6 to -5.8 mV, margins of 3.78 mV up and 6.66 mV down, and a rest share of 0.066 % (`signoff sim signoff/kimro.toml detector --corner typ`, extracted). The 15 mV of the old description is the point where the mirror ratio balances, but the pull devices reach 1 % of full well before it, because the weakly inverted 1 by 1 um mirror leaves ZU about 0.1 V below VDD at rest.
 
+Over the 40 fixed samples at the three corners and both supply ends the present detectors miss all three detector rows (`signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot`, extracted, 240 runs in 466 s on five cores):
+
+| Corner and supply | Rest offset sigma, 10 nA / 2 uA | Up-margin mean / sigma | Down-margin mean / sigma | Worst rest share |
+|---|---|---|---|---|
+| typ, 1.08 V | 2.62 / 2.55 mV | 4.61 / 4.11 mV | 6.05 / 3.51 mV | 2.48 % |
+| typ, 1.32 V | 3.05 / 2.96 mV | 6.00 / 4.54 mV | 7.50 / 3.87 mV | 1.97 % |
+| slow_cold, 1.08 V | 3.08 / 2.97 mV | 4.72 / 4.47 mV | 7.25 / 3.94 mV | 2.98 % |
+| slow_cold, 1.32 V | 3.52 / 3.35 mV | 5.72 / 4.84 mV | 8.65 / 4.27 mV | 2.60 % |
+| fast_hot, 1.08 V | 2.18 / 2.00 mV | 0.36 / 3.13 mV | 3.97 / 2.89 mV | 4.03 % |
+| fast_hot, 1.32 V | 2.48 / 2.23 mV | 2.31 / 3.51 mV | 5.96 / 3.17 mV | 3.13 % |
+
+The means are each row's sigma divided by its printed sigma over mean. 47 of the 240 samples carry more than 1 % of the full excess at rest. The margin's sigma (3 to 5 mV) is larger than A1's offset alone, because the detector pair and its weakly inverted mirror add their own.
+
 **Dead zone against the pulse rows, not mended after four attempts.** The design review asks for a mean margin of at least six sigma on each side. A1's offset between IN and VREF has a sigma of 1.5 mV at typ and 1.9 to 2.5 mV at fast_hot with 1.08 V and at slow_cold, and IN rests 1 to 5 mV above VREF without mismatch, more at 2 uA, because A1's gain is finite. A sharp onset at 15 to 20 mV is therefore needed, while the pulse rows were met only with the soft onset near 7 mV of the present detectors. The attempts were measured with a held-loop probe deck on the schematic that takes the same onsets as the detector bench, and with `signoff sim signoff/kimro.toml pulse --corner CORNER --schematic`.
 
 | Attempt | Change | Margins, 40 samples | Pulse rows (typ / slow_cold / fast_hot) | Outcome |
