@@ -353,7 +353,7 @@ M1 and M2 are a common-centroid array of eight units with a dummy at each end of
 These figures are not met yet, and each is listed in signoff/pending with its reason. The design notes (doc/notes.md) record the attempts made on each.
 
 - The restart level at fast_hot is -0.102 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.19 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
-- The input loop's phase margin at fast_hot with the supply at 1.08 V and 2 uA is 38.7 deg against 45 deg (extracted). The pull-up edge detector is partly on at rest there and adds gain to the loop. A narrower dead zone lost one mismatch seed at 100 nA, and a smaller lag resistor lost the 10 nA margin.
-- One of the 40 mismatch samples at fast_hot (seed 7) finds an operating point with the 2 uA copy 168 % off, while its 1 uA figures are normal. No row judges that point. Whether the core can settle in that state from a real start-up has not been simulated.
+- The input loop's phase margin at fast_hot with the supply at 1.08 V and 2 uA is 38.7 deg against 45 deg (row pm_input_2u_supply, extracted). The pull-up edge detector is partly on at rest there and adds gain to the loop. A narrower dead zone lost one mismatch sample at 100 nA, and a smaller lag resistor lost the 10 nA margin.
+- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3 to 5 mV against a mean of 0.4 to 8.7 mV, and 47 of the 240 samples carry more than 1 % of the full pull current at rest, at most 4.0 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted). A pull that is partly on at rest adds gain to the input loop, as it does at fast_hot and 1.08 V without mismatch. The loop and pulse benches have not been run with mismatch. The copy-bench mismatch rows are met in every sample at the three corners, and the copy and pulse rows at both supply ends.
 
 Runs at the crossings of the ranges are recorded in doc/crossings.md. The reset switch leaks at most 0.463 nA into INT at ff, 70 C and 1.08 V (budget 0.5 nA), and the channel runs there at 10 nA and 0 nA.
