@@ -147,20 +147,20 @@ The first cut was then checked by simulations that its own benches did not make:
      - At slow_cold, 1.08 V and 2 uA N sits at VDD less 77 mV, and at fast_hot, 1.08 V and 10 nA the output cascodes of A1 and A2 sit 110 to 120 mV into triode.
      - margin at required crossings
      - Folded-cascode A1 and A2 whose outputs reach from about 0.2 V to VDD less 0.2 V, a weakly inverted follower, VP1 sources at a quarter of their former density, a wider M3.
-     - margins bench (margin_a1, margin_a2, margin_mirror, margin_cascodes, margin_sources) at every corner; make crossings
-     - met at the three corners and both supply crossings (margins bench, schematic)
+     - margins bench (margin_a1, margin_a2, margin_mirror, margin_cascodes, margin_sources and their rows at both supply ends) at every corner; make crossings
+     - met at the three corners, at both supply ends of each and at the passives crossings (margins bench, schematic)
    * - R21
      - The restart error is the reset switch's kick, which changes sign with the supply, not the 85 Ohm drop.
      - a project row cannot close
      - Charge-balanced switch or two-step release, and the model carries the restart level.
      - channel bench restart_level at every corner and crossing
-     - open after three recorded attempts; a PMOS dummy on its own node tracks the kick, -0.102 mV at fast_hot and within 0.1 mV at typ, slow_cold and both supply crossings (channel, extracted core); the model carries the restart level
+     - open after three recorded attempts; a PMOS dummy on its own node tracks the kick, -0.102 mV at fast_hot and within 0.1 mV at typ, slow_cold, both supply crossings and the four passives crossings (channel, extracted core); the model carries the restart level
    * - R22
      - The channel transient stops with 'timestep too small' at ff, 70 C and 1.08 V, so the leakage crossing cannot run.
      - a check that cannot run
      - Realistic loads on the stiff nodes at a trip and deck options that pass everywhere.
      - channel bench at every corner and crossing
-     - met; the channel runs at the three corners, at both supply crossings and at ff, 70 C and 1.08 V
+     - met; the channel runs at the three corners, at both supply crossings, at the four passives crossings and at ff, 70 C and 1.08 V
    * - R23
      - count_error compares COUNT with PULSE, which also clocks the counter.
      - bench honesty

@@ -163,7 +163,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 
 | Target | Runs | Figures in |
 |---|---|---|
-| `make crossings` | copy, margins, loop, pulse and reset at four corners of transistors against passives from crossings/passives.toml (the supply ends of every corner are rows of the sign-off) | doc/crossings.md |
+| `make crossings` | copy, margins, loop, pulse, reset and the whole channel at four corners of transistors against passives from crossings/passives.toml (the supply ends of every corner are rows of the sign-off) | doc/crossings.md |
 | `make worst-seeds` | the channel at the two copy-bench mismatch seeds with the largest ratio_dev, at typ and slow_cold | doc/crossings.md |
 | `make linearity` | the model bench at the three corners, then the model at 200 currents from 10 nA to 2 uA with each corner's parameters | doc/linearity.md |
 | `make plots` | the channel and copy benches at the three corners, the pulse bench at typ and `make linearity`, then every plot of the datasheet and the copy error split | doc/datasheet.md |

@@ -140,7 +140,7 @@ Every device of both amplifiers, the mirror, its cascodes and the bias sources m
 | M1C and M2C | 0 mV or more | 46.0 mV | 63.1 mV | 23.0 mV | schematic |
 | Ib sources and their cascodes | 0 mV or more | 42.9 mV | 55.8 mV | 28.4 mV | schematic |
 
-Runs at the crossings of the supply and temperature ranges (fast_hot at 1.08 V, slow_cold at 1.32 V) and of transistors against passives are recorded in doc/crossings.md.
+The margins are also rows at both supply ends of every corner, where the smallest is A1's at fast_hot and 1.08 V. Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
 
 ## Copy error
 
