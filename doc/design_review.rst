@@ -242,7 +242,7 @@ The built design was checked again by reading its netlists, benches and records,
      - breaks a row at a required crossing, yield
      - The mean margin between the rest point of IN and each pull's onset is at least six sigma at every corner and supply end, and the pull devices carry under 1 % of their full excess at rest in every sample.
      - detector bench (detector_rest_pull, detector_margin_up, detector_margin_down, 40 samples at three corners and both supply ends); copy, loop and pulse rows
-     - open; the detectors are unchanged after four recorded attempts (doc/notes.md). Over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.49 to 8.78 against 0.1667 and the rest share reaches 4.03 % (detector bench, extracted), so the three detector rows and pm_input_2u_supply are listed in signoff/pending
+     - open; the detectors are unchanged after seven recorded attempts (doc/notes.md), three of them on A1's output current at X. Over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.49 to 8.78 against 0.1667 and the rest share reaches 4.03 % (detector bench, extracted), so the three detector rows and pm_input_2u_supply are listed in signoff/pending
    * - R34
      - The 40-sample rows ran at typ alone in CI, because a row with samples runs at the typical corner unless it names its corners.
      - rows not judged as recorded

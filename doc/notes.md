@@ -97,8 +97,19 @@ The means are each row's sigma divided by its printed sigma over mean. 47 of the
 | 2 | As 1 with pull-up ratio 2 and pull-down ratio 1.6, detector pairs 8/8 um, A1's pair 8/8 um and folding sources 12/8 um | margin sigma 2.0 to 2.4 mV, A1's offset sigma 1.4 to 2.0 mV; worst margins 11.1 mV up and 14.0 mV down at slow_cold | settle_1u 1.73 / 1.66 / 1.08 %, charge_2u 0.69 % at fast_hot | missed the pulse rows |
 | 3 | As 2 with both ratios at 1.5 | not run | settle_1u 1.73 / 1.66 / 1.07 %, charge_2u 0.67 % at fast_hot | missed the pulse rows |
 | 4 | Detectors referred to the rest level of IN, held on 2.4 pF by a cut-off MOS from IN and set while RST_N is low, ratio 1.25 | not run | one MOS: settle_1u 0.44 / 1.61 / 0.87 %, charge_2u 0.49 / 0.80 / 0.52 %; two MOS back to back: settle_1u 0.28 / 29.3 / 0.17 % | missed the pulse rows |
+| 5 | Both detectors watch A1's output current on X (the lag resistor's node, 0.6 mV above VSS at rest at typ) instead of IN against VREF: PMOS pairs 4/1 um with gates on X and VSS, 0.5 uA tails from VPF, NMOS loads 2/2 and 3/2 um (ratio 1.5), pulls 20/0.5 um on G, no movers on N or X | not run | ringing between the two pulls with a period of about 3.4 us after each rising edge; typ: settle_2u 72.3 %, settle_1u 1.38 %, charge_2u 1.32 %. Pulls of 4 and 8 um, pairs of 1/4 um and an NMOS from N to X on the pull-down (hand runs, typ): charge_2u 1.96 to 2.32 %, settle_1u up to 7.1 % | missed the pulse rows |
+| 6 | The IN detectors of today with pairs of 8/2 um and mirrors of 2/2 and 4/2 um (ratio 2), plus a pull-up and a pull-down of 8/0.5 um on G driven from X as in 5, with 0.25 uA tails | not run | typ: settle_1u 1.91 %, settle_2u 0.76 %, charge_2u 0.23 % (1.86 and 1.93 % settle_1u at 1.08 and 1.32 V) | missed the pulse rows |
+| 7 | The IN detectors of today, enabled from X: a 4/1 um PMOS pair on X and VSS with a 0.25 uA tail and a 1.5 ratio for each direction, and a clamp (0.5/0.13 um PMOS) that holds ZU, or ZD, at VDD until A1's output current passes its threshold | not measured, see below | charge_2u 0.83 / not run / 0.58 %, settle_2u 0.53 / - / 1.34 %, settle_1u 0.69 / - / 0.67 %; charge_2u 0.87 % at typ 1.08 V, 0.89 % and settle_1u 1.15 % at slow_cold 1.32 V, 0.67 % at fast_hot 1.08 V; slow_cold and its 1.08 V case stopped with 'timestep too small' at 80.7 us; pm_in_2u 58.6 deg at fast_hot 1.08 V (schematic) | missed the pulse rows |
 
 With the sharp onset of attempts 2 and 3, IN is left 20 to 26 mV above its rest after a 100 nA to 1 uA edge and returns only with the lag network, so the photodiode's 20 pF keeps the copy about 3 % high at 30 us (slow_cold). In attempt 4 a single cut-off MOS conducts once IN rises above the held level, so the reference followed IN up through the rising edge and the pull-up never woke, and with two devices back to back the detector pairs' gate capacitance kicked the held level at each edge and at slow_cold it did not recover. The detectors stay as they were, and the detector rows stay open. A1's offset is the larger part of the spread, so the next attempt should lower it (A1's NMOS mirror and folding sources) before the onset is moved.
+
+**A detector on A1's own output current, not mended after three more attempts.** The current that A1 puts into N flows through C_c into R_z, so at rest X carries no current from A1 and sits 0.6 mV above VSS at typ, set by leakage and not by A1's offset or its finite gain, and in the tail of an edge at typ X moves about 2.3 mV for each mV of IN beyond its rest. Attempts 5 to 7 used X, and the pulse and loop benches were run as `signoff sim signoff/kimro.toml pulse --corner CORNER --schematic` (with `loop`, and `--corner typ,slow_cold,fast_hot -j 3` for attempt 7), the sub-variants of attempt 5 as hand runs of a copy of the pulse deck. Three things were learned.
+
+X follows IN with a lag of R_z times the capacitance on N and X, about 0.3 to 0.4 us on the schematic. A pull that is keyed on X alone still runs for that time after IN has returned, so it overshoots G after a rising edge and rings against the other pull, and after a falling edge it leaves G at 0 V, from where 10 nA recharges the photodiode only at 0.5 mV/us. A current into N also reaches X through C_c, so every mover on N turns its own detector further on. Only a device from N to X moves the charge of C_c without moving X, and it can lower N only.
+
+Gating the pulls from X removes them from the input loop at rest. Attempt 7 gives 58.6 deg for pm_in_2u at fast_hot and 1.08 V on the schematic, against 46.5 deg with today's detectors, and 60.3 deg with every pull and mover tied off. A load on X costs phase there too, because at the crossover C_c is a short and N and X carry one pole with R_z. A 30 fF capacitor on X took pm_in_2u at fast_hot from 52.4 to 50.2 deg.
+
+With a gate, the onset of each pull is the later one of the enable and of the IN detector, so the IN detector's offsets still reach the margin unless its own dead zone shrinks to near zero. Attempt 7 also lost the wide pulse at every corner. Its pull-down starts only once X has crossed the enable's threshold, the dip at typ grows from 35.4 to 56.6 mV, and G then falls to 0 V for a few microseconds. Its detector rows were not measured. The bench holds N, so X receives no current and the enable never opens, and a copy of the bench that feeds the held current of N into X did not converge, because the movers on N and X then feed the enable back. The detectors therefore stay as they were, and R33 stays open. An enable from X with IN detectors of no dead zone of their own, and a pull-down that starts from IN, is the variant left untried.
 
 ## Drawn core
 
