@@ -140,7 +140,7 @@ Every device of both amplifiers, the mirror, its cascodes and the bias sources m
 | M1C and M2C | 0 mV or more | 46.0 mV | 63.1 mV | 23.0 mV | schematic |
 | Ib sources and their cascodes | 0 mV or more | 42.9 mV | 55.8 mV | 28.4 mV | schematic |
 
-The margins are also rows at both supply ends of every corner, where the smallest is A1's at fast_hot and 1.08 V. Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
+The margins are also rows at both supply ends of every corner. The smallest are at fast_hot with 1.08 V: 12.4 mV for A1, 26.5 mV for A2, 11.6 mV for M1C and M2C and 20.1 mV for the Ib sources (`signoff sim signoff/kimro.toml margins --corner typ,slow_cold,fast_hot`, schematic). The dead time at both supply ends stays within 38.4 ns, its figure at slow_cold (reset bench, schematic). Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
 
 ## Copy error
 
