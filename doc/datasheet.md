@@ -120,6 +120,7 @@ The input loop at fast_hot with 1.08 V and 2 uA misses, because the pull-up edge
 | Restart level, 0.95 V minus INT after each reset | within 0.1 mV | -0.062 mV | 0.064 mV | -0.102 mV, missed | channel | extracted core |
 | Resets after a start from INT at 0.3 V | 1 or more | 1 | 1 | 1 | channel | extracted core |
 | Dead time at the 1 uA ramp | 40 ns or less | 30.9 ns | 38.4 ns | 27.6 ns | reset | schematic |
+| Reset frequency at 1 uA, conversion blocks fed by a bench current sink | 150 to 183 kHz at typ | 165.1 kHz | 150.0 kHz | 183.3 kHz | reset | schematic |
 | Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | | | iq | extracted core |
 
 The conversion gain is held at typ only, because C_int follows the capacitor corner by about 10 %. The frequency ratio, which is what a pulse oximeter uses, holds at every corner.
