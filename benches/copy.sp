@@ -45,65 +45,58 @@ set move_valid = 1
 * Take every figure from the operating point that opens a 200 us transient,
 * and only when the transient holds it: from 100 us on, IN within 0.1 mV
 * and the copy within 0.05 % or 5 pA, whichever is larger, of the point.
-* A point that the transient leaves is replaced by a start-up at the same
-* current, because operating points taken in a chain once landed on a
-* state that no start-up reaches (fast_hot, seed 7, 2 uA).
+* Where the transient leaves the point (a chain of operating points once
+* landed on a state that no start-up reaches, and the DC iteration can
+* fail), take the figures from the end of a start-up at the same current
+* instead, when its last 200 us hold to the same tolerances.
 foreach ipd 1n 10n 100n 300n 1u 2u
   echo "copy: operating point at $ipd, held for 200 us"
   alter ipd dc=$ipd
   set held = 0
-  let attempt = 0
-  while attempt < 2
-
-    * start up from zero supply and release RST_N at 60 us
-    if attempt = 1
-      echo "copy: point at $ipd not held, starting the core up at $ipd"
-      alter @vramp[pulse] = [ -$supply 0 0 10u 10u 1 2 ]
-      alter @vhold[pulse] = [ -$supply 0 60u 10n 10n 1 2 ]
-      tran 0.2u 500u 0 2u
-      let last = length(time) - 1
-      let err = 100*(-i(vout) - i(vsense))/i(vsense)
-      let end_vin = v(in)[last]
-      let end_err = err[last]
-      set startup_vin = "$&end_vin"
-      set startup_err = "$&end_err"
-      alter @vramp[pulse] = [ 0 0 1 10u 10u 1 2 ]
-      alter @vhold[pulse] = [ 0 0 1 10n 10n 1 2 ]
-    end
-
-    * hold the operating point for 200 us
-    tran 1u 200u 0 20u
-    let late = time ge 100u
-    let iin = i(vsense)
-    let diff = -i(vout) - iin
-    let move_uv = 1e6*vecmax(late*abs(v(in) - v(in)[0]))
-    let drift_pa = 1e12*vecmax(late*abs(diff - diff[0]))
-    let drift = 100*drift_pa*1e-12/iin[0]
-    echo "copy: $ipd held within $&move_uv uV and $&drift % ($&drift_pa pA)"
-    let vdd_now = v(vdd)[0]
-    set supply = "$&vdd_now"
-    let ok = move_uv <= 100 and (drift <= 0.05 or drift_pa <= 5)
-
-    * The start-up ends near its state but not on it (the copy at 1 nA is
-    * still 5 to 10 % off after 500 us), so it only has to end within 1 mV
-    * on IN and 20 % on the copy of the new point.
-    if attempt = 1
-      let startup_uv = 1e6*abs(v(in)[0] - $startup_vin)
-      let startup_pct = abs(100*diff[0]/iin[0] - $startup_err)
-      echo "copy: start-up at $ipd ended $&startup_uv uV and $&startup_pct % from the point"
-      let ok = ok and startup_uv <= 1000 and startup_pct <= 20
-    end
-    if ok
-      set held = 1
-      break
-    end
-    let attempt = attempt + 1
+  tran 1u 200u 0 20u
+  let late = time ge 100u
+  let iin = i(vsense)
+  let diff = -i(vout) - iin
+  let move_uv = 1e6*vecmax(late*abs(v(in) - v(in)[0]))
+  let drift_pa = 1e12*vecmax(late*abs(diff - diff[0]))
+  let drift = 100*drift_pa*1e-12/iin[0]
+  echo "copy: $ipd held within $&move_uv uV and $&drift % ($&drift_pa pA)"
+  let at = 0
+  if move_uv <= 100 and (drift <= 0.05 or drift_pa <= 5)
+    set held = 1
   end
 
-  * figures from the held point only
-  let iin = i(vsense)[0]
-  let iout = -i(vout)[0]
-  let vin = v(in)[0]
+  * start up from zero supply, release RST_N at 60 us, settle for 1 ms
+  if $held = 0
+    echo "copy: point at $ipd not held, starting the core up at $ipd"
+    let vdd_now = v(vdd)[0]
+    set supply = "$&vdd_now"
+    alter @vramp[pulse] = [ -$supply 0 0 10u 10u 1 2 ]
+    alter @vhold[pulse] = [ -$supply 0 60u 10n 10n 1 2 ]
+    * Gear here, because the trapezoidal rule rings on the photodiode's
+    * current at the start-up's longer steps.
+    option method=gear
+    tran 0.5u 1.2m 0 2u
+    option method=trap
+    alter @vramp[pulse] = [ 0 0 1 10u 10u 1 2 ]
+    alter @vhold[pulse] = [ 0 0 1 10n 10n 1 2 ]
+    let at = length(time) - 1
+    let late = time ge 1m
+    let iin = i(vsense)
+    let diff = -i(vout) - iin
+    let move_uv = 1e6*vecmax(late*abs(v(in) - v(in)[at]))
+    let drift_pa = 1e12*vecmax(late*abs(diff - diff[at]))
+    let drift = 100*drift_pa*1e-12/iin[at]
+    echo "copy: start-up at $ipd held within $&move_uv uV and $&drift % ($&drift_pa pA) over its last 200 us"
+    if move_uv <= 100 and (drift <= 0.05 or drift_pa <= 5)
+      set held = 1
+    end
+  end
+
+  * figures from the held state only
+  let iin = i(vsense)[at]
+  let iout = -i(vout)[at]
+  let vin = v(in)[at]
   let err = 100*(iout - iin)/iin
   set usable = $held
   if $held = 0
@@ -143,15 +136,15 @@ foreach ipd 1n 10n 100n 300n 1u 2u
     set iin_1u = "$&iin"
     set iout_1u = "$&iout"
     if $held = 1
-      let in_y2_uv = 1e6*(v(in)[0] - v(xcore.y2)[0])
+      let in_y2_uv = 1e6*(v(in)[at] - v(xcore.y2)[at])
       print in_y2_uv
     end
   end
   if $ipd eq 2u
     set vin_2u = "$&vin"
     if $held = 1
-      let vg_m3 = v(xcore.k)[0]
-      let m3_headroom_mv = 1e3*(v(vdd)[0] - v(xcore.k)[0])
+      let vg_m3 = v(xcore.k)[at]
+      let m3_headroom_mv = 1e3*(v(vdd)[at] - v(xcore.k)[at])
       print vg_m3 m3_headroom_mv
     end
   end

@@ -49,14 +49,14 @@ XK G VNA VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ 4 uA from the tail bias, weak in
 * slew boost on G
 * Pull G directly while IN is more than about 15 mV off VREF, so that G
 * moves with the photodiode edge. Each detector is a pair whose mirror takes
-* 1.5 times the current of the other side, so it stays off until one side
-* carries 60 % of its tail. A pull-down at G makes the follower carry more
-* and lowers G below N.
+* 1.75 (pull-up) or 1.5 (pull-down) times the current of the other side, so
+* it stays off until one side carries 60 to 64 % of its tail. A pull-down at
+* G makes the follower carry more and lowers G below N.
 XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion at 0.25 uA
 XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
 XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
 XUD DU DU VDD VDD sg13_lv_pmos w=1u l=1u $ diode
-XUM ZU DU VDD VDD sg13_lv_pmos w=1.5u l=1u $ 1.5 times XUD, a dead zone of about 15 mV
+XUM ZU DU VDD VDD sg13_lv_pmos w=1.75u l=1u $ 1.75 times XUD, so the pull-up stays off at rest at fast_hot and 1.08 V
 XUZ ZU ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XU1 only
 XUG G ZU VDD VDD sg13_lv_pmos w=20u l=0.5u $ pull-up, 10 uA at full excess
 XD1 DD IN SD VSS sg13_lv_nmos w=4u l=1u $ pull-down detector pair, as XU1
