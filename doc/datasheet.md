@@ -73,20 +73,20 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | -0.010 % | -0.020 % | 0.179 % | copy | extracted |
-| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0029 % | -0.0042 % | copy | extracted |
-| Copy error at 2 uA | within 0.5 % | -0.0020 % | -0.0027 % | -0.0043 % | copy | extracted |
-| Copy error at 1 nA (stretch) | within 2 % | 0.106 % | -0.107 % | 1.63 % | copy | extracted |
+| Copy error at 10 nA | within 0.5 % | -0.009 % | -0.020 % | 0.180 % | copy | extracted |
+| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0030 % | -0.0045 % | copy | extracted |
+| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0028 % | -0.0046 % | copy | extracted |
+| Copy error at 1 nA (stretch) | within 2 % | 0.108 % | -0.108 % | 1.63 % | copy | extracted |
 | Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less | 0.262 % | 0.281 % | 0.235 % | copy | extracted |
-| 1 uA to 100 nA copy ratio, 3 sigma about the mean, 40 samples | within 1.8 % | 1.67 % | 1.80 % | 1.47 % | copy | extracted |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.26 mV | 1.95 mV | 2.94 mV | copy | extracted |
-| Phase margin, input loop, 10 nA | 45 deg or more | 55.2 deg | 53.8 deg | 56.0 deg | loop | extracted |
-| Phase margin, input loop, 2 uA | 45 deg or more | 54.1 deg | 59.4 deg | 45.6 deg | loop | extracted |
-| Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.9 deg | loop | extracted |
-| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.1 deg | 88.4 deg | loop | extracted |
+| 1 uA to 100 nA copy ratio, 3 sigma about the mean, 40 samples | within 1.8 % | 1.67 % | 1.80 % | 1.48 % | copy | extracted |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.35 mV | 2.09 mV | 3.49 mV | copy | extracted |
+| Phase margin, input loop, 10 nA | 45 deg or more | 54.9 deg | 53.2 deg | 54.3 deg | loop | extracted |
+| Phase margin, input loop, 2 uA | 45 deg or more | 55.6 deg | 61.2 deg | 51.2 deg | loop | extracted |
+| Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.7 deg | loop | extracted |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.2 deg | 88.4 deg | loop | extracted |
 | Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 126.9 us | 114.9 us | 103.8 us | startup | extracted |
 
-The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.179 %).
+The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.180 %).
 
 ### Both supply ends
 
@@ -94,20 +94,20 @@ The core's rows are also taken at both ends of the supply range at every corner,
 
 | Parameter | Limit | typ 1.08 V | typ 1.32 V | slow_cold 1.08 V | slow_cold 1.32 V | fast_hot 1.08 V | fast_hot 1.32 V | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | -0.011 % | -0.008 % | -0.020 % | -0.019 % | 0.178 % | 0.179 % | copy |
-| Copy error at 1 uA | within 0.5 % | -0.0020 % | -0.0021 % | -0.0029 % | -0.0030 % | -0.0034 % | -0.0042 % | copy |
-| Copy error at 2 uA | within 0.5 % | -0.0020 % | -0.0020 % | -0.0027 % | -0.0028 % | -0.0033 % | -0.0043 % | copy |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.06 mV | 2.38 mV | 1.95 mV | 2.17 mV | 2.29 mV | 2.94 mV | copy |
-| Phase margin, input loop, 10 nA | 45 deg or more | 55.6 deg | 55.2 deg | 53.8 deg | 53.3 deg | 60.2 deg | 56.0 deg | loop |
-| Phase margin, input loop, 2 uA | 45 deg or more | 52.1 deg | 55.2 deg | 59.4 deg | 61.2 deg | 38.7 deg, missed | 45.6 deg | loop |
-| Phase margin, output loop, 10 nA | 45 deg or more | 74.0 deg | 74.1 deg | 81.8 deg | 81.9 deg | 67.1 deg | 66.9 deg | loop |
-| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 89.2 deg | 90.1 deg | 90.2 deg | 88.3 deg | 88.4 deg | loop |
-| Copied charge of a 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.252 % | 0.171 % | 0.087 % | -0.059 % | 0.465 % | 0.401 % | pulse |
-| Copied charge of a 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.0025 % | -0.0026 % | -0.0024 % | -0.0029 % | -0.0039 % | -0.0034 % | pulse |
-| Copy 30 us after each edge, 10 nA to 2 uA | 1 % or less | 0.525 % | 0.536 % | 0.502 % | 0.523 % | 0.516 % | 0.525 % | pulse |
-| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.460 % | 0.641 % | 0.485 % | 0.588 % | 0.385 % | 0.524 % | pulse |
+| Copy error at 10 nA | within 0.5 % | -0.011 % | 0.008 % | -0.020 % | -0.019 % | 0.176 % | 0.180 % | copy |
+| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0021 % | -0.0030 % | -0.0030 % | -0.0040 % | -0.0045 % | copy |
+| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0021 % | -0.0028 % | -0.0029 % | -0.0039 % | -0.0046 % | copy |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.25 mV | 2.42 mV | 2.09 mV | 2.20 mV | 3.09 mV | 3.49 mV | copy |
+| Phase margin, input loop, 10 nA | 45 deg or more | 54.8 deg | 55.1 deg | 53.2 deg | 53.3 deg | 56.4 deg | 54.3 deg | loop |
+| Phase margin, input loop, 2 uA | 45 deg or more | 55.2 deg | 55.8 deg | 61.2 deg | 61.7 deg | 48.4 deg | 51.2 deg | loop |
+| Phase margin, output loop, 10 nA | 45 deg or more | 74.0 deg | 74.1 deg | 81.8 deg | 81.9 deg | 66.8 deg | 66.7 deg | loop |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 89.3 deg | 90.2 deg | 90.2 deg | 88.3 deg | 88.4 deg | loop |
+| Copied charge of a 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.230 % | 0.147 % | 0.071 % | -0.079 % | 0.494 % | 0.439 % | pulse |
+| Copied charge of a 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.0031 % | -0.0030 % | -0.0033 % | -0.0037 % | -0.0048 % | -0.0041 % | pulse |
+| Copy 30 us after each edge, 10 nA to 2 uA | 1 % or less | 0.525 % | 0.536 % | 0.503 % | 0.523 % | 0.517 % | 0.526 % | pulse |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.824 % | 0.904 % | 0.775 % | 0.917 % | 0.474 % | 0.573 % | pulse |
 
-The input loop at fast_hot with 1.08 V and 2 uA misses, because the pull-up edge detector is partly on at rest there and adds gain to the loop (see Open items).
+Every row holds. The tightest are the copied charge of the wide pulse at fast_hot with 1.08 V (0.494 % against 0.5 %) and the copy 30 us after a 100 nA to 1 uA edge at slow_cold with 1.32 V (0.917 % against 1 %). Both come from the dead zone of the pull-up detector, which was widened to keep the input loop at fast_hot and 1.08 V above 45 deg (see Open items).
 
 ### Conversion
 
@@ -151,13 +151,13 @@ The copy error is (I_INT - I_IN) / I_IN, with I_IN the current into the pin and 
 
 The plot shows the copy bench's six currents at the three corners on the extracted core, without mismatch (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`, drawn by doc/plots/plot_datasheet.py with `make plots`).
 
-Every mismatch figure of the copy bench comes from an operating point that a 200 us transient holds, with IN within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that the transient leaves is replaced by a start-up from a supply ramp at the same current, and a point that neither holds gives no figure and fails its rows. In the runs below every point of every sample held at the first try. The worst of the 40 fixed samples at each corner, at INT 0.8 V on the extracted core (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`):
+Every mismatch figure of the copy bench comes from an operating point that a 200 us transient holds, with IN within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that the transient leaves is replaced by a start-up from a supply ramp at the same current, and a point that neither holds gives no figure and fails its rows. In the runs below every point held at the first try but one, the 10 nA point of sample 33 at slow_cold, where the DC iteration failed and the figures come from the start-up. The worst of the 40 fixed samples at each corner, at INT 0.8 V on the extracted core (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`):
 
 | Parameter | Limit, every sample | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.63 mV (sample 27) | 2.40 mV (sample 27) | 3.69 mV (sample 19) |
-| Copy error at 1 uA | within 1.5 % | 0.592 % (sample 35) | -0.629 % (sample 8) | 0.539 % (sample 35) |
-| Copy error at 2 uA | within 1.5 % | 0.458 % (sample 35) | 0.483 % (sample 35) | 0.419 % (sample 35) |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.64 mV (sample 27) | 2.40 mV (sample 37) | 3.97 mV (sample 26) |
+| Copy error at 1 uA | within 1.5 % | 0.592 % (sample 35) | -0.631 % (sample 8) | 0.538 % (sample 35) |
+| Copy error at 2 uA | within 1.5 % | 0.458 % (sample 35) | 0.483 % (sample 35) | 0.418 % (sample 35) |
 
 The same runs split the copy error into an offset and a gain error. At typ:
 
@@ -167,7 +167,7 @@ The same runs split the copy error into an offset and a gain error. At typ:
 | Gain error | -0.059 % | 0.211 % |
 | Copy ratio at 1 uA | 99.93 % | 0.262 % |
 
-An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma about its mean at typ, 1.80 % at slow_cold and 1.47 % at fast_hot, against the budget of 1.8 %.
+An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma about its mean at typ, 1.80 % at slow_cold and 1.48 % at fast_hot, against the budget of 1.8 %.
 
 The copy error splits among four sources:
 
@@ -354,7 +354,6 @@ M1 and M2 are a common-centroid array of eight units with a dummy at each end of
 These figures are not met yet, and each is listed in signoff/pending with its reason. The design notes (doc/notes.md) record the attempts made on each.
 
 - The restart level at fast_hot is -0.102 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.19 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
-- The input loop's phase margin at fast_hot with the supply at 1.08 V and 2 uA is 38.7 deg against 45 deg (row pm_input_2u_supply, extracted). The pull-up edge detector is partly on at rest there and adds gain to the loop. A narrower dead zone lost one mismatch sample at 100 nA, and a smaller lag resistor lost the 10 nA margin.
-- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3 to 5 mV against a mean of 0.4 to 8.7 mV, and 47 of the 240 samples carry more than 1 % of the full pull current at rest, at most 4.0 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted). A pull that is partly on at rest adds gain to the input loop, as it does at fast_hot and 1.08 V without mismatch. The loop and pulse benches have not been run with mismatch. The copy-bench mismatch rows are met in every sample at the three corners, and the copy and pulse rows at both supply ends.
+- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3.0 to 5.4 mV against a mean of 4.3 to 10.3 mV, and 11 of the 240 samples carry more than 1 % of the full pull current at rest, at most 2.2 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted). A pull that is partly on at rest adds gain to the input loop. The loop and pulse benches have not been run with mismatch. The copy-bench mismatch rows are met in every sample at the three corners, and every row of the copy, loop and pulse benches at both supply ends.
 
 Runs at the crossings of the ranges are recorded in doc/crossings.md. The reset switch leaks at most 0.463 nA into INT at ff, 70 C and 1.08 V (budget 0.5 nA), and the channel runs there at 10 nA and 0 nA.

@@ -58,7 +58,7 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **A false operating point under mismatch at fast_hot, mended in the bench.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. A wider pull-up mirror (XUM at 1.75 times XUD) moved the fault to seed 16 at 100 nA and was taken back. The cause was the bench, not the circuit. Its chain of `op` runs started each current from the last solution and gave a state that no transient of that draw reaches. A transient start-up of seed 7 from a supply ramp copies 2 uA within +0.22 %, and a start near the false point returns to the normal one within 50 us. The copy bench now takes every figure from the operating point that opens a 200 us transient, and only when IN stays within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that does not hold is replaced by a start-up at the same current (supply ramped from zero, RST_N released at 60 us, 500 us), and a point that still does not hold gives no figure, which fails its rows. In the fast_hot run every point of every sample held at the first try. Seed 7 reads 0.318 % at 1 uA, 0.219 % at 2 uA and 3.40 mV of node movement, and the start-up path, forced on it by hand at 10 nA and 2 uA, ended within 0.4 uV of the held point and copied 2 uA within 0.219 % (`signoff sim signoff/kimro.toml copy --corner fast_hot`, extracted).
 
-**Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, not mended after three attempts.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
+**Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, mended at the fourth look.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
 
 | Attempt | Change | pm_input_2u at fast_hot, 1.08 V | Outcome |
 |---|---|---|---|
@@ -68,26 +68,26 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 Attempt 1 met every loop row at the three corners (input loop 54.9 and 55.6 deg at typ, 53.2 and 61.3 at slow_cold, 54.0 and 51.6 at fast_hot, for 10 nA and 2 uA), but the wider dead zone leaves more of a rising edge to the lag network. Attempt 2 gave pulse_settle_1u 0.775 % at slow_cold and 0.880 % at typ, and at fast_hot with 1.08 V pulse_charge_2u 0.494 %, pulse_settle_2u 0.517 % and pulse_settle_1u 0.474 %, with pm_input_10n 56.4 deg there. Its copy, margins, startup and iq runs, its loop runs at the three corners, its pulse run at fast_hot with 1.32 V and its runs at slow_cold with 1.32 V were not made, so it is not taken. With 0.494 % against 0.5 % it has no margin on the charge row at the crossing.
 
-A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover. Attempt 2 was finished with `signoff sim` at the three corners on the extraction: loop 51.2 deg worst at 2 uA (fast_hot), pulse charge 0.439 % at fast_hot, settle 0.880 % at typ, start-up 155.8 us at slow_cold, all met, and at the crossing the loop read 48.4 deg and the pulse charge 0.494 %. Its 40-sample copy run at fast_hot then lost seed 16 at 100 nA (see the lost-loop entry above), so the pull-up mirror stays at 1.5 times and the crossing stays listed.
+A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the extracted loop deck only. It gave 48.9 deg at the crossing, but the 10 nA margin fell to 44.9 deg at typ and 42.4 deg at slow_cold, because the lag zero moves up towards the 10 nA crossover. Attempt 2 was finished with `signoff sim` at the three corners on the extraction: loop 51.2 deg worst at 2 uA (fast_hot), pulse charge 0.439 % at fast_hot, settle 0.880 % at typ, start-up 155.8 us at slow_cold, all met, and at the crossing the loop read 48.4 deg and the pulse charge 0.494 %. Its 40-sample copy run at fast_hot then lost seed 16 at 100 nA, so the pull-up mirror was kept at 1.5 times and the crossing was listed. That figure came from the copy bench's chain of operating points (see the false-point entry above). Once the bench took its figures from held states, attempt 2 was run again on this revision. Seed 16 copies 100 nA within -0.012 % at fast_hot, every copy, loop and pulse row is met at the three corners and both supply ends, and the input loop at fast_hot and 1.08 V reads 48.4 deg (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot`, extracted). The pull-up mirror is now at 1.75 times, and the case is the row pm_input_2u_supply.
 
-**Ratio spread not measured at slow_cold.** With the pull-up mirror at 1.75 times, sample 37 at slow_cold had V(IN) at 0.284 V at 1 nA, below the copy bench's 0.3 V validity range, and the bench then printed none of its range figures, so ratio_spread had no value. A point off its range now voids only the figures taken from it (1 nA voids nothing but err_1n), and that sample's ratio then read within the row. The change that exposed it was taken back, and the bench keeps the narrower rule.
+**Ratio spread not measured at slow_cold.** With the pull-up mirror at 1.75 times, sample 37 at slow_cold had V(IN) at 0.284 V at 1 nA, below the copy bench's 0.3 V validity range, and the bench then printed none of its range figures, so ratio_spread had no value. A point off its range now voids only the figures taken from it (1 nA voids nothing but err_1n), and that sample's ratio then read within the row. The bench keeps the narrower rule, and the change that exposed it is now in (see the input-loop entry).
 
 ## Edge detectors over mismatch
 
-The detector bench (benches/detector.py) judges the detectors on the extraction. It brings the pull devices' drains on G out through ammeters, takes the rest current of each pull device and the rest offset of IN against VREF with the loops closed, then holds IN, G and N at rest through 1 kOhm and sweeps the detectors' own reference gates by 100 mV each way. The onset of a pull is the input at which it carries 1 % of its current at the end of its sweep (its full excess), and the margin is the distance from the rest offset to the onset. On the present detectors it reads, at typ without mismatch, a rest offset of +0.88 mV at 10 nA and +3.15 mV at 2 uA, onsets of +6.9 and -5.6 to -5.8 mV, margins of 3.78 mV up and 6.66 mV down, and a rest share of 0.066 % (`signoff sim signoff/kimro.toml detector --corner typ`, extracted). The 15 mV of the old description is the point where the mirror ratio balances, but the pull devices reach 1 % of full well before it, because the weakly inverted 1 by 1 um mirror leaves ZU about 0.1 V below VDD at rest.
+The detector bench (benches/detector.py) judges the detectors on the extraction. It brings the pull devices' drains on G out through ammeters, takes the rest current of each pull device and the rest offset of IN against VREF with the loops closed, then holds IN, G and N at rest through 1 kOhm and sweeps the detectors' own reference gates by 100 mV each way. The onset of a pull is the input at which it carries 1 % of its current at the end of its sweep (its full excess), and the margin is the distance from the rest offset to the onset. With the pull-up mirror at 1.5 times, the detectors read at typ without mismatch a rest offset of +0.88 mV at 10 nA and +3.15 mV at 2 uA, margins of 3.78 mV up and 6.66 mV down and a rest share of 0.066 %. With the mirror at 1.75 times (attempt 8 below) they read +0.91 and +3.26 mV, 8.36 mV up and 6.69 mV down and 0.030 % at typ, 7.18 and 7.31 mV at slow_cold and 5.27 and 6.11 mV with 0.50 % at fast_hot (`signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot --samples 0`, extracted). The 15 mV of the old description is the point where the mirror ratio balances, but the pull devices reach 1 % of full well before it, because the weakly inverted 1 by 1 um mirror leaves ZU about 0.1 V below VDD at rest.
 
-Over the 40 fixed samples at the three corners and both supply ends the present detectors miss all three detector rows (`signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot`, extracted, 240 runs in 466 s on five cores):
+Over the 40 fixed samples at the three corners and both supply ends the detectors miss all three detector rows, with the pull-up mirror at 1.5 times (first figure) and at 1.75 times (second figure). Both come from `signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot` on the extraction, 240 runs in 466 s on five cores.
 
-| Corner and supply | Rest offset sigma, 10 nA / 2 uA | Up-margin mean / sigma | Down-margin mean / sigma | Worst rest share |
+| Corner and supply | Rest offset sigma, 2 uA | Up-margin mean / sigma | Down-margin mean / sigma | Worst rest share |
 |---|---|---|---|---|
-| typ, 1.08 V | 2.62 / 2.55 mV | 4.61 / 4.11 mV | 6.05 / 3.51 mV | 2.48 % |
-| typ, 1.32 V | 3.05 / 2.96 mV | 6.00 / 4.54 mV | 7.50 / 3.87 mV | 1.97 % |
-| slow_cold, 1.08 V | 3.08 / 2.97 mV | 4.72 / 4.47 mV | 7.25 / 3.94 mV | 2.98 % |
-| slow_cold, 1.32 V | 3.52 / 3.35 mV | 5.72 / 4.84 mV | 8.65 / 4.27 mV | 2.60 % |
-| fast_hot, 1.08 V | 2.18 / 2.00 mV | 0.36 / 3.13 mV | 3.97 / 2.89 mV | 4.03 % |
-| fast_hot, 1.32 V | 2.48 / 2.23 mV | 2.31 / 3.51 mV | 5.96 / 3.17 mV | 3.13 % |
+| typ, 1.08 V | 2.55, 2.98 mV | 4.61 / 4.11, 8.85 / 4.69 mV | 6.05 / 3.51, 6.30 / 3.63 mV | 2.48, 0.90 % |
+| typ, 1.32 V | 2.96, 3.30 mV | 6.00 / 4.54, 10.31 / 4.99 mV | 7.50 / 3.87, 7.64 / 3.96 mV | 1.97, 0.54 % |
+| slow_cold, 1.08 V | 2.97, 3.47 mV | 4.72 / 4.47, 8.62 / 5.10 mV | 7.25 / 3.94, 7.54 / 4.12 mV | 2.98, 1.18 % |
+| slow_cold, 1.32 V | 3.35, 3.79 mV | 5.72 / 4.84, 9.65 / 5.39 mV | 8.65 / 4.27, 8.87 / 4.41 mV | 2.60, 0.83 % |
+| fast_hot, 1.08 V | 2.00, 2.40 mV | 0.36 / 3.13, 4.34 / 3.87 mV | 3.97 / 2.89, 4.62 / 3.01 mV | 4.03, 2.22 % |
+| fast_hot, 1.32 V | 2.23, 2.68 mV | 2.31 / 3.51, 6.51 / 4.22 mV | 5.96 / 3.17, 6.39 / 3.29 mV | 3.13, 1.58 % |
 
-The means are each row's sigma divided by its printed sigma over mean. 47 of the 240 samples carry more than 1 % of the full excess at rest. The margin's sigma (3 to 5 mV) is larger than A1's offset alone, because the detector pair and its weakly inverted mirror add their own.
+The means are each row's sigma divided by its printed sigma over mean. 47 of the 240 samples carry more than 1 % of the full excess at rest with the mirror at 1.5 times, and 11 with it at 1.75 times. The margin's sigma (3 to 5.4 mV) is larger than A1's offset alone, because the detector pair and its weakly inverted mirror add their own.
 
 **Dead zone against the pulse rows, not mended after four attempts.** The design review asks for a mean margin of at least six sigma on each side. A1's offset between IN and VREF has a sigma of 1.5 mV at typ and 1.9 to 2.5 mV at fast_hot with 1.08 V and at slow_cold, and IN rests 1 to 5 mV above VREF without mismatch, more at 2 uA, because A1's gain is finite. A sharp onset at 15 to 20 mV is therefore needed, while the pulse rows were met only with the soft onset near 7 mV of the present detectors. The attempts were measured with a held-loop probe deck on the schematic that takes the same onsets as the detector bench, and with `signoff sim signoff/kimro.toml pulse --corner CORNER --schematic`.
 
@@ -100,6 +100,7 @@ The means are each row's sigma divided by its printed sigma over mean. 47 of the
 | 5 | Both detectors watch A1's output current on X (the lag resistor's node, 0.6 mV above VSS at rest at typ) instead of IN against VREF: PMOS pairs 4/1 um with gates on X and VSS, 0.5 uA tails from VPF, NMOS loads 2/2 and 3/2 um (ratio 1.5), pulls 20/0.5 um on G, no movers on N or X | not run | ringing between the two pulls with a period of about 3.4 us after each rising edge; typ: settle_2u 72.3 %, settle_1u 1.38 %, charge_2u 1.32 %. Pulls of 4 and 8 um, pairs of 1/4 um and an NMOS from N to X on the pull-down (hand runs, typ): charge_2u 1.96 to 2.32 %, settle_1u up to 7.1 % | missed the pulse rows |
 | 6 | The IN detectors of today with pairs of 8/2 um and mirrors of 2/2 and 4/2 um (ratio 2), plus a pull-up and a pull-down of 8/0.5 um on G driven from X as in 5, with 0.25 uA tails | not run | typ: settle_1u 1.91 %, settle_2u 0.76 %, charge_2u 0.23 % (1.86 and 1.93 % settle_1u at 1.08 and 1.32 V) | missed the pulse rows |
 | 7 | The IN detectors of today, enabled from X: a 4/1 um PMOS pair on X and VSS with a 0.25 uA tail and a 1.5 ratio for each direction, and a clamp (0.5/0.13 um PMOS) that holds ZU, or ZD, at VDD until A1's output current passes its threshold | not measured, see below | charge_2u 0.83 / not run / 0.58 %, settle_2u 0.53 / - / 1.34 %, settle_1u 0.69 / - / 0.67 %; charge_2u 0.87 % at typ 1.08 V, 0.89 % and settle_1u 1.15 % at slow_cold 1.32 V, 0.67 % at fast_hot 1.08 V; slow_cold and its 1.08 V case stopped with 'timestep too small' at 80.7 us; pm_in_2u 58.6 deg at fast_hot 1.08 V (schematic) | missed the pulse rows |
+| 8 | Pull-up mirror XUM at 1.75 times XUD, pull-down unchanged (the input loop's attempt 2, taken up again once the copy bench took its figures from held states) | sigma over mean 0.48 to 0.89 up and 0.50 to 0.65 down, 11 of 240 samples over 1 % at rest (table above) | met at the three corners and both supply ends: charge_2u 0.494 % at fast_hot and 1.08 V, settle_1u 0.917 % at slow_cold and 1.32 V at worst | kept for the input loop (48.4 deg at fast_hot and 1.08 V); the detector rows stay open |
 
 With the sharp onset of attempts 2 and 3, IN is left 20 to 26 mV above its rest after a 100 nA to 1 uA edge and returns only with the lag network, so the photodiode's 20 pF keeps the copy about 3 % high at 30 us (slow_cold). In attempt 4 a single cut-off MOS conducts once IN rises above the held level, so the reference followed IN up through the rising edge and the pull-up never woke, and with two devices back to back the detector pairs' gate capacitance kicked the held level at each edge and at slow_cold it did not recover. The detectors stay as they were, and the detector rows stay open. A1's offset is the larger part of the spread, so the next attempt should lower it (A1's NMOS mirror and folding sources) before the onset is moved.
 
@@ -110,6 +111,8 @@ X follows IN with a lag of R_z times the capacitance on N and X, about 0.3 to 0.
 Gating the pulls from X removes them from the input loop at rest. Attempt 7 gives 58.6 deg for pm_in_2u at fast_hot and 1.08 V on the schematic, against 46.5 deg with today's detectors, and 60.3 deg with every pull and mover tied off. A load on X costs phase there too, because at the crossover C_c is a short and N and X carry one pole with R_z. A 30 fF capacitor on X took pm_in_2u at fast_hot from 52.4 to 50.2 deg.
 
 With a gate, the onset of each pull is the later one of the enable and of the IN detector, so the IN detector's offsets still reach the margin unless its own dead zone shrinks to near zero. Attempt 7 also lost the wide pulse at every corner. Its pull-down starts only once X has crossed the enable's threshold, the dip at typ grows from 35.4 to 56.6 mV, and G then falls to 0 V for a few microseconds. Its detector rows were not measured. The bench holds N, so X receives no current and the enable never opens, and a copy of the bench that feeds the held current of N into X did not converge, because the movers on N and X then feed the enable back. The detectors therefore stay as they were, and R33 stays open. An enable from X with IN detectors of no dead zone of their own, and a pull-down that starts from IN, is the variant left untried.
+
+Attempt 8 takes up the wider pull-up mirror of the input-loop entry below. It widens the pull-up's dead zone by about 4.5 mV at typ, which lifts the up-margins' means more than their sigma and cuts the samples that pull at rest from 47 to 11, but it leaves the six-sigma rows far off. It stays because it mends the input loop at fast_hot and 1.08 V, while the pulse rows keep less margin (0.494 % against 0.5 % for the charge of the wide pulse at fast_hot and 1.08 V).
 
 ## Drawn core
 
