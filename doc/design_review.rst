@@ -18,7 +18,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks the input phase-margin rows
      - The lag network sits on A1's gain node N, an NMOS follower drives G, and R_z is a MOS biased from A1's current so that it tracks gm of A1.
      - loop bench (pm_in_10n, pm_in_2u with crossovers) at every corner
-     - built; 45.6 deg worst at the three corners (fast_hot, 2 uA, extracted); 38.7 deg at fast_hot with 1.08 V, row pm_input_2u_supply, listed in signoff/pending
+     - built; 51.2 deg worst at the three corners (fast_hot, 2 uA, extracted) and 48.4 deg at fast_hot with 1.08 V (row pm_input_2u_supply), with the pull-up detector's mirror at 1.75 times
    * - R2
      - M1 and M2 at 100 um2 and gm/Id of 17 /V give about 1.4 % ratio sigma, and with their drains at 0.15 V they sit in triode, where the cascode threshold mismatch passes into the ratio.
      - blocks copy_sigma_1u
@@ -214,7 +214,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - the fix of R18 breaks the loops
      - The bias current is the main lever, with C_c doubled to 10.8 pF for the wider loop-gain range and M1 and M2 at 1.5 times their area.
      - loop bench at every corner; copy bench offset
-     - met at the three corners, except the input loop at fast_hot and 1.08 V (row pm_input_2u_supply), listed in signoff/pending
+     - met at the three corners and at both supply ends of each (loop bench, extracted)
    * - R32
      - An offset sigma of 0.7 nA and -2.4 % of systematic error put the ratio at 9.57.
      - breaks the frequency ratio under mismatch
@@ -242,7 +242,7 @@ The built design was checked again by reading its netlists, benches and records,
      - breaks a row at a required crossing, yield
      - The mean margin between the rest point of IN and each pull's onset is at least six sigma at every corner and supply end, and the pull devices carry under 1 % of their full excess at rest in every sample.
      - detector bench (detector_rest_pull, detector_margin_up, detector_margin_down, 40 samples at three corners and both supply ends); copy, loop and pulse rows
-     - open; the detectors are unchanged after seven recorded attempts (doc/notes.md), three of them on A1's output current at X. Over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.49 to 8.78 against 0.1667 and the rest share reaches 4.03 % (detector bench, extracted), so the three detector rows and pm_input_2u_supply are listed in signoff/pending
+     - open after eight recorded attempts (doc/notes.md), three of them on A1's output current at X. The pull-up mirror at 1.75 times mends the input loop at fast_hot and 1.08 V (48.4 deg), but over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.48 to 0.89 against 0.1667 and 11 of 240 samples pull more than 1 % at rest, at most 2.22 % (detector bench, extracted), so the three detector rows are listed in signoff/pending
    * - R34
      - The 40-sample rows ran at typ alone in CI, because a row with samples runs at the typical corner unless it names its corners.
      - rows not judged as recorded
@@ -254,11 +254,11 @@ The built design was checked again by reading its netlists, benches and records,
      - a false point read as a circuit fault
      - Every sample's figures come from a state that a transient reaches, and every sample holds the node within 10 mV and copies 1 uA and 2 uA within 1.5 %.
      - copy bench, rows mismatch_pd_movement, mismatch_copy_1u and mismatch_copy_2u at three corners
-     - met; every point of the 120 samples held at the first try, the worst sample moves the node by 3.69 mV and copies 1 uA within 0.629 % and 2 uA within 0.483 %, and seed 7 at fast_hot copies 2 uA within 0.219 % (copy bench, extracted)
+     - met; every point of the 120 samples held at the first try but one (sample 33 at slow_cold, 10 nA, taken from the start-up after a failed DC iteration), the worst sample moves the node by 3.97 mV and copies 1 uA within 0.631 % and 2 uA within 0.483 %, and seed 7 at fast_hot copies 2 uA within 0.219 % (copy bench, extracted)
    * - R36
      - The supply crossings ran outside CI, and the one that missed was only listed.
      - a mended case must stay a row
      - The copy, loop and pulse benches have rows at both supply ends of every corner.
      - rows ending in _supply in signoff/kimro.toml
-     - built; every copy and pulse row and the output loop are met at both supply ends of the three corners, and the input loop at fast_hot, 1.08 V and 2 uA reads 38.7 deg, listed in signoff/pending as pm_input_2u_supply (loop bench, extracted)
+     - met; every copy, loop and pulse row holds at both supply ends of the three corners, the input loop at fast_hot, 1.08 V and 2 uA with 48.4 deg (extracted)
 
