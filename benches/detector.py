@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import loop_netlist
-from loop_netlist import Circuit, Element, NetlistError
+from loop_netlist import Circuit, Element, NetlistError, core_instance
 from spice_run import BenchError, environment, run_ngspice
 
 CELL = "kimro_core"
@@ -32,16 +32,6 @@ PHOTOCURRENTS = ["10n", "2u"]
 SWEEP_V = 0.1
 SWEEP_STEP = 0.001
 ONSET = 0.01
-
-BENCH_NETS = {
-    "in": "in",
-    "out": "out",
-    "iref": "iref",
-    "rst_n": "rst_n",
-    "nbias": "nbias",
-    "vdd": "vdd",
-    "vss": "0",
-}
 
 BENCH = """
 * supply and reference
@@ -173,15 +163,9 @@ def probed_core(circuit):
     return Circuit(PROBED_CELL, ports, elements, circuit.cards), found
 
 
-def core_instance(ports):
-    nodes = []
-    for port in ports:
-        node = BENCH_NETS.get(port.lower())
-        if node is None:
-            raise BenchError(f"port {port} of {CELL} has no bench net")
-        nodes.append(node)
+def probed_instance(ports):
     extra = [DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
-    return " ".join(["Xcore"] + nodes + [net.lower() for net in extra] + [PROBED_CELL])
+    return core_instance(ports, PROBED_CELL, extra)
 
 
 def deck(header, netlist, ports):
@@ -189,7 +173,7 @@ def deck(header, netlist, ports):
              f".include {header}",
              f".include {netlist}",
              BENCH,
-             core_instance(ports),
+             probed_instance(ports),
              "",
              ".control",
              "set num_threads=1",

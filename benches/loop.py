@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import loop_netlist
-from loop_netlist import NetlistError
+from loop_netlist import NetlistError, core_instance
 from spice_run import BenchError, environment, run_ngspice
 
 CELL = "kimro_core"
@@ -25,16 +25,6 @@ PHOTOCURRENTS = ["10n", "2u"]
 OPERATING_NETS = ["IN", "G", "K", "Y2"]
 OPERATING_TOLERANCE = 0.1e-3
 LOW_FREQUENCY = 0.01
-
-BENCH_NETS = {
-    "in": "in",
-    "out": "out",
-    "iref": "iref",
-    "rst_n": "rst_n",
-    "nbias": "nbias",
-    "vdd": "vdd",
-    "vss": "0",
-}
 
 BENCH = """
 * supply and reference
@@ -97,16 +87,6 @@ def say(text):
 
 
 # Deck text
-
-def core_instance(ports, cell, extra=()):
-    nodes = []
-    for port in ports:
-        node = BENCH_NETS.get(port.lower())
-        if node is None:
-            raise BenchError(f"port {port} of {cell} has no bench net")
-        nodes.append(node)
-    return " ".join(["Xcore"] + nodes + [node.lower() for node in extra] + [cell])
-
 
 def operating_block(nodes, label):
     lines = ["op"]

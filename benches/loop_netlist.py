@@ -18,6 +18,28 @@ class NetlistError(Exception):
     pass
 
 
+# Bench nets of the core's ports, shared by the command benches
+CORE_PORT_NETS = {
+    "in": "in",
+    "out": "out",
+    "iref": "iref",
+    "rst_n": "rst_n",
+    "nbias": "nbias",
+    "vdd": "vdd",
+    "vss": "0",
+}
+
+
+def core_instance(ports, cell, extra=()):
+    nodes = []
+    for port in ports:
+        node = CORE_PORT_NETS.get(port.lower())
+        if node is None:
+            raise NetlistError(f"port {port} of {cell} has no bench net")
+        nodes.append(node)
+    return " ".join(["Xcore"] + nodes + [node.lower() for node in extra] + [cell])
+
+
 class Element:
     def __init__(self, name, nodes, tail, line):
         self.name = name
