@@ -47,11 +47,11 @@ XF VDD N G VSS sg13_lv_nmos w=16u l=1u ng=2 $ weak inversion, so N sits only 0.2
 XK G VNA VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ 4 uA from the tail bias, weak inversion so that G may fall to 0.14 V
 
 * slew boost on G
-* Pull G directly while IN is more than about 15 mV off VREF, so that G
-* moves with the photodiode edge. Each detector is a pair whose mirror takes
-* 1.75 (pull-up) or 1.5 (pull-down) times the current of the other side, so
-* it stays off until one side carries 60 to 64 % of its tail. A pull-down at
-* G makes the follower carry more and lowers G below N.
+* Pull G directly while IN is more than about 20 mV above or 15 mV below
+* VREF, so that G moves with the photodiode edge. Each detector is a pair
+* whose mirror takes 1.75 (pull-up) or 1.5 (pull-down) times the current of
+* the other side, so it stays off until one side carries 64 or 60 % of its
+* tail. A pull-down at G makes the follower carry more and lowers G below N.
 XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion at 0.25 uA
 XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
 XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail

@@ -4,7 +4,7 @@ Kimro is the photocurrent input channel of a wrist-worn pulse oximeter, built in
 
 The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, and amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage. Both amplifiers are folded-cascode stages with an adaptively biased tail, a cut-off MOS large resistor and a MIM battery capacitor, as in the paper's Fig. 3. The bias sources Ib1 and Ib2 carry 91 nA, so that a mismatch of M1 and M2 reaches a small copy little.
 
-An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 15 mV off it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
+An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 20 mV above it or 15 mV below it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
 
 You find the pins, how to operate the channel and its results at every corner in the datasheet (doc/datasheet.md). The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
 

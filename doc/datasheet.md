@@ -2,7 +2,7 @@
 
 Kimro turns the photocurrent of a pulse oximeter's photodiode into a count. It holds the photodiode node still, copies 10 nA to 2 uA of photocurrent into a 20 pF MIM integrator within 0.5 % without trimming, and resets the integrator each time it ramps from the reset level VRST down to the threshold VTH. A gated counter counts the resets in a window timed by a 2 MHz clock, so the count is proportional to the charge that the photodiode delivered in the window. The channel is built in IHP SG13G2 on sg13_lv devices for a supply of 1.08 to 1.32 V and 0 to 70 C.
 
-The copy is made by an amplified low-voltage cascode mirror after "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, so the node moves only a few millivolts over the whole current range. Amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage, which makes the copy independent of the integrator's voltage. Both amplifiers are adaptively biased folded-cascode stages with a cut-off MOS as their large resistor and a MIM battery capacitor (Fig. 3 of the same paper). Two edge detectors wake only when the photodiode node leaves its reference by about 15 mV, and they carry the mirror through the edges of an LED pulse.
+The copy is made by an amplified low-voltage cascode mirror after "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, so the node moves only a few millivolts over the whole current range. Amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage, which makes the copy independent of the integrator's voltage. Both amplifiers are adaptively biased folded-cascode stages with a cut-off MOS as their large resistor and a MIM battery capacitor (Fig. 3 of the same paper). Two edge detectors wake only when the photodiode node leaves its reference by about 20 mV upwards or 15 mV downwards, and they carry the mirror through the edges of an LED pulse.
 
 ## Block diagram
 
@@ -279,7 +279,7 @@ Noise of the copy referred to IN, 1 uA into IN:
 
 ## Pulsed light
 
-The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 15 mV at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
+The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 20 mV upwards or 15 mV downwards at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
 
 | Figure, pulse bench on the extracted core | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
