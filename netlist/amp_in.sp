@@ -56,7 +56,7 @@ XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion 
 XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
 XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
 XUD DU DU VDD VDD sg13_lv_pmos w=1u l=1u $ diode
-XUM ZU DU VDD VDD sg13_lv_pmos w=1.75u l=1u $ 1.75 times XUD, so the pull-up stays off at rest at fast_hot and 1.08 V
+XUM ZU DU VDD VDD sg13_lv_pmos w=1.75u l=1u $ 1.75 times XUD, wide enough to keep the input loop above 45 deg at fast_hot and 1.08 V
 XUZ ZU ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XU1 only
 XUG G ZU VDD VDD sg13_lv_pmos w=20u l=0.5u $ pull-up, 10 uA at full excess
 XD1 DD IN SD VSS sg13_lv_nmos w=4u l=1u $ pull-down detector pair, as XU1
