@@ -119,19 +119,21 @@ supply-noise: layout
 # Plots and the copy error split for the documents, from fresh runs
 # The channel and copy benches run at the three corners, the model at the
 # three corners through make linearity, and the pulse bench at typ.
+# A sim that misses a row still goes on to its plot, because the rows are
+# judged by make signoff; a run that left no data stops its plot script.
 plots: linearity
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(SIGNOFF) sim signoff/kimro.toml channel --corner typ,slow_cold,fast_hot -j 3
+	-$(SIGNOFF) sim signoff/kimro.toml channel --corner typ,slow_cold,fast_hot -j 3
 	$(PYTHON) doc/plots/plot_channel.py build/signoff/kimro.sim.channel/spec/channel/typ/chan.txt \
 	  doc/plots/channel_typ.png \
 	  --label "Channel bench, typ, extracted core (signoff sim channel): 100 nA, then 1 uA from 220 us"
 	$(PYTHON) doc/plots/plot_datasheet.py frequency doc/plots/frequency.png \
 	  --label "Model bench and make linearity (lines, model), channel and model benches (x, extracted core)"
-	$(SIGNOFF) sim signoff/kimro.toml pulse --corner typ
+	-$(SIGNOFF) sim signoff/kimro.toml pulse --corner typ
 	$(PYTHON) doc/plots/plot_pulse.py build/signoff/kimro.sim.pulse/spec/pulse/typ/pulse_wide.txt \
 	  doc/plots/pulse_typ.png \
 	  --label "Pulse bench, typ, extracted core (signoff sim pulse): 60 us from 10 nA to 2 uA"
-	$(SIGNOFF) sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot -j 4
+	-$(SIGNOFF) sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot -j 4
 	$(PYTHON) doc/plots/plot_datasheet.py copy doc/plots/copy_error.png \
 	  --label "Copy bench at three corners, no mismatch, extracted (signoff sim copy)"
 	$(PYTHON) benches/copy_split.py

@@ -4,32 +4,32 @@ The runs recorded here are too long for CI or need corners and seeds that the si
 
 ## Crossings of the ranges
 
-The supply crossings, fast_hot (ff, 70 C) at 1.08 V and slow_cold (ss, 0 C) at 1.32 V, are rows of the sign-off: the copy, loop and pulse benches run at both supply ends of every corner in CI, and their figures are in the datasheet (Both supply ends). `make crossings` runs the crossings of transistors against passives, which come from crossings/passives.toml and stay out of signoff/: ss transistors at 1.08 V and 0 C with bcs resistors and capacitors (ss_passives_fast), ff at 1.32 V and 70 C with wcs passives (ff_passives_slow), and tt at 1.2 V and 27 C with wcs and with bcs passives. It runs the shortest bench of each block and the whole channel. The core is the extraction of the drawn core, except in the margins and reset benches, which simulate the schematic. The integrator, comparator and one-shot are schematics. Every figure below comes from one `make crossings` on this revision, which took 7 min 7 s. The limits are those of the rows in signoff/kimro.toml.
+The supply crossings, fast_hot (ff, 70 C) at 1.08 V and slow_cold (ss, 0 C) at 1.32 V, are rows of the sign-off: the copy, loop and pulse benches run at both supply ends of every corner in CI, and their figures are in the datasheet (Both supply ends). `make crossings` runs the crossings of transistors against passives, which come from crossings/passives.toml and stay out of signoff/: ss transistors at 1.08 V and 0 C with bcs resistors and capacitors (ss_passives_fast), ff at 1.32 V and 70 C with wcs passives (ff_passives_slow), and tt at 1.2 V and 27 C with wcs and with bcs passives. It runs the shortest bench of each block and the whole channel. The core is the extraction of the drawn core, except in the margins and reset benches, which simulate the schematic. The integrator, comparator and one-shot are schematics. Every figure below comes from one `make crossings` on this revision, which took 6 min 47 s. The limits are those of the rows in signoff/kimro.toml.
 
 | Figure | Limit | ss_passives_fast | ff_passives_slow | tt_passives_slow | tt_passives_fast |
 |---|---|---|---|---|---|
-| Copy error at 10 nA (copy) | within 0.5 % | -0.019 % | 0.080 % | -0.006 % | -0.006 % |
-| Copy error at 2 uA (copy) | within 0.5 % | -0.0027 % | -0.0026 % | -0.0019 % | -0.0019 % |
-| Photodiode node movement (copy) | 10 mV or less | 1.95 mV | 2.94 mV | 2.26 mV | 2.26 mV |
-| Phase margin, input loop, 10 nA (loop) | 45 deg or more | 49.7 deg | 60.5 deg | 57.1 deg | 53.0 deg |
-| Phase margin, input loop, 2 uA (loop) | 45 deg or more | 58.3 deg | 46.7 deg | 54.5 deg | 53.5 deg |
-| Phase margin, output loop, 10 nA (loop) | 45 deg or more | 81.7 deg | 67.3 deg | 74.3 deg | 74.2 deg |
+| Copy error at 10 nA (copy) | within 0.5 % | -0.019 % | 0.080 % | -0.005 % | -0.005 % |
+| Copy error at 2 uA (copy) | within 0.5 % | -0.0028 % | -0.0030 % | -0.0020 % | -0.0020 % |
+| Photodiode node movement (copy) | 10 mV or less | 2.09 mV | 3.49 mV | 2.35 mV | 2.35 mV |
+| Phase margin, input loop, 10 nA (loop) | 45 deg or more | 49.1 deg | 58.8 deg | 56.8 deg | 52.7 deg |
+| Phase margin, input loop, 2 uA (loop) | 45 deg or more | 60.0 deg | 52.3 deg | 56.1 deg | 55.1 deg |
+| Phase margin, output loop, 10 nA (loop) | 45 deg or more | 81.7 deg | 67.2 deg | 74.3 deg | 74.2 deg |
 | Phase margin, output loop, 2 uA (loop) | 45 deg or more | 90.0 deg | 88.7 deg | 89.3 deg | 89.1 deg |
-| Copied charge, 10 nA to 2 uA (pulse) | within 0.5 % | 0.231 % | 0.310 % | 0.149 % | 0.275 % |
-| Copy 30 us after each edge, 100 nA to 1 uA (pulse) | 1 % or less | 0.697 % | 0.669 % | 0.499 % | 0.607 % |
-| Smallest margin, A1 (margins) | 0 or more | 13.4 mV | 12.7 mV | 69.9 mV | 69.9 mV |
-| Smallest margin, A2 (margins) | 0 or more | 28.4 mV | 55.9 mV | 42.1 mV | 42.1 mV |
-| Margin of M1C and M2C (margins) | 0 or more | 63.1 mV | 23.0 mV | 46.0 mV | 46.0 mV |
+| Copied charge, 10 nA to 2 uA (pulse) | within 0.5 % | 0.201 % | 0.329 % | 0.132 % | 0.251 % |
+| Copy 30 us after each edge, 100 nA to 1 uA (pulse) | 1 % or less | 0.928 % | 0.698 % | 0.924 % | 0.750 % |
+| Smallest margin, A1 (margins) | 0 or more | 13.4 mV | 12.7 mV | 69.8 mV | 69.8 mV |
+| Smallest margin, A2 (margins) | 0 or more | 28.4 mV | 55.7 mV | 42.1 mV | 42.1 mV |
+| Margin of M1C and M2C (margins) | 0 or more | 63.0 mV | 22.7 mV | 46.0 mV | 46.0 mV |
 | Margin of the Ib sources (margins) | 0 or more | 55.8 mV | 28.4 mV | 42.9 mV | 42.9 mV |
 | Dead time at 1 uA (reset) | 40 ns or less | 35.8 ns | 29.3 ns | 31.9 ns | 29.8 ns |
-| Frequency ratio f(1 uA)/f(100 nA) (channel) | 9.7 to 10.3 | 9.899 | 9.895 | 9.902 | 9.896 |
-| Reset frequency at 1 uA (channel) | typ only | 181.7 kHz | 149.3 kHz | 149.4 kHz | 182.0 kHz |
+| Frequency ratio f(1 uA)/f(100 nA) (channel) | 9.7 to 10.3 | 9.904 | 9.899 | 9.907 | 9.900 |
+| Reset frequency at 1 uA (channel) | typ only | 181.8 kHz | 149.3 kHz | 149.5 kHz | 182.1 kHz |
 | Count error (channel) | within 1 | 0 | 0 | 0 | 0 |
 | Reset pulse (channel) | 15 to 30 ns | 18.7 ns | 21.0 ns | 19.4 ns | 16.8 ns |
-| Restart level (channel) | within 0.1 mV | 0.054 mV | -0.070 mV | -0.050 mV | -0.076 mV |
+| Restart level (channel) | within 0.1 mV | 0.053 mV | -0.070 mV | -0.050 mV | -0.075 mV |
 | Resets after a start from INT at 0.3 V (channel) | 1 or more | 1 | 1 | 1 | 1 |
 
-Every case holds. The copy and margins benches are DC runs, so the passives corners at tt repeat the typical figures: the core has no resistor, and capacitors play no part at DC. The reset frequency follows C_int, which the capacitor corner moves by about 10 %, and the sign-off holds it at typ only.
+Every case holds. The tightest is the copy 30 us after a 100 nA to 1 uA edge at ss_passives_fast, 0.928 % against 1 %. The copy and margins benches are DC runs, so the passives corners at tt repeat the typical figures: the core has no resistor, and capacitors play no part at DC. The reset frequency follows C_int, which the capacitor corner moves by about 10 %, and the sign-off holds it at typ only.
 
 The reset bench also prints a restart level, -0.094 to -0.143 mV at these crossings, but it subtracts INT from the VRST pin, which still droops by about 0.06 mV after each reset. The restart row is judged on the channel bench against 0.95 V, and there it holds at all four crossings.
 

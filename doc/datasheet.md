@@ -84,7 +84,7 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 | Phase margin, input loop, 2 uA | 45 deg or more | 55.6 deg | 61.2 deg | 51.2 deg | loop | extracted |
 | Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.7 deg | loop | extracted |
 | Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.2 deg | 88.4 deg | loop | extracted |
-| Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 126.9 us | 114.9 us | 103.8 us | startup | extracted |
+| Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 131.3 us | 155.8 us | 109.5 us | startup | extracted |
 
 The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.180 %).
 
@@ -113,8 +113,8 @@ Every row holds. The tightest are the copied charge of the wide pulse at fast_ho
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.899 | 9.907 | 9.888 | channel | extracted core |
-| Reset frequency at 1 uA | 150 to 183 kHz at typ | 164.1 kHz | 149.2 kHz | 181.8 kHz | channel | extracted core |
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.904 | 9.912 | 9.891 | channel | extracted core |
+| Reset frequency at 1 uA | 150 to 183 kHz at typ | 164.2 kHz | 149.3 kHz | 181.9 kHz | channel | extracted core |
 | Count error in one window at 1 uA, against the resets seen on INT | within 1 | 0 | 0 | 0 | channel | extracted core and RTL |
 | Reset pulse width | 15 to 30 ns | 18.1 ns | 21.5 ns | 18.1 ns | channel | extracted core |
 | Restart level, 0.95 V minus INT after each reset | within 0.1 mV | -0.062 mV | 0.064 mV | -0.102 mV, missed | channel | extracted core |
@@ -135,13 +135,13 @@ Every device of both amplifiers, the mirror, its cascodes and the bias sources m
 
 | Smallest saturation margin | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| A1 and its follower | 0 mV or more | 69.9 mV | 13.4 mV | 12.7 mV | schematic |
-| A2 | 0 mV or more | 42.1 mV | 28.4 mV | 55.9 mV | schematic |
+| A1 and its follower | 0 mV or more | 69.8 mV | 13.4 mV | 12.7 mV | schematic |
+| A2 | 0 mV or more | 42.1 mV | 28.4 mV | 55.7 mV | schematic |
 | M1 and M2 | 0 mV or more | 56.3 mV | 51.8 mV | 64.5 mV | schematic |
-| M1C and M2C | 0 mV or more | 46.0 mV | 63.1 mV | 23.0 mV | schematic |
+| M1C and M2C | 0 mV or more | 46.0 mV | 63.0 mV | 22.7 mV | schematic |
 | Ib sources and their cascodes | 0 mV or more | 42.9 mV | 55.8 mV | 28.4 mV | schematic |
 
-The margins are also rows at both supply ends of every corner. The smallest are at fast_hot with 1.08 V: 12.4 mV for A1, 26.5 mV for A2, 11.6 mV for M1C and M2C and 20.1 mV for the Ib sources (`signoff sim signoff/kimro.toml margins --corner typ,slow_cold,fast_hot`, schematic). The dead time at both supply ends stays within 38.4 ns, its figure at slow_cold (reset bench, schematic). Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
+The margins are also rows at both supply ends of every corner. The smallest are at fast_hot with 1.08 V: 12.4 mV for A1, 28.3 mV for A2, 11.1 mV for M1C and M2C and 20.1 mV for the Ib sources (`signoff sim signoff/kimro.toml margins --corner typ,slow_cold,fast_hot`, schematic). The dead time at both supply ends stays within 38.4 ns, its figure at slow_cold (reset bench, schematic). Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
 
 ## Copy error
 
@@ -210,34 +210,34 @@ Change of the copy error (I_OUT - I_IN) per volt of supply, photodiode on a quie
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.00132 nA/V | -0.000213 nA/V | 0.0101 nA/V |
-| 10 nA | 1 kHz | 0.132 nA/V | 0.199 nA/V | 0.114 nA/V |
-| 10 nA | 100 kHz | 111 nA/V | 98.8 nA/V | 167 nA/V |
-| 1 uA | DC | -0.00107 nA/V | -0.00754 nA/V | 0.00807 nA/V |
-| 1 uA | 1 kHz | 0.133 nA/V | 0.198 nA/V | 0.109 nA/V |
-| 1 uA | 100 kHz | 4.94 nA/V | 7.86 nA/V | 2.68 nA/V |
+| 10 nA | DC | 0.00147 nA/V | -1.4e-05 nA/V | 0.011 nA/V |
+| 10 nA | 1 kHz | 0.132 nA/V | 0.199 nA/V | 0.116 nA/V |
+| 10 nA | 100 kHz | 108 nA/V | 93.6 nA/V | 146 nA/V |
+| 1 uA | DC | 0.00171 nA/V | -0.00248 nA/V | 0.0168 nA/V |
+| 1 uA | 1 kHz | 0.134 nA/V | 0.205 nA/V | 0.118 nA/V |
+| 1 uA | 100 kHz | 4.13 nA/V | 6.87 nA/V | 2.26 nA/V |
 
 Change of the copy error per volt of supply, photodiode on VDD:
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.00129 nA/V | -0.000247 nA/V | 0.00992 nA/V |
-| 10 nA | 1 kHz | 0.33 nA/V | 0.383 nA/V | 0.344 nA/V |
-| 10 nA | 100 kHz | 2560 nA/V | 1890 nA/V | 3620 nA/V |
-| 1 uA | DC | -0.00109 nA/V | -0.00756 nA/V | 0.00804 nA/V |
-| 1 uA | 1 kHz | 0.132 nA/V | 0.196 nA/V | 0.107 nA/V |
-| 1 uA | 100 kHz | 231 nA/V | 230 nA/V | 206 nA/V |
+| 10 nA | DC | 0.00143 nA/V | -4.9e-05 nA/V | 0.0108 nA/V |
+| 10 nA | 1 kHz | 0.33 nA/V | 0.383 nA/V | 0.346 nA/V |
+| 10 nA | 100 kHz | 2510 nA/V | 1820 nA/V | 3280 nA/V |
+| 1 uA | DC | 0.00169 nA/V | -0.00251 nA/V | 0.0167 nA/V |
+| 1 uA | 1 kHz | 0.133 nA/V | 0.204 nA/V | 0.115 nA/V |
+| 1 uA | 100 kHz | 217 nA/V | 220 nA/V | 217 nA/V |
 
 Change of the copy (I_OUT) per volt of supply, photodiode on VDD:
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.953 nA/V | 0.934 nA/V | 0.964 nA/V |
+| 10 nA | DC | 0.953 nA/V | 0.935 nA/V | 0.966 nA/V |
 | 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 10 nA | 100 kHz | 2350 nA/V | 1730 nA/V | 3360 nA/V |
-| 1 uA | DC | 0.95 nA/V | 0.926 nA/V | 0.961 nA/V |
+| 10 nA | 100 kHz | 2320 nA/V | 1680 nA/V | 3040 nA/V |
+| 1 uA | DC | 0.953 nA/V | 0.932 nA/V | 0.971 nA/V |
 | 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 1 uA | 100 kHz | 12400 nA/V | 11300 nA/V | 13400 nA/V |
+| 1 uA | 100 kHz | 12200 nA/V | 10800 nA/V | 13100 nA/V |
 
 Change of the current into IN per volt of supply, photodiode on VDD:
 
@@ -245,10 +245,10 @@ Change of the current into IN per volt of supply, photodiode on VDD:
 |---|---|---|---|---|
 | 10 nA | DC | 0.952 nA/V | 0.935 nA/V | 0.955 nA/V |
 | 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 10 nA | 100 kHz | 2950 nA/V | 2320 nA/V | 3860 nA/V |
-| 1 uA | DC | 0.951 nA/V | 0.934 nA/V | 0.953 nA/V |
+| 10 nA | 100 kHz | 2910 nA/V | 2260 nA/V | 3490 nA/V |
+| 1 uA | DC | 0.952 nA/V | 0.934 nA/V | 0.954 nA/V |
 | 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 1 uA | 100 kHz | 12300 nA/V | 11300 nA/V | 13300 nA/V |
+| 1 uA | 100 kHz | 12100 nA/V | 10700 nA/V | 13000 nA/V |
 
 Noise of the copy referred to IN, 10 nA into IN:
 
@@ -256,8 +256,8 @@ Noise of the copy referred to IN, 10 nA into IN:
 |---|---|---|---|
 | Input-referred noise at 1 Hz | 2.34 pA/sqrt(Hz) | 2.46 pA/sqrt(Hz) | 2.19 pA/sqrt(Hz) |
 | Input-referred noise at 10 Hz | 0.795 pA/sqrt(Hz) | 0.83 pA/sqrt(Hz) | 0.752 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz | 0.382 pA/sqrt(Hz) | 0.376 pA/sqrt(Hz) | 0.387 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz, shunt silent | 0.382 pA/sqrt(Hz) | 0.376 pA/sqrt(Hz) | 0.387 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz | 0.382 pA/sqrt(Hz) | 0.377 pA/sqrt(Hz) | 0.388 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.382 pA/sqrt(Hz) | 0.377 pA/sqrt(Hz) | 0.388 pA/sqrt(Hz) |
 | Input-referred noise, 0.5 to 5 Hz, rms | 3.58 pA | 3.76 pA | 3.35 pA |
 | Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 3.58 pA | 3.76 pA | 3.35 pA |
 | Shot noise of the photocurrent | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) |
@@ -269,8 +269,8 @@ Noise of the copy referred to IN, 1 uA into IN:
 |---|---|---|---|
 | Input-referred noise at 1 Hz | 11.2 pA/sqrt(Hz) | 11.8 pA/sqrt(Hz) | 10.4 pA/sqrt(Hz) |
 | Input-referred noise at 10 Hz | 3.57 pA/sqrt(Hz) | 3.76 pA/sqrt(Hz) | 3.33 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz | 0.711 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.706 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz, shunt silent | 0.711 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.706 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz | 0.712 pA/sqrt(Hz) | 0.714 pA/sqrt(Hz) | 0.708 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.712 pA/sqrt(Hz) | 0.714 pA/sqrt(Hz) | 0.708 pA/sqrt(Hz) |
 | Input-referred noise, 0.5 to 5 Hz, rms | 17 pA | 17.9 pA | 15.8 pA |
 | Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 17 pA | 17.9 pA | 15.8 pA |
 | Shot noise of the photocurrent | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) |
@@ -283,10 +283,10 @@ The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, a
 
 | Figure, pulse bench on the extracted core | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Copied charge, 60 us from 10 nA to 2 uA and back, over the pulse and 140 us after it | within 0.5 % | 0.203 % | 0.087 % | 0.401 % |
-| Copied charge, 60 us from 100 nA to 1 uA and back | within 0.5 % | -0.003 % | -0.002 % | -0.003 % |
-| Copy 30 us after each edge, 10 nA to 2 uA, distance from final in % of the step | 1 % or less | 0.530 % | 0.502 % | 0.525 % |
-| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.541 % | 0.485 % | 0.524 % |
+| Copied charge, 60 us from 10 nA to 2 uA and back, over the pulse and 140 us after it | within 0.5 % | 0.181 % | 0.071 % | 0.439 % |
+| Copied charge, 60 us from 100 nA to 1 uA and back | within 0.5 % | -0.003 % | -0.003 % | -0.004 % |
+| Copy 30 us after each edge, 10 nA to 2 uA, distance from final in % of the step | 1 % or less | 0.530 % | 0.503 % | 0.526 % |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.880 % | 0.775 % | 0.573 % |
 
 The photodiode node falls at most 39 mV below its resting level during either pulse at typ. The copy takes longer than 30 us to come within 1 % of a 10 nA final value after the falling edge, because the lag network's zero lies near 8.6 us and the loop crosses over near 60 kHz at 10 nA, but the charge row holds the total. If your system samples the copy within a pulse, allow 30 us after each edge.
 
@@ -304,7 +304,7 @@ The lines are the model at 200 currents with each corner's parameters, the cross
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Model against transistors at 1 uA | within 3 % | -0.15 % | -0.15 % | -0.06 % | model bench (model and extracted core) |
+| Model against transistors at 1 uA | within 3 % | -0.15 % | -0.15 % | -0.05 % | model bench (model and extracted core) |
 | Deviation from a straight line, 10 nA to 2 uA, ten currents | 1 % FS or less | 0.169 % | 0.179 % | 0.180 % | model bench (model) |
 | Deviation from a straight line, 200 currents | 1 % FS or less | 0.190 % | 0.200 % | 0.201 % | `make linearity` (model) |
 | Reset frequency at 2 uA | | 325.8 kHz | 296.1 kHz | 361.3 kHz | `make linearity` (model) |
@@ -313,8 +313,8 @@ The model's parameters at each corner, as the model bench extracted them:
 
 | Parameter | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Copy gain error | -0.0020 % | -0.0026 % | -0.0041 % |
-| Copy offset | -0.39 pA | -1.73 pA | 9.09 pA |
+| Copy gain error | -0.0020 % | -0.0028 % | -0.0044 % |
+| Copy offset | -0.34 pA | -1.71 pA | 9.12 pA |
 | Leakage drawn from INT at VRST, and its slope with VRST - INT | -3.1 pA, -51 pA/V | 3.0 pA, -19 pA/V | -104 pA, -406 pA/V |
 | Falling trip level | 650.22 mV | 650.04 mV | 650.42 mV |
 | Hysteresis | 10.5 mV | 9.2 mV | 12.1 mV |
