@@ -35,7 +35,7 @@ The reset bench also prints a restart level, -0.094 to -0.143 mV at these crossi
 
 ## Channel at the supply crossings
 
-The whole channel (extracted core, conversion blocks as schematics) was run at both supply crossings with `signoff sim signoff/kimro.toml channel --corner fast_hot --at vdd=1.08` and `--corner slow_cold --at vdd=1.32`. Both runs went through every trip, so the transient at ff, 70 C and 1.08 V no longer stops with 'timestep too small' (design review, R22). No deck option was changed for it; the loads on the comparator's inner nodes carry it.
+The whole channel (extracted core, conversion blocks as schematics) was run on this revision at both supply crossings with `signoff sim signoff/kimro.toml channel --corner fast_hot --at vdd=1.08` and `--corner slow_cold --at vdd=1.32`, which took 298 s and 291 s. These runs are outside CI because the channel bench is the longest, and the sign-off runs it at the three corners. Both runs went through every trip, so the transient at ff, 70 C and 1.08 V no longer stops with 'timestep too small' (design review, R22). No deck option was changed for it; the loads on the comparator's inner nodes carry it.
 
 | Figure | Limit | fast_hot at 1.08 V | slow_cold at 1.32 V |
 |---|---|---|---|

@@ -173,12 +173,12 @@ The copy error splits among four sources:
 
 | Source | Found from | Effect |
 |---|---|---|
-| Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.7 mV from A2's systematic offset | at most -0.0021 % at 1 uA and -0.0096 % at 10 nA (the whole error without mismatch) |
-| Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (4.6 mV sigma) times the slope of the copy ratio against it | 0.014 % sigma at 1 uA |
-| Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.262 % sigma at 1 uA |
+| Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.9 mV from A2's systematic offset | at most -0.0021 % at 1 uA and -0.0095 % at 10 nA (the whole error without mismatch) |
+| Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (4.5 mV sigma) times the slope of the copy ratio against it | 0.023 % sigma at 1 uA |
+| Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.261 % sigma at 1 uA |
 | Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current of the integrator and comparator at INT at 0.8 V at fast_hot (model bench) | 19 pA from the core, 165 pA into INT from the integrator |
 
-The cascodes M1C and M2C isolate the mirror from its drains, so even 6.7 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
+The cascodes M1C and M2C isolate the mirror from its drains, so even 6.9 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
 
 ## Supply rejection and noise
 

@@ -76,7 +76,7 @@ A lag resistor 25 % lower (0.2 um wide segments) was tried in hand runs of the e
 
 The detector bench (benches/detector.py) judges the detectors on the extraction. It brings the pull devices' drains on G out through ammeters, takes the rest current of each pull device and the rest offset of IN against VREF with the loops closed, then holds IN, G and N at rest through 1 kOhm and sweeps the detectors' own reference gates by 100 mV each way. The onset of a pull is the input at which it carries 1 % of its current at the end of its sweep (its full excess), and the margin is the distance from the rest offset to the onset. With the pull-up mirror at 1.5 times, the detectors read at typ without mismatch a rest offset of +0.88 mV at 10 nA and +3.15 mV at 2 uA, margins of 3.78 mV up and 6.66 mV down and a rest share of 0.066 %. With the mirror at 1.75 times (attempt 8 below) they read +0.91 and +3.26 mV, 8.36 mV up and 6.69 mV down and 0.030 % at typ, 7.18 and 7.31 mV at slow_cold and 5.27 and 6.11 mV with 0.50 % at fast_hot (`signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot --samples 0`, extracted). The 15 mV of the old description is the point where the mirror ratio balances, but the pull devices reach 1 % of full well before it, because the weakly inverted 1 by 1 um mirror leaves ZU about 0.1 V below VDD at rest.
 
-Over the 40 fixed samples at the three corners and both supply ends the detectors miss all three detector rows, with the pull-up mirror at 1.5 times (first figure) and at 1.75 times (second figure). Both come from `signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot` on the extraction, 240 runs in 466 s on five cores.
+Over the 40 fixed samples at the three corners and both supply ends the detectors miss all three detector rows, with the pull-up mirror at 1.5 times (first figure) and at 1.75 times (second figure). Both come from `signoff sim signoff/kimro.toml detector --corner typ,slow_cold,fast_hot` on the extraction, 240 runs each, and the first took 466 s on five cores.
 
 | Corner and supply | Rest offset sigma, 2 uA | Up-margin mean / sigma | Down-margin mean / sigma | Worst rest share |
 |---|---|---|---|---|
