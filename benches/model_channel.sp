@@ -37,8 +37,9 @@ Xcounter clk rst_n pulse win0 win1 valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c
 .ic v(int)=0.95
 
 * Give every node 1 TOhm to ground, as the channel bench does, to help the
-* run through the trips.
-.options method=gear reltol=1e-4 rshunt=1e12
+* run through the trips. An abstol of 0.1 pA carries it through the first
+* reset at slow_cold, where the default stopped with 'timestep too small'.
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13
 .control
 set num_threads=1
 set numdgt=10
