@@ -197,3 +197,5 @@ Figures in this section come from `signoff sim signoff/kimro.toml model --corner
 **Conversion run stopped with the wire load on INT.** With the 40 fF channel wire added to INT in the conversion deck, the run stopped with 'timestep too small' on VTH at fast_hot, and with gear and a 1 TOhm shunt it still stopped at slow_cold. The wire load moved to the copy deck's AC run, where it is counted the same way, and the conversion deck keeps the reset bench's options.
 
 **One-shot fault not seen by the linearity row.** With the delay capacitor at ten times its area, the fault planted until then, the model bench measured dead times of 141, 166 and 135 ns at typ, slow_cold and fast_hot. By the model's equation those bend the 10 nA to 2 uA line by only about 0.7 % of full scale, because a dead time must pass about 200 ns before the bend reaches 1 %. The planted slip is now the capacitor drawn at 70 by 70 um instead of 7 by 7 um, which gives a pulse of 1.2 to 1.4 us and a linearity figure of 5.2 % at typ and 5.5 % at slow_cold in the model bench on a patched copy. The dead-time row catches both slips.
+
+**Channel run stopped under the one-shot fault after the pull-up mirror was widened.** With XUM at 1.75 times, the first CI run on a clean clone failed the fault long_oneshot_delay_model. The model's transistor channel at slow_cold with the patched one-shot stopped with 'timestep too small' at 8.06 us, where the first reset ends, so the linearity row had no value instead of a missed one. With XUM at 1.5 times, or with abstol at 1e-11 or 1e-13 instead of the default 1e-12, the same run went through, so the stop is numerical. The deck now sets abstol to 1e-13. The nominal model bench gives the same figures to five digits at the three corners, and with the fault applied to a copy of the project the run goes through at every corner and reads 5.2 to 5.6 % FS against 1 % (`signoff sim signoff/kimro.toml model --corner typ,slow_cold,fast_hot`).
