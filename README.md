@@ -157,7 +157,7 @@ make channel
 make test
 ```
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. With five runs at a time on eight cores, the copy bench's 150 runs at the three corners (nominal, both supply ends and 40 mismatch samples) took 214 s, the detector bench's 240 runs (40 samples at three corners and two supplies, about 20 s each) 466 s, the loop bench's 18 runs 62 s and the pulse bench's 9 runs 63 s (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot -j 5`). The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 966 s on eight cores: 22 s for the drawn core and 933 s for the channel configuration (751 s for the rows, 181 s for the planted faults). With five runs at a time on eight cores, the copy bench's 150 runs at the three corners (nominal, both supply ends and 40 mismatch samples) took 214 s, the detector bench's 240 runs (40 samples at three corners and two supplies, about 20 s each) 466 s, the loop bench's 18 runs 62 s and the pulse bench's 9 runs 63 s (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot -j 5`). The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
 
 These make targets run records that CI leaves out, or one part of CI alone.
 
