@@ -28,6 +28,9 @@ PULL_UP_NEW = "det_pull_up"
 PULL_DOWN_NEW = "det_pull_down"
 REFERENCE_NEW = "det_ref"
 
+# Nets that the probed copy adds to the core's ports, in port order
+BROUGHT_OUT = [DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
+
 PHOTOCURRENTS = ["10n", "2u"]
 SWEEP_V = 0.1
 SWEEP_STEP = 0.001
@@ -159,13 +162,7 @@ def probed_core(circuit):
     if not tails <= reached:
         raise NetlistError("the reference gates do not reach both detector tails")
 
-    ports = circuit.ports + [DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
-    return Circuit(PROBED_CELL, ports, elements, circuit.cards), found
-
-
-def probed_instance(ports):
-    extra = [DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
-    return core_instance(ports, PROBED_CELL, extra)
+    return Circuit(PROBED_CELL, circuit.ports + BROUGHT_OUT, elements, circuit.cards), found
 
 
 def deck(header, netlist, ports):
@@ -173,7 +170,7 @@ def deck(header, netlist, ports):
              f".include {header}",
              f".include {netlist}",
              BENCH,
-             probed_instance(ports),
+             core_instance(ports, PROBED_CELL, BROUGHT_OUT),
              "",
              ".control",
              "set num_threads=1",
