@@ -58,7 +58,7 @@ Larger input pairs and folding sources in A1 and A2 left the spread unchanged, s
 
 **A false operating point under mismatch at fast_hot, mended in the bench.** The copy bench's 40 mismatch samples at fast_hot on the extracted core gave one sample (seed 7) with a copy error of -168 % at 2 uA and 54 mV of photodiode node movement, while its 1 uA figures were normal. A wider pull-up mirror (XUM at 1.75 times XUD) moved the fault to seed 16 at 100 nA and was taken back. The cause was the bench, not the circuit. Its chain of `op` runs started each current from the last solution and gave a state that no transient of that draw reaches. A transient start-up of seed 7 from a supply ramp copies 2 uA within +0.22 %, and a start near the false point returns to the normal one within 50 us. The copy bench now takes every figure from the operating point that opens a 200 us transient, and only when IN stays within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that does not hold is replaced by a start-up at the same current (supply ramped from zero, RST_N released at 60 us, 500 us), and a point that still does not hold gives no figure, which fails its rows. In the fast_hot run every point of every sample held at the first try. Seed 7 reads 0.318 % at 1 uA, 0.219 % at 2 uA and 3.40 mV of node movement, and the start-up path, forced on it by hand at 10 nA and 2 uA, ended within 0.4 uV of the held point and copied 2 uA within 0.219 % (`signoff sim signoff/kimro.toml copy --corner fast_hot`, extracted).
 
-**Copy bench's start-up fallback, two faults before it worked.** The fallback was first written as a second check of the same operating point after the start-up, so it could never replace a point that its transient left. It showed once the pull-up mirror was widened: at slow_cold, sample 33, 10 nA, the DC iteration failed (gmin and source stepping), the transient from that point moved IN by 289 mV, and the row had no value. The fallback now takes its figures from the end of the start-up. Its first version then read the copy as 158 pA unsettled while IN was still to 0.02 uV, because the trapezoidal rule alternated the photodiode's current from one step to the next at the start-up's 2 us steps. The start-up now runs with gear. It holds within 0.08 pA and copies 10 nA with -7.760 %, against -7.759 % for the point that the narrower mirror's operating point gave for that sample (`signoff sim signoff/kimro.toml copy --corner slow_cold`, extracted).
+**Copy bench's start-up fallback, two faults before it worked.** The fallback was first written as a second check of the same operating point after the start-up, so it could never replace a point that its transient left. It showed once the pull-up mirror was widened: at slow_cold, sample 33, 10 nA, the DC iteration failed (gmin and source stepping), the transient from that point moved IN by 289 mV, and the row had no value. The fallback now takes its figures from the end of the start-up. Its first version then read the copy as 158 pA unsettled while IN held within 0.02 uV, because the trapezoidal rule alternated the photodiode's current from one step to the next at the start-up's 2 us steps. The start-up now runs with gear. It holds within 0.08 pA and copies 10 nA with -7.760 %, against -7.759 % for the point that the narrower mirror's operating point gave for that sample (`signoff sim signoff/kimro.toml copy --corner slow_cold`, extracted).
 
 **Input loop at 38.7 degrees at fast_hot, 1.08 V and 2 uA, mended at the fourth look.** The pull-up slew detector is partly on at rest there. XUM, at 1.5 times XUD, works at its saturation knee at the point where XUZ turns on, and the pair's drains sit about 0.17 V apart, so DIBL moves its threshold towards IN. IN sits 4.6 mV above VREF at 2 uA, XUZ carries 6.5 nA (3.8 nA at 1.32 V), and ZU swings 12 times IN at 100 kHz. Through XUNS and XUG the detector then adds about 1.7 uS to A1's 1.6 uS into N (short-circuit transconductance 3.18 uS at 1.08 V against 2.52 uS at 1.32 V, hand AC runs of the loop deck on the schematic). The crossover moves from about 250 to 290 kHz, into the poles above it. The extraction adds about 10 degrees more at 282 kHz in the A1 stage, a pole near 1.4 MHz from R_z with the 98 fF that the drawing puts on N and X. The figures below come from `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the extracted core.
 
