@@ -81,6 +81,23 @@ foreach pair wide narrow
   let settle_fall = 100*abs(copy_fall - $final_low)/step
   let settle = max(settle_rise, settle_fall)
 
+  * peak-to-peak of the copy over the last 10 us of each level
+  * Take it about the chord of the window as well. At 10 nA the copy still
+  * drifts by about 0.6 % in 10 us, 140 us after the edge, and a limit cycle
+  * shows only in what is left about that drift.
+  meas tran drift_high pp iout from=70.1u to=80.1u
+  meas tran drift_low pp iout from=210.2u to=220.2u
+  meas tran start_high find iout at=70.1u
+  meas tran end_high find iout at=80.1u
+  meas tran start_low find iout at=210.2u
+  meas tran end_low find iout at=220.2u
+  let chord_high = iout - start_high - (end_high - start_high)*(time - 70.1u)/10u
+  let chord_low = iout - start_low - (end_low - start_low)*(time - 210.2u)/10u
+  meas tran ring_high pp chord_high from=70.1u to=80.1u
+  meas tran ring_low pp chord_low from=210.2u to=220.2u
+  let ring = 100*max(ring_high/$final_high, ring_low/$final_low)
+  let drift = 100*max(drift_high/$final_high, drift_low/$final_low)
+
   * photodiode dip and the excursion across C_c
   let vin_rest = v(in)[0]
   let nx_rest = nx[0]
@@ -89,6 +106,8 @@ foreach pair wide narrow
   echo "pulse: $low to $high, charge $&charge %, settle $&settle_rise and $&settle_fall % of the step"
   set charge_$pair = "$&charge"
   set settle_$pair = "$&settle"
+  set ring_$pair = "$&ring"
+  set drift_$pair = "$&drift"
   set dip_$pair = "$&in_dip"
   set nx_$pair = "$&nx_max"
 end
@@ -97,8 +116,12 @@ let charge_2u_pct = $charge_wide
 let charge_1u_pct = $charge_narrow
 let settle_2u_pct = $settle_wide
 let settle_1u_pct = $settle_narrow
+let ring_2u_pct = $ring_wide
+let ring_1u_pct = $ring_narrow
+let drift_2u_pct = $drift_wide
+let drift_1u_pct = $drift_narrow
 let in_dip_mv = max($dip_wide, $dip_narrow)
 let nx_max_mv = max($nx_wide, $nx_narrow)
-print charge_2u_pct charge_1u_pct settle_2u_pct settle_1u_pct in_dip_mv nx_max_mv
+print charge_2u_pct charge_1u_pct settle_2u_pct settle_1u_pct ring_2u_pct ring_1u_pct drift_2u_pct drift_1u_pct in_dip_mv nx_max_mv
 .endc
 .end
