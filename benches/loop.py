@@ -25,6 +25,15 @@ PHOTOCURRENTS = ["10n", "2u"]
 OPERATING_NETS = ["IN", "G", "K", "Y2"]
 OPERATING_TOLERANCE = 0.1e-3
 LOW_FREQUENCY = 0.01
+SWEEP_POINTS = 20
+
+# Hold of each operating point by a transient that starts from it, as in the
+# copy bench: IN within 0.1 mV and the copy within 0.05 % or 5 pA from 100 us on
+HOLD_TIME = "200u"
+HOLD_FROM = "100u"
+HOLD_IN_V = 0.1e-3
+HOLD_COPY_SHARE = 0.05e-2
+HOLD_COPY_A = 5e-12
 
 BENCH = """
 * supply and reference
@@ -58,14 +67,13 @@ LOOPS = {
 # probe. With driver node x, load node y, probe current i from x to y:
 #   Zd = v2/(i1 v2 - vy1 (i2 - 1)), Zl = vy1/i1, K = vx1/vy1 + Zd i1/vy1
 #   loop gain = -K Zl/(Zl + Zd), positive at DC for negative feedback
-LOOP_RUN = """
-* {title} loop at {current}
+LOOP_GAIN = """
 alter @vp{loop}[acmag] = 1
-ac dec 50 {low} 100meg
+ac {sweep}
 set run_v = $curplot
 alter @vp{loop}[acmag] = 0
 alter @ip{loop}[acmag] = 1
-ac dec 50 {low} 100meg
+ac {sweep}
 alter @ip{loop}[acmag] = 0
 let vx1 = {{$run_v}}.v({driver})
 let vy1 = {{$run_v}}.v({load})
@@ -78,7 +86,20 @@ let k = vx1/vy1 + zd*i1/vy1
 let gain = -k*zl/(zl+zd)
 let gain_db = db(gain)
 let phase = 180 + 180/pi*cph(gain)
-wrdata {data} gain_db phase
+"""
+
+# Hold check: the transient's first point is the operating point, and its
+# extremes from HOLD_FROM on must stay beside it
+HOLD_RUN = """
+tran 4u {time}
+let copy = -i(vout)
+{point}
+unlet in_low in_high copy_low copy_high
+meas tran in_low min v(in) from={start} to={time}
+meas tran in_high max v(in) from={start} to={time}
+meas tran copy_low min copy from={start} to={time}
+meas tran copy_high max copy from={start} to={time}
+echo "hold {current} $&in_low $&in_high $&copy_low $&copy_high"
 """
 
 
@@ -88,20 +109,44 @@ def say(text):
 
 # Deck text
 
-def operating_block(nodes, label):
-    lines = ["op"]
+def operating_block(nodes, label, source, index=""):
+    lines = []
     for net in OPERATING_NETS:
-        lines.append(f"let op_{net.lower()} = v({nodes[net]})")
+        lines.append(f"let op_{net.lower()} = v({nodes[net]}){index}")
+    lines.append(f"let op_copy = -i(vout){index}")
     values = " ".join(f"$&op_{net.lower()}" for net in OPERATING_NETS)
-    lines.append(f'echo "operating point {label} {values}"')
+    lines.append(f'echo "operating point {source} {label} {values} $&op_copy"')
     return lines
 
 
-def closed_deck(header, netlist, ports):
-    nodes = {net: f"xcore.{net.lower()}" for net in OPERATING_NETS}
-    nodes["IN"] = "in"
+def opened_circuit(header, netlist, ports):
     lines = [
-        "Kimro core operating point, loops closed",
+        "Kimro core, loops opened",
+        f".include {header}",
+        f".include {netlist}",
+        BENCH,
+        core_instance(ports, OPENED_CELL, [DRIVEN, DRIVEN_NEW, OUTPUT_GATE, GATE_NEW]),
+        "",
+        "* input probe between the follower and G, output probe between A2 and the gate of M3",
+        "* Both are 0 V and 0 A at DC and in the transient, so the loops stay closed there.",
+    ]
+    for loop, (_, driver, load) in LOOPS.items():
+        lines.append(f"VP{loop.upper()} {load} {driver} dc 0 ac 0")
+        lines.append(f"IP{loop.upper()} 0 {driver} dc 0 ac 0")
+    lines += ["", ".options method=gear reltol=1e-4", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(header, netlist, ports, opened_path):
+    """One session: the netlist as given, then its opened copy from opened_path."""
+    closed_nodes = {net: f"xcore.{net.lower()}" for net in OPERATING_NETS}
+    closed_nodes["IN"] = "in"
+    nodes = dict(closed_nodes)
+    nodes.update({DRIVEN: DRIVEN.lower(), OUTPUT_GATE: OUTPUT_GATE.lower()})
+    saved = [f"v({node})" for node in nodes.values()]
+    saved += [f"v({DRIVEN_NEW.lower()})", f"v({GATE_NEW.lower()})", "i(vpin)", "i(vpout)", "i(vout)"]
+    lines = [
+        "Kimro core loop gains",
         f".include {header}",
         f".include {netlist}",
         BENCH,
@@ -110,44 +155,32 @@ def closed_deck(header, netlist, ports):
         ".control",
         "set num_threads=1",
         "set numdgt=12",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* closed reference from the netlist as given",
         "foreach photocurrent " + " ".join(PHOTOCURRENTS),
         "alter ipd dc=$photocurrent",
-        *operating_block(nodes, "$photocurrent"),
+        "op",
+        *operating_block(closed_nodes, "$photocurrent", "closed"),
         "end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def opened_deck(header, netlist, ports):
-    nodes = {net: f"xcore.{net.lower()}" for net in OPERATING_NETS}
-    nodes.update({"IN": "in", DRIVEN: DRIVEN.lower(), OUTPUT_GATE: OUTPUT_GATE.lower()})
-    lines = [
-        "Kimro core loop gains, loops opened",
-        f".include {header}",
-        f".include {netlist}",
-        BENCH,
-        core_instance(ports, OPENED_CELL, [DRIVEN, DRIVEN_NEW, OUTPUT_GATE, GATE_NEW]),
         "",
-        "* input probe between the follower and G, output probe between A2 and the gate of M3",
-        "* Both are 0 V and 0 A at DC, so the loops stay closed for the operating point.",
+        "* opened copy",
+        f"source {opened_path.name}",
+        "save " + " ".join(saved),
     ]
-    for loop, (_, driver, load) in LOOPS.items():
-        lines.append(f"VP{loop.upper()} {load} {driver} dc 0 ac 0")
-        lines.append(f"IP{loop.upper()} 0 {driver} dc 0 ac 0")
-
-    saved = [f"v({node})" for node in nodes.values()]
-    saved += [f"v({DRIVEN_NEW.lower()})", f"v({GATE_NEW.lower()})", "i(vpin)", "i(vpout)"]
-    lines += ["", ".control", "set num_threads=1", "set numdgt=12",
-              "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    # Sweep from the low-frequency point at the same density. Every ac run
+    # repeats the operating point (about 1200 iterations of gmin stepping),
+    # which costs more than the decades below 1 kHz.
+    sweep = f"dec {SWEEP_POINTS} {LOW_FREQUENCY:g} 100meg"
     for current in PHOTOCURRENTS:
-        lines += ["", f'echo "loop: photocurrent {current}"',
-                  f"alter ipd dc={current}", *operating_block(nodes, current)]
+        point = "\n".join(operating_block(nodes, current, "opened", "[0]"))
+        lines += ["", f'echo "loop: photocurrent {current}"', f"alter ipd dc={current}",
+                  HOLD_RUN.format(current=current, time=HOLD_TIME, start=HOLD_FROM, point=point)]
         for loop, (title, driver, load) in LOOPS.items():
-            lines.append(LOOP_RUN.format(title=title, current=current, loop=loop, driver=driver,
-                                         load=load, low=LOW_FREQUENCY,
-                                         data=f"gain_{loop}_{current}.txt"))
+            lines += [f"* {title} loop at {current}",
+                      LOOP_GAIN.format(loop=loop, driver=driver, load=load, sweep=sweep),
+                      f"wrdata gain_{loop}_{current}.txt gain_db phase"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -160,23 +193,53 @@ def simulate(deck, directory, name):
     return run_ngspice(deck_path)
 
 
-def operating_points(log_text, source):
-    points = {}
+def log_rows(log_text, key, width):
+    """Rows of the log that start with the words of key, as label and floats."""
+    rows = {}
     for line in log_text.splitlines():
         words = line.split()
-        if words[:2] != ["operating", "point"]:
+        if words[:len(key)] != key:
             continue
-        if len(words) != 3 + len(OPERATING_NETS):
-            raise BenchError(f"unreadable operating point in the {source} run: {line}")
+        fields = words[len(key):]
         try:
-            values = [float(word) for word in words[3:]]
+            values = [float(word) for word in fields[1:]]
         except ValueError:
-            raise BenchError(f"unreadable operating point in the {source} run: {line}")
-        points[words[2]] = dict(zip(OPERATING_NETS, values))
-    missing = [current for current in PHOTOCURRENTS if current not in points]
+            raise BenchError(f"unreadable line in the loop run: {line}")
+        if len(values) != width or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"unreadable line in the loop run: {line}")
+        rows[fields[0]] = values
+    return rows
+
+
+def operating_points(log_text, source):
+    rows = log_rows(log_text, ["operating", "point", source], len(OPERATING_NETS) + 1)
+    missing = [current for current in PHOTOCURRENTS if current not in rows]
     if missing:
         raise BenchError(f"the {source} run gave no operating point at {', '.join(missing)}")
+    points = {}
+    for current, values in rows.items():
+        points[current] = dict(zip(OPERATING_NETS + ["copy"], values))
     return points
+
+
+def check_holds(log_text, points):
+    """Each opened point must hold through its transient, else it is no state of the part."""
+    holds = log_rows(log_text, ["hold"], 4)
+    for current in PHOTOCURRENTS:
+        if current not in holds:
+            raise BenchError(f"no hold transient at {current}")
+        in_low, in_high, copy_low, copy_high = holds[current]
+        point = points[current]
+        in_moved = max(abs(in_low - point["IN"]), abs(in_high - point["IN"]))
+        copy_moved = max(abs(copy_low - point["copy"]), abs(copy_high - point["copy"]))
+        copy_allowed = max(HOLD_COPY_SHARE * abs(point["copy"]), HOLD_COPY_A)
+        if not (in_moved <= HOLD_IN_V and copy_moved <= copy_allowed):
+            raise BenchError(
+                f"the operating point at {current} is not held by a {HOLD_TIME}s transient "
+                f"from it: IN moves {in_moved * 1e3:.4g} mV and the copy {copy_moved * 1e12:.4g} pA "
+                f"from {HOLD_FROM}s on, so it is no state that the part reaches")
+        say(f"operating point at {current} held by a {HOLD_TIME}s transient from it "
+            f"(IN within {in_moved * 1e6:.3g} uV, copy within {copy_moved * 1e12:.3g} pA)")
 
 
 def compare_operating_points(closed, opened):
@@ -267,13 +330,14 @@ def run():
         say(f"{len(circuit.rewritten)} M lines of kit subcircuits written as X lines, "
             f"closed reference from {closed_path.name}")
 
-    # Simulate closed and opened
-    say("operating point, loops closed")
-    closed_log = simulate(closed_deck(header, closed_path, circuit.ports), directory, "closed")
-    say("operating point and loop gains, loops opened")
-    opened_log = simulate(opened_deck(header, opened_path, circuit.ports), directory, "opened")
-    compare_operating_points(operating_points(closed_log, "closed"),
-                             operating_points(opened_log, "opened"))
+    # Simulate closed and opened in one session
+    circuit_path = directory / "opened.cir"
+    circuit_path.write_text(opened_circuit(header, opened_path, circuit.ports))
+    say("operating points closed and opened, hold transients and loop gains")
+    log_text = simulate(loop_deck(header, closed_path, circuit.ports, circuit_path), directory, "loop")
+    opened_points = operating_points(log_text, "opened")
+    compare_operating_points(operating_points(log_text, "closed"), opened_points)
+    check_holds(log_text, opened_points)
 
     # Measure each loop
     figures = []
@@ -283,11 +347,12 @@ def run():
             if abs(frequencies[0] - LOW_FREQUENCY) > 1e-6 * LOW_FREQUENCY:
                 raise BenchError(f"the {title} loop run starts at {frequencies[0]} Hz")
             frequency, margin = crossover(frequencies, gain_db, phase)
-            say(f"{title} loop at {current}: {gain_db[0]:.1f} dB at {LOW_FREQUENCY:g} Hz, "
+            low = gain_db[0]
+            say(f"{title} loop at {current}: {low:.1f} dB at {LOW_FREQUENCY:g} Hz, "
                 f"crossover {frequency / 1e3:.2f} kHz, margin {margin:.2f} deg")
             figures += [(f"pm_{loop}_{current}", margin),
                         (f"fc_{loop}_{current}_khz", frequency / 1e3),
-                        (f"gain_{loop}_{current}_db", gain_db[0])]
+                        (f"gain_{loop}_{current}_db", low)]
 
     # Print the figures
     for name, value in figures:

@@ -203,28 +203,84 @@ def test_garbled_gain_file_fails(tmp_path):
 
 # Operating point check
 
-def operating_log(values):
-    return "\n".join(f"operating point {current} " + " ".join(str(value) for value in values)
-                     for current in loop.PHOTOCURRENTS)
+def operating_log(values, source, copy=1e-6):
+    return "\n".join(f"operating point {source} {current} " + " ".join(str(value) for value in values)
+                      + f" {copy}" for current in loop.PHOTOCURRENTS)
 
 
 def test_equal_operating_points_pass():
-    closed = loop.operating_points(operating_log([0.5, 0.3, 0.6, 0.5]), "closed")
-    opened = loop.operating_points(operating_log([0.50005, 0.3, 0.6, 0.5]), "opened")
+    closed = loop.operating_points(operating_log([0.5, 0.3, 0.6, 0.5], "closed"), "closed")
+    opened = loop.operating_points(operating_log([0.50005, 0.3, 0.6, 0.5], "opened"), "opened")
     loop.compare_operating_points(closed, opened)
 
 
 @pytest.mark.parametrize("order", ["opened high", "opened low"])
 def test_moved_operating_point_fails(order):
     moved = [0.5, 0.3, 0.6002, 0.5] if order == "opened high" else [0.5, 0.3, 0.5998, 0.5]
-    closed = loop.operating_points(operating_log([0.5, 0.3, 0.6, 0.5]), "closed")
-    opened = loop.operating_points(operating_log(moved), "opened")
+    log = operating_log([0.5, 0.3, 0.6, 0.5], "closed") + "\n" + operating_log(moved, "opened")
+    closed = loop.operating_points(log, "closed")
+    opened = loop.operating_points(log, "opened")
     with pytest.raises(loop.BenchError, match="V\\(K\\) at 10n"):
         loop.compare_operating_points(closed, opened)
 
 
 def test_missing_operating_point_fails():
     with pytest.raises(loop.BenchError, match="no operating point at 2u"):
-        loop.operating_points("operating point 10n 0.5 0.3 0.6 0.5", "opened")
+        loop.operating_points("operating point opened 10n 0.5 0.3 0.6 0.5 1e-6", "opened")
+    with pytest.raises(loop.BenchError, match="no operating point at 10n"):
+        loop.operating_points(operating_log([0.5, 0.3, 0.6, 0.5], "closed"), "opened")
     with pytest.raises(loop.BenchError, match="unreadable"):
-        loop.operating_points("operating point 10n 0.5 0.3 nothing 0.5", "opened")
+        loop.operating_points("operating point opened 10n 0.5 0.3 nothing 0.5 1e-6", "opened")
+    with pytest.raises(loop.BenchError, match="unreadable"):
+        loop.operating_points("operating point opened 10n 0.5 0.3 0.6 0.5", "opened")
+
+
+# Hold of each point by its transient
+
+def points(copy):
+    return loop.operating_points(operating_log([0.5, 0.3, 0.6, 0.5], "opened", copy), "opened")
+
+
+def hold_log(in_low, in_high, copy_low, copy_high):
+    return "\n".join(f"hold {current} {in_low} {in_high} {copy_low} {copy_high}"
+                      for current in loop.PHOTOCURRENTS)
+
+
+def test_held_point_passes():
+    loop.check_holds(hold_log(0.50009, 0.50009, 1.0004e-6, 1.0004e-6), points(1e-6))
+    loop.check_holds(hold_log(0.5, 0.5, 1.0e-8 - 4e-12, 1.0e-8 + 4e-12), points(1e-8))
+
+
+@pytest.mark.parametrize("moved", [
+    (0.50011, 0.50011, 1e-6, 1e-6),
+    (0.49989, 0.5, 1e-6, 1e-6),
+    (0.5, 0.5, 1e-6, 1.0006e-6),
+    (0.5, 0.5, 0.9994e-6, 1e-6),
+])
+def test_point_left_by_its_transient_fails(moved):
+    with pytest.raises(loop.BenchError, match="not held"):
+        loop.check_holds(hold_log(*moved), points(1e-6))
+
+
+def test_small_copy_takes_the_absolute_tolerance():
+    with pytest.raises(loop.BenchError, match="not held"):
+        loop.check_holds(hold_log(0.5, 0.5, 1e-8, 1e-8 + 6e-12), points(1e-8))
+
+
+def test_missing_or_garbled_hold_fails():
+    with pytest.raises(loop.BenchError, match="no hold transient at 10n"):
+        loop.check_holds("hold 2u 0.5 0.5 1e-6 1e-6", points(1e-6))
+    with pytest.raises(loop.BenchError, match="unreadable"):
+        loop.check_holds("hold 10n 0.5 0.5 1e-6\nhold 2u 0.5 0.5 1e-6 1e-6", points(1e-6))
+
+
+# Deck of one session
+
+def test_deck_runs_closed_then_opened_copy(tmp_path):
+    deck = loop.loop_deck(Path("header.spice"), Path("cells.spice"), ["IN", "OUT"],
+                          tmp_path / "opened.cir")
+    closed_at = deck.index("operating point closed")
+    source_at = deck.index("source opened.cir")
+    assert closed_at < source_at < deck.index("tran 4u 200u") < deck.index("ac dec 20 0.01 100meg")
+    assert deck.count("ac dec 20 0.01 100meg") == 2 * len(loop.LOOPS) * len(loop.PHOTOCURRENTS)
+    assert deck.count("\nop\n") == 1
