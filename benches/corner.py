@@ -189,10 +189,10 @@ def onset_point(header, circuit, directory, name):
     path = directory / f"{name}.spice"
     path.write_text(probed.text())
     deck_path = directory / f"{name}.sp"
-    deck_path.write_text(detector.deck(header, path, circuit.ports).replace(
+    deck_path.write_text(detector.deck(header, path, circuit.ports, [SEARCH_CURRENT]).replace(
         "sweep_up_", f"{name}_up_").replace("sweep_down_", f"{name}_down_"))
     log_text = run_ngspice(deck_path)
-    rest = detector.read_rest(log_text)[SEARCH_CURRENT]
+    rest = detector.read_rest(log_text, [SEARCH_CURRENT])[SEARCH_CURRENT]
     return detector.measure(rest, detector.read_sweep(directory / f"{name}_up_{SEARCH_CURRENT}.txt"),
                             detector.read_sweep(directory / f"{name}_down_{SEARCH_CURRENT}.txt"))
 

@@ -165,7 +165,7 @@ def probed_core(circuit):
     return Circuit(PROBED_CELL, circuit.ports + BROUGHT_OUT, elements, circuit.cards), found
 
 
-def deck(header, netlist, ports):
+def deck(header, netlist, ports, currents=PHOTOCURRENTS):
     lines = ["Kimro edge detector margins",
              f".include {header}",
              f".include {netlist}",
@@ -178,7 +178,7 @@ def deck(header, netlist, ports):
              "set numdgt=10",
              "set wr_singlescale",
              "set wr_vecnames"]
-    for current in PHOTOCURRENTS:
+    for current in currents:
         lines.append(POINT.format(current=current, low=-SWEEP_V, high=SWEEP_V,
                                   step=SWEEP_STEP, step_down=-SWEEP_STEP))
     lines += [".endc", ".end"]
@@ -187,7 +187,7 @@ def deck(header, netlist, ports):
 
 # Measurement
 
-def read_rest(log_text):
+def read_rest(log_text, currents=PHOTOCURRENTS):
     """Rest offset (mV) and rest pull currents (nA) at each photocurrent, from the closed loop."""
     rest = {}
     for line in log_text.splitlines():
@@ -201,7 +201,7 @@ def read_rest(log_text):
         if len(words) != 5 or not all(math.isfinite(value) for value in values):
             raise BenchError(f"unreadable rest line: {line}")
         rest[words[1]] = dict(zip(("offset_mv", "up_na", "down_na"), values))
-    missing = [current for current in PHOTOCURRENTS if current not in rest]
+    missing = [current for current in currents if current not in rest]
     if missing:
         raise BenchError(f"no rest point at {', '.join(missing)}")
     return rest
