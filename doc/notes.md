@@ -116,6 +116,22 @@ With a gate, the onset of each pull is the later one of the enable and of the IN
 
 Attempt 8 takes up the wider pull-up mirror of the input-loop entry below. It widens the pull-up's dead zone by about 4.5 mV at typ, which lifts the up-margins' means more than their sigma and cuts the samples that pull at rest from 47 to 11, but it leaves the six-sigma rows far off. It stays because it mends the input loop at fast_hot and 1.08 V, while the pulse rows keep less margin (0.494 % against 0.5 % for the charge of the wide pulse at fast_hot and 1.08 V).
 
+## Input loop over mismatch
+
+**The input loop at 2 uA below 45 degrees in 24 of 120 samples.** The loop bench over the 40 fixed samples at 1.08 V with INT at 0.65 V, on the extracted core before the edge boost was redesigned, gives the figures below (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40`). The output loop keeps 71.7 degrees or more in every sample, and the input loop at 10 nA 49.0 degrees or more.
+
+| Corner | Input loop at 2 uA: least, mean, sigma | Samples under 45 deg | Under 40 deg |
+|---|---|---|---|
+| typ | 23.2 (sample 1), 50.7, 8.1 deg | 7 | 5 |
+| slow_cold | 34.4 (sample 1), 58.3, 5.8 deg | 2 | 1 |
+| fast_hot | 34.3 (sample 18), 46.5, 5.3 deg | 15 | 5 |
+
+A detector that is partly on at rest adds a second path from IN to G around A1's lag network. The corner bench makes the case explicit. With either detector's onset moved six sigma toward IN's rest by a wider input device, the input loop at 2 uA has -42 to -77 degrees at typ and the copy oscillates after an LED edge (`signoff sim signoff/kimro.toml corner --corner typ`, extracted).
+
+**Loop bench cost in one session.** Every ac run repeats the operating point, and on the extracted core that takes about 1200 iterations of gmin stepping, about 1.2 s. A separate run at the low-frequency point therefore cost more than the decades below 1 kHz, so each loop is swept at 20 points a decade from 0.01 Hz. The closed reference, the opened copy, the hold transients and the eight sweeps share one ngspice session (about 17 s a sample on a loaded machine, against about 30 s for the two sessions at 50 points a decade). The opened copy is read with `source` after the closed reference, and both draw the same mismatch, because each parse of the header reseeds the draw and the devices are read in the same order. The closed and opened points of sample 1 at typ agree to 1 uV.
+
+**Peak-to-peak of the copy at the end of a level.** Taken as it stands, the copy at the 10 nA level after the wide pulse still drifts by 0.56 % of the level in the last 10 us at typ, 140 us after the falling edge, while what is left about a straight line through the window is 0.014 %. The ring rows therefore take the peak-to-peak about the chord of the window, which a limit cycle fills and a slow settling does not, and the pulse bench prints the plain peak-to-peak beside it as drift_2u_pct and drift_1u_pct.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
