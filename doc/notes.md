@@ -128,7 +128,7 @@ Attempt 8 takes up the wider pull-up mirror of the input-loop entry below. It wi
 
 A detector that is partly on at rest adds a second path from IN to G around A1's lag network. The corner bench makes the case explicit. With either detector's onset moved six sigma toward IN's rest by a wider input device, the input loop at 2 uA has -42 to -77 degrees at typ and the copy oscillates after an LED edge (`signoff sim signoff/kimro.toml corner --corner typ`, extracted).
 
-**Loop bench cost in one session.** Every ac run repeats the operating point, and on the extracted core that takes about 1200 iterations of gmin stepping, about 1.2 s. A separate run at the low-frequency point therefore cost more than the decades below 1 kHz, so each loop is swept at 20 points a decade from 0.01 Hz. The closed reference, the opened copy, the hold transients and the eight sweeps share one ngspice session (about 17 s a sample on a loaded machine, against about 30 s for the two sessions at 50 points a decade). The opened copy is read with `source` after the closed reference, and both draw the same mismatch, because each parse of the header reseeds the draw and the devices are read in the same order. The closed and opened points of sample 1 at typ agree to 1 uV.
+**Loop bench cost in one session.** Every ac run repeats the operating point, and on the extracted core that takes about 1200 iterations of gmin stepping, about 1.2 s. A separate run at the low-frequency point therefore cost more than the decades below 1 kHz, so each loop is swept at 20 points a decade from 0.01 Hz. The closed reference, the opened copy, the hold transients and the eight sweeps share one ngspice session (about 17 s a sample on a loaded machine, against about 30 s for the two sessions at 50 points a decade). The opened copy is read with `source` after the closed reference, and both draw the same mismatch, because each parse of the header reseeds the draw and the devices are read in the same order. The closed and opened points of sample 1 at typ agree within the 1 uV that the log prints.
 
 **Peak-to-peak of the copy at the end of a level.** Taken as it stands, the copy at the 10 nA level after the wide pulse still drifts by 0.56 % of the level in the last 10 us at typ, 140 us after the falling edge, while what is left about a straight line through the window is 0.014 %. The ring rows therefore take the peak-to-peak about the chord of the window, which a limit cycle fills and a slow settling does not, and the pulse bench prints the plain peak-to-peak beside it as drift_2u_pct and drift_1u_pct.
 
