@@ -116,6 +116,58 @@ With a gate, the onset of each pull is the later one of the enable and of the IN
 
 Attempt 8 takes up the wider pull-up mirror of the input-loop entry below. It widens the pull-up's dead zone by about 4.5 mV at typ, which lifts the up-margins' means more than their sigma and cuts the samples that pull at rest from 47 to 11, but it leaves the six-sigma rows far off. It stays because it mends the input loop at fast_hot and 1.08 V, while the pulse rows keep less margin (0.494 % against 0.5 % for the charge of the wide pulse at fast_hot and 1.08 V).
 
+**Detector tails woken by the edge, not taken after five attempts.** The plan's third way keeps both detectors and lets their tails reach the pairs only for a window after an edge of IN, so that no pull is on at rest and the operating point and the loop see none. Every attempt couples IN through a MIM capacitor into a diode-biased node, which follows IN's edges and rests at its diode voltage whatever A1's offset. A current comparator on that node (a mirror of the diode against a load of a fixed ratio) swings fully once the node has moved by about 10 mV, and its output charges the node WAKE. A small sink then discharges WAKE, and the tails stay on while WAKE is high. Attempts 9 to 12 come from hand runs of a copy of benches/pulse.sp that also writes WAKE and the comparator outputs, on the schematic, at typ, at fast_hot with 1.08 V and at slow_cold with 1.32 V. Attempt 13 comes from `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3`, with `--samples 40` for the loop and `--samples 0` for the others.
+
+| Attempt | Change | Pulse rows | Outcome |
+|---|---|---|---|
+| 9 | Rising comparator on an NMOS diode and falling comparator on a PMOS diode, each through its own 1 pF, and one NMOS switch (XTW) on WAKE in the sources of both tails. A 54 fF WAKE and a 4/0.13 um switch cut the tails about 10 us after the last edge, a 96 fF WAKE and a 0.5/10 um switch faded them over the last 0.45 V of WAKE | typ: charge_2u 0.086 %, settle_1u 11.2 % with the short switch, settle_1u 3.3 % and ring_2u 0.31 % with the long one | missed |
+| 10 | As 9 with load ratios of 1.3 and 1.25 (thresholds near 5 and 11 mV at typ) and a 216 fF WAKE | typ: charge_2u 0.134 %, settle_1u 0.946 %, ring_2u 0.286 %. fast_hot, 1.08 V: charge_2u 0.677 % with WAKE high at rest. slow_cold, 1.32 V: settle_1u 1.28 %, ring_2u 1.6 % | missed |
+| 11 | A 4/0.13 um switch, a 0.49 pF WAKE with a clamp (XWP), load ratios of 1.7 and 1.3 | typ: charge_2u 0.16 to 0.20 %, settle_1u 0.79 to 0.84 %, ring_2u 0.07 to 0.08 %. slow_cold, 1.32 V: settle_1u 1.12 %, ring_2u 0.47 to 1.13 %. fast_hot, 1.08 V: WAKE high at rest with a 1 um long XWO | missed |
+| 12 | One 2.7 pF coupling node for both directions, the falling comparator a second mirror of the same diode against 0.8 times its current, and the tails steered into VDD by XUB and XDB instead of switched | typ: charge_2u 0.36 to 1.1 %, settle_1u 0.82 to 2.7 %. fast_hot, 1.08 V: charge_2u 0.60 to 1.15 % | missed |
+| 13 | As 9 with the tails steered as in 12, the falling comparator on a 4/8 um PMOS diode in weak inversion, XWO a stack of two short devices, a 1.2 pF WAKE (commit 01c00f4) | see the tables below | missed the pulse and margin rows, met the loop rows |
+
+In attempt 9 the narrow falling edge left the pull-down at a few microamperes while IN sat 9 mV below VREF, and cutting it then lifted G by 19 mV. The old detectors release only as IN returns, so a pull must not be cut while it still carries current. The tails must not be switched in their sources either. The 0.5/10 um switch degenerated them by about 50 mV, and with the tails held on through it the wide pulse read 0.137 % at typ and 0.677 % at fast_hot with 1.08 V, against 0.090 and 0.392 % through the 4/0.13 um switch. That switch in turn kicked NB at every edge, and the hand deck at slow_cold with 1.32 V stopped with 'timestep too small' at node iref. Steering each tail between its pair and VDD, with VREF on the second gate, keeps NB still. Pulls on G driven straight from the comparators, tried as a variant of attempt 11, gave a limit cycle at 2 uA (settle_2u 87 %).
+
+The wake is 0.2 to 0.3 us slower than the present detectors, and the pulse rows have no margin for that. A threshold near 10 mV is needed for two reasons. The comparators' own mismatch (1/8 um NMOS and 4/10 um PMOS pairs) is about 1.8 mV at one sigma, and in the mismatch corner the pull-down's limit cycle swings IN by 14.8 mV peak to peak, which a threshold under about 8 mV would let hold WAKE high. Past its threshold the comparator's current grows by e only every 0.35 us of a 100 mV/us edge, so its output takes another 0.15 to 0.25 us. A hand deck of the wake devices of attempt 13 alone, with a 100 mV/us ramp on IN and the bias voltages of typ, puts WAKE at 0.5 V 0.50 us after a rising and 0.40 us after a falling ramp starts. In attempt 13 the dip of the wide pulse grows from 34 to 42 mV to 44 to 51 mV, and its copied charge at fast_hot with 1.08 V from 0.42 to 0.67 %.
+
+Thresholds and window of attempt 13, from the hand deck of the comparators (nominal devices) and from the hand pulse runs:
+
+| Corner and supply | Rising threshold | Falling threshold | Comparator bias | WAKE above VREF after the last edge |
+|---|---|---|---|---|
+| typ | 9.5 mV | 12.5 mV | 52 and 41 nA | 19 us |
+| slow_cold, 1.08 V | 10.7 mV | 16.4 mV | 39 and 51 nA | not measured |
+| slow_cold, 1.32 V | 10.7 mV | 15.5 mV | 42 and 54 nA | 31 us |
+| fast_hot, 1.08 V | 8.1 mV | 10.3 mV | 63 and 33 nA | 11 us |
+| fast_hot, 1.32 V | 8.1 mV | 10.0 mV | 67 and 35 nA | not measured |
+
+Loop rows of attempt 13, worst of the 40 samples at 1.08 V with its number. All are met. The loop bench takes them from its chain of operating points without a transient, and an operating-point run of the same 120 samples with WAKE printed found it high at rest in one of them (fast_hot, sample 10, 1.0 V, which still reads 50.1 deg).
+
+| Row | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| mismatch_pm_input_10n | 52.3 deg (2) | 49.4 deg (15) | 47.3 deg (2) |
+| mismatch_pm_input_2u | 61.7 deg (12) | 67.4 deg (32) | 50.1 deg (10) |
+| mismatch_pm_output_10n | 74.8 deg (30) | 80.4 deg (23) | 74.6 deg (25) |
+| mismatch_pm_output_2u | 89.3 deg (23) | 89.9 deg (23) | 89.1 deg (15) |
+
+Pulse rows of attempt 13, with the same bench on fe979f6 in parentheses. charge_1u and settle_2u stay under 0.01 and 0.54 % everywhere.
+
+| Corner and supply | charge_2u | settle_1u | ring_2u | ring_1u | IN dip |
+|---|---|---|---|---|---|
+| typ | 0.375 (0.109) % | 0.875 (0.703) % | 0.052 (0.018) % | 0.008 % | 45.8 (35.3) mV |
+| typ, 1.08 V | 0.480 (0.162) % | 0.857 (0.681) % | 0.014 (0.027) % | 0.007 % | 47.9 (35.0) mV |
+| typ, 1.32 V | 0.278 (0.058) % | 0.944 (0.710) % | 0.103 (0.097) % | 0.009 % | 44.1 (35.5) mV |
+| slow_cold, 1.08 V | 0.454 (0.025) % | 0.965 (0.843) % | 0.082 (0.042) % | 0.015 % | 50.9 (34.1) mV |
+| slow_cold, 1.32 V | 0.202 (-0.104) % | 1.136 (0.998) % | 0.188 (0.756) % | 0.014 % | 46.5 (34.6) mV |
+| fast_hot, 1.08 V | 0.674 (0.421) % | 1.247 (0.522) % | 0.087 (0.002) % | 0.015 % | 48.4 (41.6) mV |
+| fast_hot, 1.32 V | 0.519 (0.384) % | 1.257 (0.636) % | 0.056 (0.008) % | 0.017 % | 45.4 (41.6) mV |
+
+Note that fe979f6 itself misses pulse_ring_2u_supply at slow_cold with 1.32 V. There the copy at 10 nA is still returning 130 us after the wide falling edge, while A2 recovers the gate of M3, and settle_1u reads 0.998 % at the same corner.
+
+The mismatch corner of attempt 13 was run on scratch copies of the clone with XU1 at w=7u or XD2 at w=5.8u, with the loop and pulse commands at fast_hot. The input loop at fast_hot, 1.08 V and 2 uA reads 63.0 deg in both (4.0 and -25.4 deg before). With XU1 widened the ring rows read 0.090 and 0.018 % at 1.08 V. With XD2 widened they read 0.065 and 0.014 % at 1.08 V, and ring_2u reads 1.07 % at 1.32 V, a slow return at 10 nA with four crossings in 70 us rather than a limit cycle. The same copies over the 40 samples give 18.9 and -16.0 deg at 2 uA in sample 10 at fast_hot, the sample whose WAKE is high at rest.
+
+The other benches of attempt 13 (`--samples 0`) against fe979f6 are as follows. The copy rows are met except copy_error_1n (2.59 against 2.29 %) and copy_tight_10n (0.300 against 0.251 %) at fast_hot with vout at 0.95 V, which fe979f6 misses as well. All five margin rows miss at slow_cold (-41 to -195 mV at 1.08 V), because the margins deck's operating point no longer converges there. Gmin and source stepping fail, and ngspice goes on from a transient point in which IN sits at 0.83 V at 2.5 uA and both comparators have tripped. The start-up row is met at 56 to 96 us (60 to 63 us before). The quiescent current rises by 0.13 uA (41.68 uA at typ), and the iq bench gives no figure at fast_hot in both, because it refuses its own operating point with V(IN) at 0.643 V, above its 0.6 V bound.
+
+Not run on attempt 13 are the extraction (layout/core.py does not draw the new devices), the detector bench (it holds IN, G and N and would need WAKE forced high to see the pairs at all), the 40-sample copy bench, the channel and model benches, and the transient through a full swap pair that R51 asks of any detector state with a history, which WAKE is. The netlist is back at the standing tails, and R33 and R43 stay open. A wake that senses dIN/dt into a node held low by a flipped voltage follower would not need the 10 mV move, but with VREF on the follower's gate its drain sat in triode in a hand deck, so it is untried.
 ## Input loop over mismatch
 
 **The input loop at 2 uA below 45 degrees in 24 of 120 samples.** The loop bench over the 40 fixed samples at 1.08 V with INT at 0.65 V, on the extracted core before the edge boost was redesigned, gives the figures below (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40`). The output loop keeps 71.7 degrees or more in every sample, and the input loop at 10 nA 49.0 degrees or more.
