@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Kimro model bench
 
+import argparse
 import math
 import os
 import re
@@ -256,7 +257,30 @@ def read_parameters(path):
 
 # Main
 
-def run():
+def parameter_figures(parameters, core_load):
+    """Printed figures of the extracted parameters, in the units of the datasheet."""
+    return [
+        ("copy_gain_error_pct", 100 * (parameters["gain"] - 1)),
+        ("copy_offset_pa", parameters["offset_a"] * 1e12),
+        ("leak_pa", parameters["leak_a"] * 1e12),
+        ("leak_pa_per_v", parameters["leak_a_per_v"] * 1e12),
+        ("trip_mv", 1e3 * (parameters["vth"] - parameters["hyst_v"] / 2)),
+        ("hyst_mv", parameters["hyst_v"] * 1e3),
+        ("dead_ns", parameters["dead_s"] * 1e9),
+        ("pulse_ns", parameters["pulse_s"] * 1e9),
+        ("cint_pf", parameters["cint_f"] * 1e12),
+        ("core_load_ff", core_load * 1e15),
+        ("restart_mv", parameters["restart_v"] * 1e3),
+    ]
+
+
+def run(arguments=()):
+    parser = argparse.ArgumentParser(description="Model bench of the Kimro channel.",
+                                     allow_abbrev=False)
+    parser.add_argument("--blocks", action="store_true",
+                        help="block runs and the model sweep only, without the channel run")
+    options = parser.parse_args(list(arguments))
+
     directory = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -276,41 +300,39 @@ def run():
         '.model counter_cosim d_cosim simulation="ivlng" '
         f'sim_args=["{ROOT / "build" / "counter" / "kimro_counter.vvp"}"]\n')
 
-    # Extract, then run the model
+    # Extract the parameters
     parameters, core_load = extract(directory)
     write_parameters(parameters, directory / "model_parameters.args")
     for name in PARAMETERS:
         say(f"{name} = {parameters[name]:.6g}")
-    frequency, pin_current = channel_frequency(directory, vdd)
     currents = sweep_currents(SWEEP_POINTS)
-    model_frequencies = run_model(parameters, currents + [pin_current], directory)
 
-    # Compare and print
-    model_frequency = model_frequencies[-1]
-    figures = [
-        ("agree_pct", 100 * (model_frequency - frequency) / frequency),
-        ("linearity_pct_fs", linearity(currents, model_frequencies[:-1])),
-        ("f_model_1u_khz", model_frequency / 1e3),
-        ("f_channel_1u_khz", frequency / 1e3),
-        ("copy_gain_error_pct", 100 * (parameters["gain"] - 1)),
-        ("copy_offset_pa", parameters["offset_a"] * 1e12),
-        ("leak_pa", parameters["leak_a"] * 1e12),
-        ("leak_pa_per_v", parameters["leak_a_per_v"] * 1e12),
-        ("trip_mv", 1e3 * (parameters["vth"] - parameters["hyst_v"] / 2)),
-        ("hyst_mv", parameters["hyst_v"] * 1e3),
-        ("dead_ns", parameters["dead_s"] * 1e9),
-        ("pulse_ns", parameters["pulse_s"] * 1e9),
-        ("cint_pf", parameters["cint_f"] * 1e12),
-        ("core_load_ff", core_load * 1e15),
-        ("restart_mv", parameters["restart_v"] * 1e3),
-    ]
-    for name, value in figures:
+    # Sweep the model alone
+    if options.blocks:
+        say("model sweep, no channel run")
+        frequencies = run_model(parameters, currents, directory)
+        figures = [("linearity_pct_fs", linearity(currents, frequencies))]
+
+    # Sweep the model and run the channel at 1 uA
+    else:
+        frequency, pin_current = channel_frequency(directory, vdd)
+        model_frequencies = run_model(parameters, currents + [pin_current], directory)
+        model_frequency = model_frequencies[-1]
+        figures = [
+            ("agree_pct", 100 * (model_frequency - frequency) / frequency),
+            ("linearity_pct_fs", linearity(currents, model_frequencies[:-1])),
+            ("f_model_1u_khz", model_frequency / 1e3),
+            ("f_channel_1u_khz", frequency / 1e3),
+        ]
+
+    # Print
+    for name, value in figures + parameter_figures(parameters, core_load):
         print(f"{name} = {value:.6g}")
 
 
 def main():
     try:
-        run()
+        run(sys.argv[1:])
     except BenchError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -182,3 +182,84 @@ def test_bench_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchError):
         model.run()
+
+
+# Whole runs with the simulations stood in for
+
+BLOCK_PARAMETERS = {"gain": 0.998, "offset_a": -40e-12, "leak_a": 50e-12,
+                    "leak_a_per_v": -200e-12, "vth": 0.655, "hyst_v": 0.01,
+                    "dead_s": 200e-9, "pulse_s": 18e-9, "cint_f": 20e-12,
+                    "vrst": 0.95, "restart_v": 50e-6}
+
+
+def dead_time_model(parameters, currents, directory, name="sweep"):
+    # f = I / (C dV + I td), the bend of test_linearity_of_a_dead_time
+    return [current / (6e-12 + current * parameters["dead_s"]) for current in currents]
+
+
+@pytest.fixture
+def bench_run(tmp_path, monkeypatch):
+    for name, value in [("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "netlist.spice"), ("SIGNOFF_VDD", "1.2")]:
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(model, "run_model", dead_time_model)
+    return monkeypatch
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return figures
+
+
+def test_blocks_run_skips_the_channel(bench_run, capsys):
+    print("blocks run: 200 ns dead time, no channel")
+    bench_run.setattr(model, "extract", lambda directory: (dict(BLOCK_PARAMETERS), 150e-15))
+
+    def no_channel(directory, vdd):
+        raise AssertionError("the channel was simulated")
+
+    bench_run.setattr(model, "channel_frequency", no_channel)
+    model.run(["--blocks"])
+    figures = printed_figures(capsys.readouterr().out)
+    assert "agree_pct" not in figures
+    assert figures["linearity_pct_fs"] == pytest.approx(0.960, abs=0.01)
+    assert figures["dead_ns"] == pytest.approx(200)
+    assert figures["trip_mv"] == pytest.approx(650)
+    assert figures["copy_gain_error_pct"] == pytest.approx(-0.2)
+    assert figures["core_load_ff"] == pytest.approx(150)
+
+
+def test_full_run_compares_with_the_channel(bench_run, capsys):
+    print("full run: model 2 % above the channel at 1 uA")
+    bench_run.setattr(model, "extract", lambda directory: (dict(BLOCK_PARAMETERS), 150e-15))
+    f_model = dead_time_model(BLOCK_PARAMETERS, [1e-6], None)[0]
+    bench_run.setattr(model, "channel_frequency", lambda directory, vdd: (f_model / 1.02, 1e-6))
+    model.run([])
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["agree_pct"] == pytest.approx(2, rel=1e-5)
+    assert figures["linearity_pct_fs"] == pytest.approx(0.960, abs=0.01)
+    assert figures["f_channel_1u_khz"] == pytest.approx(f_model / 1.02 / 1e3, rel=1e-5)
+
+
+def test_blocks_run_refuses_missing_parameter(bench_run):
+    print("blocks run: dead time missing")
+    parameters = {name: value for name, value in BLOCK_PARAMETERS.items() if name != "dead_s"}
+    bench_run.setattr(model, "extract", lambda directory: (parameters, 150e-15))
+    with pytest.raises(BenchError):
+        model.run(["--blocks"])
+
+
+def test_bench_refuses_unknown_option(bench_run):
+    print("options: misspelt")
+
+    def no_blocks(directory):
+        raise AssertionError("the blocks were simulated")
+
+    bench_run.setattr(model, "extract", no_blocks)
+    with pytest.raises(SystemExit) as stop:
+        model.run(["--block"])
+    assert stop.value.code != 0
