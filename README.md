@@ -2,11 +2,69 @@
 
 Kimro is the photocurrent input channel of a wrist-worn pulse oximeter, built in IHP SG13G2 on sg13_lv devices for a 1.08 to 1.32 V supply and 0 to 70 C. An amplified low-voltage cascode mirror holds the photodiode node still and copies 10 nA to 2 uA of photocurrent, untrimmed, into a MIM integrator. A comparator and a latched one-shot reset the integrator each time it ramps from the reset level (0.95 V) down to the threshold (0.65 V), and a gated counter counts the resets in a window timed by a 2 MHz clock. The reset rate is 166.7 kHz per microampere with a 20 pF integrator.
 
+## Block diagram
+
+```
+                     VDD
+                      |
+                 photodiode
+                      |
+          IN o--------+
+                      |
+   +------------------v------------------ core -----+
+   |  IN --> A1 --> follower --> G                  |
+   |  G --> mirror M1, M2 with cascodes M1C, M2C    |
+   |  Y2 --> A2 --> K --> M3 -----------------------+------+ INT
+   |  edge detectors --> G, C_c, K                  |      |
+   |  bias Ib1, Ib2, VB, VREF                       |      |
+   +---------^------------------^-------------------+      |
+             |                  |                          |
+          IREF o             RST_N o                       |
+                                               +-----------v-----------+
+                                    VRST o---->|      integrator       |<------+
+                                               +-----------+-----------+       |
+                                                           | INT               | RESET_N
+                                                           v                   |
+                                     VTH o------------> comparator             |
+                                                           | TRIP              |
+                                                           v                   |
+                                  RST_N o-------------> one-shot --------------+
+                                                           | PULSE
+                                                           v
+                            CLK, WIN, RST_N o-------> counter ----> COUNT, VALID
+```
+
+The photodiode hangs from VDD, so the photocurrent flows into IN, and M3 draws the copy from INT.
+
+## Results
+
+The table holds each binding row of the specification with its worst figure over the three corners (typ, slow_cold, fast_hot). Every figure is taken from the datasheet's tables, and the run column names the command that printed it, as the datasheet records. The extracted source is the drawn core's extraction, and the extracted core is that extraction with the integrator, comparator and one-shot as schematics.
+
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Copy error at 10 nA | within 0.5 % | 0.180 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy error at 1 uA | within 0.5 % | -0.0045 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy error at 2 uA | within 0.5 % | -0.0046 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less at typ | 0.281 % | slow_cold | extracted | `signoff sim signoff/kimro.toml copy --corner slow_cold` |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 3.49 mV | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Phase margin, input loop, 10 nA | 45 deg or more | 53.2 deg | slow_cold | extracted | `signoff sim signoff/kimro.toml loop --corner slow_cold` |
+| Phase margin, input loop, 2 uA | 45 deg or more | 51.2 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Phase margin, output loop, 10 nA | 45 deg or more | 66.7 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Phase margin, output loop, 2 uA | 45 deg or more | 88.4 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.891 | fast_hot | extracted core | `signoff sim signoff/kimro.toml channel --corner fast_hot` |
+| Deviation from a best straight line, 10 nA to 2 uA | 1 % FS or less | 0.180 % FS | fast_hot | model | `signoff sim signoff/kimro.toml model --corner fast_hot` |
+| Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | typ | extracted core | `signoff sim signoff/kimro.toml iq --corner typ` |
+| Model against transistors at 1 uA | within 3 % | -0.15 % | typ and slow_cold | model and extracted core | `signoff sim signoff/kimro.toml model --corner typ,slow_cold` |
+
+Every row is met at the three corners. The copy-ratio sigma is judged at typ, where it is 0.262 %. The copy and loop rows at both ends of the supply range are met too, and the lowest of them is the input loop's margin at 2 uA, 48.4 deg at fast_hot with 1.08 V. The rows that are not met yet, among them both loops over 40 mismatch samples at 1.08 V, are listed with their reasons in signoff/pending.
+
+The datasheet (doc/datasheet.md) gives the pins, how to operate the channel, and the full tables at every corner, at both supply ends and over mismatch. The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
+
+## Circuit
+
 The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, and amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage. Both amplifiers are folded-cascode stages with an adaptively biased tail, a cut-off MOS large resistor and a MIM battery capacitor, as in the paper's Fig. 3. The bias sources Ib1 and Ib2 carry 91 nA, so that a mismatch of M1 and M2 reaches a small copy little.
 
 An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 20 mV above it or 15 mV below it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
-
-You find the pins, how to operate the channel and its results at every corner in the datasheet (doc/datasheet.md). The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
 
 ## Model
 
@@ -50,6 +108,15 @@ The model bench (benches/model.py, a command bench that lists the core, the inte
 | model_channel.sp | the whole channel with the counter, 1 uA photocurrent with the bench photodiode | the reset frequency over six periods, and V(IN) for the current into the pin |
 
 cint_f is the conversion run's C_int plus the core's output and wire capacitance. The bench then runs the model at the current that entered the channel's pin and at ten currents in equal steps from 10 nA to 2 uA, and prints agree_pct (the model's frequency against the transistors' at 1 uA) and linearity_pct_fs (the largest deviation from the least-squares line, in % of the frequency at 2 uA), with every parameter. `make linearity` reruns the bench at the three corners and the model at 200 currents with each corner's parameters, and writes doc/linearity.md.
+
+The linearity bench runs the same script with `--blocks`. It simulates the four block decks and runs the model at the ten currents, without model_channel.sp, and prints linearity_pct_fs with the parameters. Its row model_linearity_blocks holds that figure to 1 % FS at every corner, and the planted fault long_oneshot_delay_model is aimed at it, so the fault reruns no whole channel. The rows linearity and model_agreement still read the model bench.
+
+| Run, `signoff sim signoff/kimro.toml linearity --corner typ,slow_cold,fast_hot -j 2` | typ | slow_cold | fast_hot | Time |
+|---|---|---|---|---|
+| This revision | 0.169 % FS | 0.179 % FS | 0.180 % FS | 60 s |
+| A copy with tests/faults/long_oneshot_delay.patch applied | 5.22 % FS | 5.56 % FS | 5.60 % FS | 69 s |
+
+Both runs are on the model, with parameters from the extracted core and the schematics of the other blocks. The nominal figures equal the model bench's, and under the fault the dead time reads 1198, 1413 and 1167 ns, so the row misses at every corner.
 
 benches/model_sweep_tb.sv runs the model over a list of currents. It takes the eleven plusargs, +currents= with a file of currents in A (one a line, # comments and blank lines ignored), +skip= (pulses skipped after release, 2 by default) and +periods= (periods timed, 10 by default). For each current it holds RST_N low for 1 us, releases it and prints `point current_a=... frequency_hz=...`, and it ends with `points = N`. Each wait for a pulse is bounded at 1000 ideal periods, C_int (vrst - vth) / I, of simulation time. A missed pulse prints `error: no pulse at current ...` and stops the run with $fatal, which makes vvp exit with status 1. You run it with
 
@@ -157,7 +224,17 @@ make channel
 make test
 ```
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 966 s on eight cores: 22 s for the drawn core and 933 s for the channel configuration (751 s for the rows, 181 s for the planted faults). With five runs at a time on eight cores, the copy bench's 150 runs at the three corners (nominal, both supply ends and 40 mismatch samples) took 214 s, the detector bench's 240 runs (40 samples at three corners and two supplies, about 20 s each) 466 s, the loop bench's 18 runs 62 s and the pulse bench's 9 runs 63 s (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot -j 5`). The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 966 s on eight cores: 22 s for the drawn core and 933 s for the channel configuration (751 s for the rows, 181 s for the planted faults). That run predates the mismatch rows of both loops and the move of the model's fault from the model bench to the linearity bench, and no whole CI run has been timed since. With five runs at a time on eight cores, the copy bench's 150 runs at the three corners (nominal, both supply ends and 40 mismatch samples) took 214 s, the detector bench's 240 runs (40 samples at three corners and two supplies, about 20 s each) 466 s, the loop bench's 18 runs 62 s and the pulse bench's 9 runs 63 s (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot -j 5`). The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and the run fails unless the named check fails on that copy. Each fault is aimed at a short bench.
+
+| Fault | Slip | Must fail | Bench |
+|---|---|---|---|
+| half_c_int | integrator capacitor at half its area | row reset_freq_1u | reset |
+| long_oneshot_delay | one-shot delay capacitor at 70 by 70 um | row dead_time | reset |
+| long_oneshot_delay_model | the same patch, seen by the model | row model_linearity_blocks | linearity |
+| counter_short_window | every counter window one cycle short | row counter_bench | counter |
+| m2_unit_to_m1 (signoff/core.toml) | one unit of M2 wired to M1's drain | LVS | the core rebuilt by `make layout` |
 
 These make targets run records that CI leaves out, or one part of CI alone.
 
@@ -181,7 +258,7 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
 | model/kimro_model.sv | the real-number model of the conversion |
 | flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the model bench (model.py with its decks model_*.sp, and linearity.py), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the model bench (model.py with its decks model_*.sp, and linearity.py) and the linearity bench (model.py --blocks), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
