@@ -66,7 +66,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - margin at a required crossing
      - Leakage budget of 0.5 nA at fast_hot and at that crossing, carried by the model, with stacked or longer switch devices as needed.
      - crossing run of the channel at 10 nA and 0 nA at ff, 70 C, 1.08 V
-     - met; at most 0.463 nA into INT at ff, 70 C and 1.08 V (make leak, extracted core with the integrator schematic), recorded in doc/crossings.md
+     - met; at most 0.463 nA into INT at ff, 70 C and 1.08 V (make leak, extracted core with the integrator schematic), recorded among the runs outside CI
    * - R10
      - A counter bench that compares against pulse times misses the synchroniser's two to three cycles of delay, so a correct counter differs by one count in up to half the windows while a short window shows in only 8 to 19 %.
      - counter bench cannot judge
@@ -136,7 +136,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - breaks the frequency ratio under mismatch
      - Ib1 and Ib2 cut to 91 nA from 220 um2 PMOS stacks, M1 and M2 at 1.5 times their area. The copy bench prints the offset and the gain error apart.
      - copy bench ratio_spread over 40 seeds at typ; channel at the two worst seeds (make worst-seeds, outside CI)
-     - met; offset sigma 0.573 nA at typ, ratio_spread within 1.80 % at the three corners (extracted); worst seeds in doc/crossings.md
+     - met; offset sigma 0.573 nA at typ, ratio_spread within 1.80 % at the three corners (extracted); worst seeds recorded among the runs outside CI
    * - R19
      - The copy bench refused a point with an error above 20 %, so mismatch samples silently lost their 10 nA figure and the margins skipped them.
      - bench honesty
@@ -184,7 +184,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - risk to pm_input_2u
      - Nothing under C_c, N and X together under 100 fF from the drawing, the follower beside A1.
      - loop bench on the extraction
-     - met; N and X together under the budget in the extraction; their pole still costs about 10 deg at fast_hot and 1.08 V (doc/notes.md)
+     - met; N and X together under the budget in the extraction; their pole still costs about 10 deg at fast_hot and 1.08 V (design notes)
    * - R27
      - The kit's MOS cells draw L of at most 10 um, and M1, M2, the replica and the bias PMOS are longer.
      - layout cannot be drawn as netlisted
@@ -242,7 +242,7 @@ The built design was checked again by reading its netlists, benches and records,
      - breaks a row at a required crossing, yield
      - The mean margin between the rest point of IN and each pull's onset is at least six sigma at every corner and supply end, and the pull devices carry under 1 % of their full excess at rest in every sample.
      - detector bench (detector_rest_pull, detector_margin_up, detector_margin_down, 40 samples at three corners and both supply ends); copy, loop and pulse rows
-     - open after eight recorded attempts (doc/notes.md), three of them on A1's output current at X. The pull-up mirror at 1.75 times mends the input loop at fast_hot and 1.08 V (48.4 deg), but over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.48 to 0.89 against 0.1667 and 11 of 240 samples pull more than 1 % at rest, at most 2.22 % (detector bench, extracted), so the three detector rows are listed in signoff/pending
+     - open after eight attempts recorded in the design notes, three of them on A1's output current at X. The pull-up mirror at 1.75 times mends the input loop at fast_hot and 1.08 V (48.4 deg), but over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.48 to 0.89 against 0.1667 and 11 of 240 samples pull more than 1 % at rest, at most 2.22 % (detector bench, extracted), so the three detector rows are listed in signoff/pending
    * - R34
      - The 40-sample rows ran at typ alone in CI, because a row with samples runs at the typical corner unless it names its corners.
      - rows not judged as recorded
@@ -262,3 +262,78 @@ The built design was checked again by reading its netlists, benches and records,
      - rows ending in _supply in signoff/kimro.toml
      - met; every copy, loop and pulse row holds at both supply ends of the three corners, the input loop at fast_hot, 1.08 V and 2 uA with 48.4 deg (extracted)
 
+Review of the loop over mismatch
+--------------------------------
+
+The core that closed the supply crossings was checked by runs that its own benches did not make: the loop bench over the sign-off's 40 fixed mismatch samples at typ, slow_cold and fast_hot with 1.08 V, on the extraction and on the schematic, the same with the pulls and movers tied off, one detector pushed toward its onset by a wider input device, and a 10 nA step at 2 uA from each sample's operating point. The revised plan was checked once more (R48 to R52) before the work. The findings are those of the section "Review of the loop over mismatch" of "Design review of the Kimro plan", and of its subsection "Review of the loop revision".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R43
+     - Over 40 samples the input loop at 2 uA falls to 31.7 deg at typ (6 samples under 45 deg) and to 34.4 deg at fast_hot with 1.08 V (15 under 45 deg, 5 under 40 deg) on the extraction. On the schematic at typ one sample keeps 7.2 deg and rings after a 10 nA step at 2 uA, with 74 % overshoot and 27 crossings. With the pulls and movers tied off every sample keeps 58.5 deg or more.
+     - the specification's margin row fails in part of the population, and a tail oscillates
+     - Detectors that can't close a second fast loop at rest in any sample, and both loops at 45 deg or more in every sample at the three corners at 1.08 V. A mismatch corner at six sigma of each detector's margin.
+     - rows mismatch_pm_input_10n, mismatch_pm_input_2u, mismatch_pm_output_10n and mismatch_pm_output_2u (loop bench, both loops in each of 40 samples at three corners, 1.08 V, extracted); mismatch corner rows
+     - open; the four rows are in the sign-off, and mismatch_pm_input_2u is pending with 23.2 deg in sample 1 at typ (loop bench, extracted). The edge boost's redesign and the mismatch corner are not built yet
+   * - R44
+     - With XD2 at 1.45 times (pull-down margin -4.9 mV, 5.6 % of full pull at rest) the schematic core at fast_hot and 1.08 V oscillates at 2 uA, the copy swinging 1.38 uA peak to peak near 0.7 MHz, while the copied charge of a 60 us pulse still reads 0.35 %.
+     - a failure that no row sees
+     - The copy's peak-to-peak about its chord over the last 10 us of each level is held to 0.1 % of the level, on the pulse bench and in the mismatch corner.
+     - rows pulse_ring_2u, pulse_ring_1u, pulse_ring_2u_supply and pulse_ring_1u_supply (pulse bench, core); mismatch corner rows
+     - open; the four pulse rows are in the sign-off, but no figure of them is recorded yet, and the mismatch corner is not built yet
+   * - R45
+     - The README no longer opened with the block diagram and the results, which had moved to the datasheet, so a reader met the model's equations first.
+     - documentation that a user reads first
+     - The README opens with what the channel is, its block diagram and its results against the specification (limit, worst figure, corner, source and run), then points to the datasheet.
+     - reading the README of a clean clone
+     - met; every figure of the README's results table is taken from the datasheet's tables
+   * - R46
+     - A clean CI run took 17 minutes on one machine and 28 on another. The planted faults took 491 s, most of it the model's fault rerunning the whole channel at three corners, and the 120 loop runs over mismatch cost about 40 s each.
+     - breaks the 30-minute CI
+     - The model's fault is aimed at a bench without the channel deck, and the loop bench runs one ngspice process a sample (R48).
+     - row model_linearity_blocks and its fault long_oneshot_delay_model; timed CI run on a clean clone
+     - open; the fault now fails model_linearity_blocks, which the linearity bench (the model bench's block decks and sweep, with no channel run) judges. The bench took 60 s at the three corners, two runs at a time, and read 0.169, 0.179 and 0.180 % FS, and with the fault applied to a copy it took 69 s and missed at every corner with 5.22, 5.56 and 5.60 % FS (model). The loop bench's change and a timed CI run on a clean clone are not made yet
+   * - R47
+     - Two rows pass by a hair: ratio_spread with 1.798 % at slow_cold against 1.8 %, and the copied charge of the wide pulse at fast_hot with 1.08 V with 0.494 % against 0.5 %.
+     - a small change fails CI
+     - Both rows stay met through the redesign, and the design notes state each one's margin.
+     - rows ratio_spread and pulse_charge_2u_supply in the sign-off
+     - open; both are still met by a hair (1.80 % and 0.494 %, extracted), and the redesign is not built yet
+   * - R48
+     - The loop runs over mismatch cost 120 runs of about 40 s (eight AC sweeps of 501 points each) on top of a CI run of up to 28 minutes, while elsewhere the faults took only 181 s of a 966 s run, and runs stretch up to three times under full load.
+     - breaks the 30-minute CI
+     - One command bench gives each sample's loop and detector figures from one ngspice process, with AC at about 20 points a decade from 1 kHz. The whole CI, the second channel included, is budgeted and checked by a timed run under full load.
+     - timed CI run on a clean clone
+     - open; the loop and detector benches still run apart, with 50 points a decade, and no timed run has been made
+   * - R49
+     - A mismatch corner made by widening one device 1.9 times moves the pull-up onset by about 23 mV at fast_hot, six sigma there, but by about 18 mV at 0 C, only 3.6 sigma of slow_cold's 5.1 mV. The pull-down moves on another slope, and nothing fails when a later change raises the sigma.
+     - the decisive case tested short of six sigma
+     - The bench searches the widening in its own run until the onset has moved by the typed figure for that corner and supply, and rows on the margins' sigma (at most a sixth of that figure) fail CI when the figure goes stale.
+     - mismatch corner bench; margin sigma rows
+     - open; the mismatch corner and the margin sigma rows are not built yet
+   * - R50
+     - The three ways of the first loop plan fall short. Larger devices alone were detector attempts 1 to 3 (margin sigma 2.0 to 2.4 mV, pulse rows missed). A degenerated or slowed pull needs 30 to 60 times less gain per unit of rest share. Inputs coupled through a cut-off MOS remember the mean of IN for up to a second at slow_cold and leak unevenly across the pair.
+     - a way that can't meet its own rows
+     - The edge boost becomes a wide release with a fast linear finish, a boost that follows dIN/dt with no dead zone, or detectors that live only through an edge. The three first ways are not acceptable as they stand.
+     - loop rows over mismatch, mismatch corner, pulse rows
+     - open; the edge boost's redesign is not built yet
+   * - R51
+     - A coupled or averaging detector carries the 2 to 4 mV current-dependent shift of IN as a standing offset through a long window at 2 uA, as in the second channel's MODE 1 with A at 2 uA and B at 10 nA. AC rows about an operating point don't see it.
+     - a failure outside the rows
+     - Such inputs are not acceptable as they stand (R50), and any detector state that depends on history is judged in the mismatch corner by a transient through a full swap pair.
+     - mismatch corner transient
+     - open; the present detectors compare IN with the amplifier reference directly, but the edge boost's redesign and the mismatch corner are not built yet
+   * - R52
+     - The loop bench takes its figures from a chain of operating points that no transient confirms, the path that gave seed 7's false point at fast_hot (R35), and a pull that is partly on is where such points are likely.
+     - a margin of a state that the part never reaches
+     - Each sample's point is confirmed by a short transient from it, or replaced by a start from a supply ramp, and the bench prints which.
+     - loop and detector bench logs
+     - open; the loop bench does not confirm its points with a transient yet
