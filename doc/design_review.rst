@@ -300,7 +300,7 @@ The core that closed the supply crossings was checked by runs that its own bench
      - breaks the 30-minute CI
      - The model's fault is aimed at a bench without the channel deck, and the loop bench runs one ngspice process a sample (R48).
      - row model_linearity_blocks and its fault long_oneshot_delay_model; timed CI run on a clean clone
-     - open; the fault now fails model_linearity_blocks, which the linearity bench (the model bench's block decks and sweep, with no channel run) judges. The bench took 60 s at the three corners, two runs at a time, and read 0.169, 0.179 and 0.180 % FS, and with the fault applied to a copy it took 69 s and missed at every corner with 5.22, 5.56 and 5.60 % FS (model). The loop bench's change and a timed CI run on a clean clone are not made yet
+     - open; the fault now fails model_linearity_blocks, which the linearity bench (the model bench's block decks and sweep, with no channel run) judges. The bench took 60 s at the three corners, two runs at a time, and read 0.169, 0.179 and 0.180 % FS, and with the fault applied to a copy it took 69 s and missed at every corner with 5.22, 5.56 and 5.60 % FS (model). The check of the faults alone (`signoff run signoff/kimro.toml --only faults -j 2`) failed with a time-out after 3727 s, because its clean run of every row had not finished within 60 minutes on two cores. The loop bench's change and a timed CI run on a clean clone are not made yet
    * - R47
      - Two rows pass by a hair: ratio_spread with 1.798 % at slow_cold against 1.8 %, and the copied charge of the wide pulse at fast_hot with 1.08 V with 0.494 % against 0.5 %.
      - a small change fails CI

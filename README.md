@@ -236,6 +236,8 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | counter_short_window | every counter window one cycle short | row counter_bench | counter |
 | m2_unit_to_m1 (signoff/core.toml) | one unit of M2 wired to M1's drain | LVS | the core rebuilt by `make layout` |
 
+The check of the channel's faults alone, `signoff run signoff/kimro.toml --only faults -j 2`, failed on this revision after 3727 s with a time-out for every fault. Before it judges the faults it runs every row on a clean copy, and that run had not finished within its 60 minutes on two cores. The linearity bench's runs with the one-shot fault had finished within it and gave the figures of the Model section. A whole CI run on eight cores has not been made since.
+
 These make targets run records that CI leaves out, or one part of CI alone.
 
 | Target | Runs | Figures in |
