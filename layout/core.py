@@ -11,7 +11,7 @@ TOP = "kimro_core"
 OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "layout", TOP + ".gds")
 
 PORTS = ["IN", "OUT", "IREF", "RST_N", "NBIAS", "VDD", "VSS"]
-PROBED = ["G", "K", "Y2", "Xamp_in/N", "Xamp_in/X"]
+PROBED = ["G", "K", "Y2", "Xamp_in/N", "Xamp_in/X", "Xwake/H"]
 
 # Nets whose wiring capacitance is budgeted. They get the first trunks, an
 # empty track on each side and short capacitor feeds.
@@ -57,11 +57,15 @@ ROWS = [
     ("nmos", ["Xamp_in/XDT", "Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XD1", "Xamp_in/XD2"]),
     ("pmos", ["Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ", "Xamp_in/XDO", "Xamp_in/XA6", "Xamp_in/XA7!",
               "Xamp_in/XUNS", "Xamp_in/XDXS"]),
+    # The wake's sensor diode sits between the two comparator mirrors that copy it
+    ("nmos", ["tap", "Xwake/XWR", "Xwake/XWD", "Xwake/XWF", "Xwake/XIFN", "Xwake/XHS", "tap"]),
+    ("pmos", ["Xwake/XWRP", "Xwake/XWB", "Xwake/XWFP", "Xwake/XIFP", "Xwake/XHR", "Xwake/XHF",
+              "Xwake/XUC", "Xwake/XDC"]),
 ]
 
 # Capacitors from left to right, above the rows
 CAPS = ["Xmirror/XCY2", "Xbias/XCVB", "Xbias/XCVR", "Xamp_out/XC3", "Xamp_out/XCB",
-        "Xamp_in/XCB", "Xamp_in/XCC1", "Xamp_in/XCC2"]
+        "Xamp_in/XCB", "Xamp_in/XCC1", "Xamp_in/XCC2", "Xwake/XCW", "Xwake/XCH"]
 
 # Drawing rules in um
 # The kit's MOS PCell draws fingers of 10 um at most, so a wider device is

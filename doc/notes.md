@@ -168,6 +168,24 @@ The mismatch corner of attempt 13 was run on scratch copies of the clone with XU
 The other benches of attempt 13 (`--samples 0`) against fe979f6 are as follows. The copy rows are met except copy_error_1n (2.59 against 2.29 %) and copy_tight_10n (0.300 against 0.251 %) at fast_hot with vout at 0.95 V, which fe979f6 misses as well. All five margin rows miss at slow_cold (-41 to -195 mV at 1.08 V), because the margins deck's operating point no longer converges there. Gmin and source stepping fail, and ngspice goes on from a transient point in which IN sits at 0.83 V at 2.5 uA and both comparators have tripped. The start-up row is met at 56 to 96 us (60 to 63 us before). The quiescent current rises by 0.13 uA (41.68 uA at typ), and the iq bench gives no figure at fast_hot in both, because it refuses its own operating point with V(IN) at 0.643 V, above its 0.6 V bound.
 
 Not run on attempt 13 are the extraction (layout/core.py does not draw the new devices), the detector bench (it holds IN, G and N and would need WAKE forced high to see the pairs at all), the 40-sample copy bench, the channel and model benches, and the transient through a full swap pair that R51 asks of any detector state with a history, which WAKE is. The netlist is back at the standing tails, and R33 and R43 stay open. A wake that senses dIN/dt into a node held low by a flipped voltage follower would not need the 10 mV move, but with VREF on the follower's gate its drain sat in triode in a hand deck, so it is untried.
+**Detectors clamped between edges, attempts B1 and B2.** The input loop over mismatch is now kept by a wake instead of by the dead zone. kimro_wake (netlist/amp_in.sp) holds ZU and ZD at VDD through two long PMOS clamps (XUC, XDC) while its hold node H is low, so a detector that a draw leaves partly on drives no pull device, no mover and no feed-forward on K at rest. The loop then sees the core as it does with the pulls tied off. IN drives a 4 pF MIM capacitor (XCW) into a diode node W that carries 110 nA of bias (XWB into XWD). At rest the capacitor carries no current, so W sits at its bias whatever the offsets of A1 and of the detectors. Two ratio comparators on W charge H through weak switches, R when XWD carries 1.3 to 1.6 times its bias (IN rising by about 15 to 20 mV within a microsecond) and F when it carries 0.6 to 0.8 times. An 18 nA sink (XHS) runs H down, and the clamps close gradually 40 to 65 us after the edge, later where the PMOS threshold is higher. Each trip sits at least 20 % from the bias at every corner (hand runs of the sensor alone), against a ratio sigma of about 4 % estimated from the kit's mismatch figures. The core instances kimro_wake after A2, so that the sign-off's fixed draws of the older devices stay as they were. The wake adds 16 devices and raises the channel's quiescent current by 0.9 uA at typ and 0.6 uA at slow_cold (iq bench), and layout/core.py does not place it yet.
+
+The detectors now wake about 15 to 20 mV into an edge and start from a clamped state. XDG is doubled to 20u so that the wide pulse's charge at fast_hot stays near 0.4 %, and attempt B2 lowers the pull-up mirror to 1.4 times, which the clamps allow, to win back the finish of a rising edge at slow_cold. The figures come from `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 3` and `signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40 --schematic -j 3` (B1 with -j 2), on the schematic.
+
+| Attempt | Change | Least input loop over 40 samples at 1.08 V, 10 nA / 2 uA | Pulse rows | Outcome |
+|---|---|---|---|---|
+| B1 | kimro_wake clamps ZU and ZD between edges, XDG at 20u | 51.3 / 64.8 deg typ, 48.5 / 70.2 slow_cold, 46.5 / 63.2 fast_hot | settle_1u 1.045 % slow_cold and 1.229 % slow_cold 1.32 V, ring_2u 0.134 % typ, 0.297 % slow_cold, 0.218 % typ 1.32 V and 1.283 % slow_cold 1.32 V, charge_2u 0.408 % fast_hot 1.08 V | missed settle_1u and ring_2u |
+| B2 | as B1, XUM at 1.4 times XUD | as B1, to the digit | every row met but ring_2u, 0.134 % typ, 0.298 % slow_cold, 0.218 % typ 1.32 V and 1.266 % slow_cold 1.32 V; charge_2u 0.401 % fast_hot 1.08 V, settle_1u 0.655 % at worst | kept, ring_2u open |
+
+At 2 uA the least sample at fast_hot reads 63.2 deg against 26.7 deg before B1 (the same command at fast_hot on the earlier netlist), and no sample depends on a detector's rest share any more. At 10 nA the loop loses 5 to 7 deg at fast_hot (nominal 57.0 to 50.1 deg at 1.08 V), because the partly-on detectors of the earlier core added gain at 10 nA as well, and the margin is now that of the core with the pulls tied off. The output loop keeps 75.1 deg or more at 10 nA and 89.1 deg at 2 uA. Samples 6 and 34 at fast_hot give no value. IN sits at 0.651 to 0.659 V there, Y2 is held at OUT (0.65 V), M3 has no drain voltage and the output loop has -25 to -38 dB at DC, while the input loop reads 51.9 and 64.3 deg (sample 6) and 50.4 and 65.8 deg (sample 34) in a hand run of benches/loop.py that goes on past that error. The core before B1 loses sample 34 the same way in the same command at fast_hot, with seven samples under 45 deg at 2 uA (least 26.7 deg, sample 37), so this is M3's headroom at INT = 0.65 V and not the boost.
+
+**Mismatch corner.** The stress cases ran on a scratch copy of the loop bench's netlist at fast_hot, 1.08 V and 2 uA, through benches/loop.py by hand. XU1 at 7u and XD2 at 5.8u both read 66.0 deg, as the unstressed core does, because the clamps hold the stressed detector off at rest. The pulse deck with the same scratch netlists (hand runs at fast_hot, 1.08 V) shows each stressed detector oscillating while the clamps are open, 1.1 uA (XU1) and 1.8 uA (XD2) peak to peak 5 to 10 us after the rising edge, which has decayed to 7 and 16 nA 30 us later and to under 0.2 nA at the end of the low level. No oscillation outlives the hold, but the ring rows read 0.169 and 0.211 % (XU1) and 0.403 and 0.484 % (XD2), and settle_2u reads 23.6 and 37.3 %. The wake's own comparators are the new detectors of this design. With XWRP at 0.75 times (about six sigma of the rise comparator's ratio) at fast_hot and 1.32 V, the clamps open at rest and the input loop reads 59.7 / 53.8 deg at 10 nA / 2 uA, as the unclamped core does. With XWFP at 1.25 times at slow_cold and 1.08 V it reads 55.0 / 67.1 deg against 52.3 / 72.8 deg, so the fall comparator sits near its trip there.
+
+**Tried by hand before B1.** Each of these was run with a copy of the pulse deck and the netlist on the schematic. With the detector tails switched by an ideal 30 us window from each edge, the charge and settle rows matched the always-on detectors within 0.01 % at typ, slow_cold 1.32 V and fast_hot 1.08 V, while 5 and 15 us windows raised settle_1u to 3.6 and 2.1 % at typ, because the detectors' soft onset finishes the narrow edge for about 30 us. Switching the tails with a real wake (a series switch in each tail) stopped the deck with 'timestep too small' on iref or nbias at a falling edge at slow_cold and fast_hot, because every wake stepped the tails under NR, and the detectors woke from cold (charge_2u 0.54 % at fast_hot 1.08 V). Clamping the outputs through two inverters from H, for a sharp release, made the DC operating point fail at slow_cold (gmin and source stepping), and the transient op that followed started with the wake on and read -6.2 % for the wide pulse at slow_cold 1.08 V. A hold of 1.35 pF left settle_1u at 1.40 % at fast_hot 1.08 V. Ideal movers across C_c keyed on X with a 15 mV dead zone, which is offset-free, took settle_1u to 0.065 % at typ but rang between the two movers at 0.5 uA (settle_1u 8.4 % at fast_hot) and went into limit cycles at 2 uA. A 2 pF sensor capacitor with half the bias gave ring_2u 0.070 % typ, 0.132 % typ 1.32 V, 0.199 % slow_cold and 1.281 % slow_cold 1.32 V, with charge_2u 0.463 % at fast_hot 1.08 V, and 1 pF gave 0.011 % at typ but no wake on the falling edge at fast_hot (dip 123 mV, settle_1u 11 %).
+
+**Copy at 10 nA after the wide pulse, open.** The ring_2u rows judge the low level, 130 to 140 us after the falling edge. After that edge M1 is pulled below Ib1 while the photocurrent refills IN, so M2 carries less than Ib2, Y2 rises to about 1 V and A2 turns K to 0 V. The copy returns once the 10 nA copy has discharged Y2 and A2 has slewed K back (up to 46 nA into C_c3), 130 to 150 us after the edge, and the ring window sees the tail of that return. The sensor capacitor adds to the photodiode over the refill, which is why the 2 pF and 1 pF variants read lower. The core before B1 misses the same row at slow_cold 1.32 V (0.756 %) and reads 0.097 % at typ 1.32 V with the same command, so the fix belongs to A2's recovery (a floor on K, or M3 left on while Y2 is above OUT), which was not tried.
+
+**Other benches with B2.** `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` for copy, margins, startup and iq. Margins and startup are met (A1 margin 12.4 mV least at fast_hot 1.08 V, start-up 63.8 to 87.2 us). The copy bench meets every row but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, which the core before B1 also misses (0.251 and 2.29 %, same command at fast_hot). The iq bench reads 42.4 uA at typ and 39.7 uA at slow_cold (41.5 and 39.1 uA before B1) and gives no figure at fast_hot, because its operating point puts IN at 0.643 V, above the bench's 0.6 V limit, as it does before B1 (0.645 V). The detector bench was not run. It holds the loop and sweeps the detectors' references, so it needs Xwake/H forced to VDD to open the clamps, and its rest share is the clamps' leakage. The extraction was not run, because layout/core.py does not place the wake, and `make layout` now stops with 'Xwake/XWB has 0.000 of its 4.000 um of gate width placed'.
 ## Input loop over mismatch
 
 **The input loop at 2 uA below 45 degrees in 24 of 120 samples.** The loop bench over the 40 fixed samples at 1.08 V with INT at 0.65 V, on the extracted core before the edge boost was redesigned, gives the figures below (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40`). The output loop keeps 71.7 degrees or more in every sample, and the input loop at 10 nA 49.0 degrees or more.
