@@ -198,6 +198,10 @@ At 2 uA the least sample at fast_hot reads 63.2 deg against 26.7 deg before B1 (
 
 A detector that is partly on at rest adds a second path from IN to G around A1's lag network. The corner bench makes the case explicit. With either detector's onset moved six sigma toward IN's rest by a wider input device, the input loop at 2 uA has -42 to -77 degrees at typ and the copy oscillates after an LED edge (`signoff sim signoff/kimro.toml corner --corner typ`, extracted).
 
+**The loop over mismatch with the wake, extracted.** With attempt B2 drawn (two rows of the wake's devices and its two capacitors, placed by layout/core.py), every sample keeps both loops at 1.08 V with INT at 0.65 V (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40`, extracted core of attempt B2 as first drawn, with XWD and XWR in the other order). The least figures are 46.6 deg for the input loop at 10 nA (fast_hot, sample 17), 55.1 deg at 2 uA (fast_hot, sample 13), 73.0 deg for the output loop at 10 nA and 88.7 deg at 2 uA. Every point held through its transient, and no sample at fast_hot lost its output loop to M3's headroom, which the schematic run lost in samples 6 and 34.
+
+**The mismatch corner with the wake, a limit cycle that holds the clamps open.** The same extraction through the corner bench keeps the input loop at 51.5 to 67.8 deg with either detector widened until its onset lies 11 to 30 mV past IN's rest, because the clamps hold the widened detector off at rest. The LED edge of that bench then reads 86 to 179 % of the level peak to peak about the chord at the end of a level (`signoff sim signoff/kimro.toml corner --corner typ,slow_cold,fast_hot`, stopped after four of the six cases). Once an edge opens the clamps, the widened detector pulls at rest and the core oscillates, and IN's swing retriggers the wake, so the clamps never close. The sigmas typed in the corner bench then were those of the core before the wake.
+
 **Loop bench cost in one session.** Every ac run repeats the operating point, and on the extracted core that takes about 1200 iterations of gmin stepping, about 1.2 s. A separate run at the low-frequency point therefore cost more than the decades below 1 kHz, so each loop is swept at 20 points a decade from 0.01 Hz. The closed reference, the opened copy, the hold transients and the eight sweeps share one ngspice session (about 17 s a sample on a loaded machine, against about 30 s for the two sessions at 50 points a decade). The opened copy is read with `source` after the closed reference, and both draw the same mismatch, because each parse of the header reseeds the draw and the devices are read in the same order. The closed and opened points of sample 1 at typ agree within the 1 uV that the log prints.
 
 **Peak-to-peak of the copy at the end of a level.** Taken as it stands, the copy at the 10 nA level after the wide pulse still drifts by 0.56 % of the level in the last 10 us at typ, 140 us after the falling edge, while what is left about a straight line through the window is 0.014 %. The ring rows therefore take the peak-to-peak about the chord of the window, which a limit cycle fills and a slow settling does not, and the pulse bench prints the plain peak-to-peak beside it as drift_2u_pct and drift_1u_pct.
