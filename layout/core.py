@@ -40,7 +40,7 @@ ROWS = [
     ("pmos", ["Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
               "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
     ("pmos", ["Xbias/XP2", "Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
-              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
+              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_out/XKF", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
               "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "space:80",
               mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
