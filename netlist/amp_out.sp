@@ -39,7 +39,8 @@ XKD K ZN VSS VSS sg13_lv_nmos w=0.2u l=0.5u $ 0.2 uA at full excess of the pull-
 * floor on the gate of M3
 * Take A2's sink through XKF, which stops passing it once K falls to about
 * one PMOS threshold. After a falling edge Y2 sits high for 60 to 100 us
-* while the copy repays the photodiode's dip, and without the floor A2 winds
-* K to 0 V and then needs 40 us or more at its tail current to bring M3 back.
+* while the copy repays the photodiode's dip. Without the floor A2 winds K
+* to 0 V, needs 20 to 50 us at its tail current to bring M3 back, and Y2
+* falls far under VREF meanwhile.
 XKF KS VSS K VDD sg13_lv_pmos w=1u l=1u $ floor 0.15 V at fast_hot to 0.42 V at slow_cold, 0.26 to 0.40 V under K at 10 nA, and passes the full sink at 0 nA
 .ends kimro_amp_out

@@ -185,6 +185,43 @@ At 2 uA the least sample at fast_hot reads 63.2 deg against 26.7 deg before B1 (
 
 **Copy at 10 nA after the wide pulse, open.** The ring_2u rows judge the low level, 130 to 140 us after the falling edge. After that edge M1 is pulled below Ib1 while the photocurrent refills IN, so M2 carries less than Ib2, Y2 rises to about 1 V and A2 turns K to 0 V. The copy returns once the 10 nA copy has discharged Y2 and A2 has slewed K back (up to 46 nA into C_c3), 130 to 150 us after the edge, and the ring window sees the tail of that return. The sensor capacitor adds to the photodiode over the refill, which is why the 2 pF and 1 pF variants read lower. The core before B1 misses the same row at slow_cold 1.32 V (0.756 %) and reads 0.097 % at typ 1.32 V with the same command, so the fix belongs to A2's recovery (a floor on K, or M3 left on while Y2 is above OUT), which was not tried.
 
+**Floor on the gate of M3, attempts C1 to C3.** A2 now sinks K through XKF, a 1 by 1 um PMOS whose gate is on VSS, in series with the XB10 stack (netlist/amp_out.sp). While K sits more than about one PMOS threshold above ground, XKF is a closed switch (its drain about 10 mV under K at rest) and the output loop is unchanged. After the wide falling edge Y2 still rises to about 1 V and A2 still pulls K down, but XKF stops passing the sink once K reaches about 0.15 V at fast_hot, 0.34 V at typ and 0.42 V at slow_cold (the least K after the edge in the pulse deck). K then waits 0.26 to 0.40 V under its 10 nA level instead of at 0 V, M3 picks the copy up about 5 us after Y2 comes back to VREF (about 20 us from 0 V), and Y2 falls 0.10 to 0.14 V under VREF on the way instead of 0.23 to 0.37 V. At 0 nA XKF still passes the whole sink at every corner, so the copy at rest does not move.
+
+Y2 still stores the charge that the copy owes for the photodiode's dip, and the copy stays near zero until the 10 nA copy has discharged it. That wait belongs to the charge row, because a copy that cannot go negative can repay the dip only this way. Attempt C3 took the surplus off Y2 instead, and the wide pulse then counted 0.5 to 0.86 % too much charge.
+
+Attempt C1 is kept. Its pulse figures come from `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 3` on the schematic, with the same command on 2528c7e (B2) in parentheses.
+
+| Corner and supply | charge_2u | settle_2u | settle_1u | ring_2u | ring_1u |
+|---|---|---|---|---|---|
+| typ | 0.144 % | 0.531 % | 0.404 % | 0.003 (0.134) % | 0.008 % |
+| typ, 1.08 V | 0.197 % | 0.525 % | 0.356 % | 0.023 (0.060) % | 0.007 % |
+| typ, 1.32 V | 0.092 % | 0.537 % | 0.481 % | 0.003 (0.218) % | 0.008 % |
+| slow_cold, 1.08 V | 0.089 % | 0.525 % | 0.478 % | 0.168 (0.298) % | 0.054 % |
+| slow_cold, 1.32 V | 0.010 % | 0.537 % | 0.450 % | 0.238 (1.266) % | 0.007 % |
+| fast_hot, 1.08 V | 0.409 % | 0.520 % | 0.433 % | 0.087 (0.052) % | 0.016 % |
+| fast_hot, 1.32 V | 0.357 % | 0.532 % | 0.655 % | 0.114 (0.086) % | 0.007 % |
+
+The ring rows still miss at slow_cold at both supply ends and at fast_hot with 1.32 V, and the cause is now the input loop. In hand runs of the pulse deck with Y2 held at its rest voltage by an ideal source, so that A2 and M3 take no part, the current into IN itself (i(vsense)) has a peak-to-peak about the chord of 0.169 % at slow_cold with 1.32 V, 0.190 % at slow_cold with 1.08 V, 0.039 % at fast_hot with 1.32 V and 0.009 % at typ, taken from the written waveform over the same window. At slow_cold IN creeps up from about 9 mV under VREF while the wake holds the pull-down detector open, overshoots by about 1 mV once the clamps close 50 to 65 us after the edge, and the window sees the end of that. At fast_hot the copy's landing kicks IN through the mirror, and i(vsense) reads 0.096 % with C1 against 0.039 % with Y2 held. A hold capacitor of 1.35 pF with C1 (hand run) left ring_2u at 0.179 and 0.170 % at slow_cold and took settle_1u to 1.85 %, so the wake's hold time is not the lever either. The next step is the input loop's finish after the refill, not A2.
+
+| Attempt | Change | ring_2u, worst | Outcome |
+|---|---|---|---|
+| C1 | XKF 1 by 1 um in A2's sink | 0.238 % slow_cold 1.32 V, 0.168 % slow_cold 1.08 V, 0.114 % fast_hot 1.32 V | kept, misses the ring rows at those three |
+| C2 | XKF 0.3 by 4 um, a floor about 0.03 to 0.06 V higher | 0.174 % slow_cold 1.32 V, 0.148 % slow_cold 1.08 V, 0.089 % fast_hot 1.08 V | not taken: XKF then limits the sink at rest, Y2 sits 26 mV high at typ and 0 nA, and the copy there moves by about 7 pA |
+| C3 | C1 with a reverse path from Y2 into the sink (a starved inverter on the drain of XKF drives an NMOS from Y2 to that drain) | 0.178 % slow_cold 1.32 V, 0.050 % fast_hot 1.32 V | not taken: charge_2u 0.857 % at fast_hot 1.32 V and 0.502 % at typ |
+
+C2 and C3 come from hand runs of the pulse deck that signoff writes (run.sp of each corner) with the changed netlist included ahead of the bench's own, and C2's rest figures from hand operating points of the copy deck's circuit. C2 with A2's fixed tail doubled as well (XB8 at 0.5 um) read 0.164 % at slow_cold with 1.32 V, and 0.116 % at fast_hot with 1.32 V.
+
+The other benches of C1 are met except the two copy rows that B2 also misses. The loop figures come from `signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --schematic -j 3`, which also ran the 40 mismatch samples at 1.08 V and INT at 0.65 V. The input loop keeps 50.0 deg or more at 10 nA and 65.9 deg at 2 uA at every corner and supply end, and the output loop 67.3 and 88.8 deg. Over the samples the least margins are these, with the sample in parentheses. The input loop's equal B2's.
+
+| Row | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| mismatch_pm_input_10n | 51.3 deg (2) | 48.5 deg (2) | 46.5 deg (2) |
+| mismatch_pm_input_2u | 64.8 deg (12) | 70.2 deg (32) | 63.2 deg (32) |
+| mismatch_pm_output_10n | 75.2 deg (22) | 81.3 deg (22) | 75.7 deg (14) |
+| mismatch_pm_output_2u | 89.4 deg (22) | 90.0 deg (27) | 89.2 deg (14) |
+
+Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0.65 V), so the four mismatch rows read as not measured. `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` gives for copy the same figures as B2: every row met but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, with the copy at 10 nA within 0.055 % elsewhere. Margins are met (A1 12.4 mV least, at fast_hot 1.08 V, and A2 27.5 mV), and the start-up takes 63.6 to 87.2 us. The margins deck does not judge XKF, which sits in triode at rest on purpose. Not run on C1 are the iq, detector, channel and model benches, the 40-sample copy bench and the extraction. layout/core.py places XKF beside XKU and writes the GDS, but DRC, LVS and extraction were not run on it.
+
 **Other benches with B2.** `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` for copy, margins, startup and iq. Margins and startup are met (A1 margin 12.4 mV least at fast_hot 1.08 V, start-up 63.8 to 87.2 us). The copy bench meets every row but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, which the core before B1 also misses (0.251 and 2.29 %, same command at fast_hot). The iq bench reads 42.4 uA at typ and 39.7 uA at slow_cold (41.5 and 39.1 uA before B1) and gives no figure at fast_hot, because its operating point puts IN at 0.643 V, above the bench's 0.6 V limit, as it does before B1 (0.645 V). The detector bench was not run. It holds the loop and sweeps the detectors' references, so it needs Xwake/H forced to VDD to open the clamps, and its rest share is the clamps' leakage. The extraction was not run, because layout/core.py does not place the wake, and `make layout` now stops with 'Xwake/XWB has 0.000 of its 4.000 um of gate width placed'.
 ## Input loop over mismatch
 
