@@ -220,7 +220,7 @@ The other benches of C1 are met except the two copy rows that B2 also misses. Th
 | mismatch_pm_output_10n | 75.2 deg (22) | 81.3 deg (22) | 75.7 deg (14) |
 | mismatch_pm_output_2u | 89.4 deg (22) | 90.0 deg (27) | 89.2 deg (14) |
 
-Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0.65 V), so the four mismatch rows read as not measured. `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` gives for copy the same figures as B2: every row met but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, with the copy at 10 nA within 0.055 % elsewhere. Margins are met (A1 12.4 mV least, at fast_hot 1.08 V, and A2 27.5 mV), and the start-up takes 63.6 to 87.2 us. The margins deck does not judge XKF, which sits in triode at rest on purpose. Not run on C1 are the iq, detector, channel and model benches, the 40-sample copy bench and the extraction. layout/core.py places XKF beside XKU and writes the GDS, but DRC, LVS and extraction were not run on it.
+Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0.65 V), so the four mismatch rows read as not measured. `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` gives for copy the same figures as B2: every row met but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, with the copy at 10 nA within 0.055 % elsewhere. Margins are met (A1 12.4 mV least, at fast_hot 1.08 V, and A2 27.5 mV), and the start-up takes 63.6 to 87.2 us. The margins deck does not judge XKF, which sits in triode at rest on purpose. The iq bench (same command) reads 42.4 uA at typ and 39.7 uA at slow_cold, as for B2, and again gives no figure at fast_hot. Not run on C1 are the detector, channel and model benches, the 40-sample copy bench and the extraction. layout/core.py places XKF beside XKU and writes the GDS, but DRC, LVS and extraction were not run on it.
 
 **Other benches with B2.** `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` for copy, margins, startup and iq. Margins and startup are met (A1 margin 12.4 mV least at fast_hot 1.08 V, start-up 63.8 to 87.2 us). The copy bench meets every row but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, which the core before B1 also misses (0.251 and 2.29 %, same command at fast_hot). The iq bench reads 42.4 uA at typ and 39.7 uA at slow_cold (41.5 and 39.1 uA before B1) and gives no figure at fast_hot, because its operating point puts IN at 0.643 V, above the bench's 0.6 V limit, as it does before B1 (0.645 V). The detector bench was not run. It holds the loop and sweeps the detectors' references, so it needs Xwake/H forced to VDD to open the clamps, and its rest share is the clamps' leakage. The extraction was not run, because layout/core.py does not place the wake, and `make layout` now stops with 'Xwake/XWB has 0.000 of its 4.000 um of gate width placed'.
 ## Input loop over mismatch
