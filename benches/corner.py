@@ -19,15 +19,15 @@ WIDENED_CELL = "kimro_core_corner"
 # corner and supply end, rounded up to 0.01 mV. The corner moves each onset
 # toward IN's rest by six of them. Typed from `signoff sim
 # signoff/kimro.toml detector --corner typ,slow_cold,fast_hot` on the
-# extracted core with the wake. The rows detector_sigma_* hold the detector
-# bench to these figures, so they fail when a change makes one stale.
+# extracted core. The rows detector_sigma_* hold the detector bench to
+# these figures, so they fail when a change makes one stale.
 SIGMA_MV = {
-    ("typ", "1.08"): {"up": 3.86, "down": 4.82},
-    ("typ", "1.32"): {"up": 3.93, "down": 4.88},
-    ("slow_cold", "1.08"): {"up": 4.15, "down": 5.12},
-    ("slow_cold", "1.32"): {"up": 4.25, "down": 5.22},
-    ("fast_hot", "1.08"): {"up": 3.53, "down": 4.59},
-    ("fast_hot", "1.32"): {"up": 3.57, "down": 4.65},
+    ("typ", "1.08"): {"up": 4.69, "down": 3.63},
+    ("typ", "1.32"): {"up": 4.99, "down": 3.96},
+    ("slow_cold", "1.08"): {"up": 5.10, "down": 4.12},
+    ("slow_cold", "1.32"): {"up": 5.39, "down": 4.41},
+    ("fast_hot", "1.08"): {"up": 3.87, "down": 3.01},
+    ("fast_hot", "1.32"): {"up": 4.22, "down": 3.29},
 }
 SIGMAS = 6
 

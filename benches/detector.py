@@ -22,7 +22,6 @@ REFERENCE = "VREF"
 PULL_UP_GATE = "ZU"
 PULL_DOWN_GATE = "ZN"
 DETECTOR_TAILS = ["Xamp_in_SU", "Xamp_in_SD"]
-WAKE = "Xwake_H"
 
 # New nets of the probed copy
 PULL_UP_NEW = "det_pull_up"
@@ -30,7 +29,7 @@ PULL_DOWN_NEW = "det_pull_down"
 REFERENCE_NEW = "det_ref"
 
 # Nets that the probed copy adds to the core's ports, in port order
-BROUGHT_OUT = [DRIVEN, GAIN_NODE, REFERENCE, WAKE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
+BROUGHT_OUT = [DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_NEW, PULL_DOWN_NEW, REFERENCE_NEW]
 
 PHOTOCURRENTS = ["10n", "2u"]
 SWEEP_V = 0.1
@@ -76,12 +75,6 @@ VNH n_hold 0 0.6
 RNH n_hold xamp_in_n 1e15
 VINH in_hold 0 0.6
 RINH in_hold in 1e15
-
-* Hold the wake high with the loop, so the detectors' clamps stay open
-* through the sweeps. At rest the wake is free and the clamps hold both
-* detector outputs at VDD.
-VWH wake_hold 0 {vdd}
-RWH wake_hold xwake_h 1e15
 """
 
 POINT = """
@@ -91,7 +84,6 @@ alter ipd dc={current}
 alter rgh 1e15
 alter rnh 1e15
 alter rinh 1e15
-alter rwh 1e15
 alter vdelta dc=0
 op
 let offset_mv = 1e3*(v(in)-v(vref))
@@ -106,7 +98,6 @@ alter vinh dc=$&v(in)
 alter rgh 1k
 alter rnh 1k
 alter rinh 1k
-alter rwh 1k
 dc vdelta 0 {low} {step_down}
 let input_mv = 1e3*(v(in)-v(det_ref))
 let up_na = 1e9*i(vpu)
@@ -129,7 +120,7 @@ def say(text):
 def probed_core(circuit):
     """Copy of the flat core with ammeter nets in the pull drains and the detectors' own reference."""
     nets = circuit.nets()
-    for name in (DRIVEN, GAIN_NODE, REFERENCE, WAKE, PULL_UP_GATE, PULL_DOWN_GATE, SUPPLY, GROUND,
+    for name in (DRIVEN, GAIN_NODE, REFERENCE, PULL_UP_GATE, PULL_DOWN_GATE, SUPPLY, GROUND,
                  *DETECTOR_TAILS):
         if name.lower() not in nets:
             raise NetlistError(f"net {name} is not in {circuit.name}")

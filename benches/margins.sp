@@ -24,14 +24,13 @@ VOUT out 0 {vout}
 XNL nbias_load nbias 0 0 sg13_lv_nmos w=2u l=2u
 VNL nbias_load 0 0.6
 
-* Wire the blocks here as kimro_core wires them. Device probes need
+* Wire the four blocks here as kimro_core wires them. Device probes need
 * the schematic's instance names, which the drawn core's extraction does
 * not keep, so this bench judges the schematic whatever the core's view.
 Xbias iref nbias nr vb vref vc vna vpf vpc in y2 vdd 0 kimro_bias
 Xmirror in y2 out g k vb 0 kimro_mirror
-Xamp_in in vref vc vpf vpc g rst_n vna nr zu zd zn vdd 0 kimro_amp_in
+Xamp_in in vref vc vpf vpc g rst_n vna nr zu zn vdd 0 kimro_amp_in
 Xamp_out y2 vref vpf vpc k rst_n vna zu zn vdd 0 kimro_amp_out
-Xwake in zu zd vpf vna vdd 0 kimro_wake
 
 .options reltol=1e-5 abstol=1e-15
 .control

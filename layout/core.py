@@ -11,7 +11,7 @@ TOP = "kimro_core"
 OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "layout", TOP + ".gds")
 
 PORTS = ["IN", "OUT", "IREF", "RST_N", "NBIAS", "VDD", "VSS"]
-PROBED = ["G", "K", "Y2", "Xamp_in/N", "Xamp_in/X", "Xwake/H"]
+PROBED = ["G", "K", "Y2", "Xamp_in/N", "Xamp_in/X"]
 
 # Nets whose wiring capacitance is budgeted. They get the first trunks, an
 # empty track on each side and short capacitor feeds.
@@ -40,7 +40,7 @@ ROWS = [
     ("pmos", ["Xbias/XP1", "Xbias/XPN", "Xbias/XPA", "Xbias/XPB", "Xbias/XPX",
               "Xbias/XPR", "Xbias/XPCD", "Xbias/XPFD", mix("Xbias/XS1", "Xbias/XS2")]),
     ("pmos", ["Xbias/XP2", "Xbias/XC1", "Xbias/XC2", "Xamp_out/XIP", mix("Xamp_out/XB3", "Xamp_out/XB4", pattern="ABBA"),
-              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_out/XKF", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
+              "Xamp_out/XB7", "Xamp_out/XB6", "Xamp_out/XKU", "Xamp_in/XIP", "Xamp_in/XUD", "Xamp_in/XUM",
               "Xamp_in/XUZ", "Xamp_in/XUG", "Xamp_in/XUO", "space:80",
               mix("Xamp_in/XA3", "Xamp_in/XA4", pattern="ABBA")]),
     ("nmos", ["tap", "Xamp_out/XIN", "Xamp_out/XSW", "Xamp_out/XRL", "Xamp_out/XB8", "Xamp_out/XB5",
@@ -57,15 +57,11 @@ ROWS = [
     ("nmos", ["Xamp_in/XDT", "Xamp_in/XRZ!", "Xamp_in/XCL", "Xamp_in/XUXS", "Xamp_in/XD1", "Xamp_in/XD2"]),
     ("pmos", ["Xamp_in/XDD", "Xamp_in/XDM", "Xamp_in/XDZ", "Xamp_in/XDO", "Xamp_in/XA6", "Xamp_in/XA7!",
               "Xamp_in/XUNS", "Xamp_in/XDXS"]),
-    # The wake's sensor diode sits between the two comparator mirrors that copy it
-    ("nmos", ["tap", "Xwake/XWR", "Xwake/XWD", "Xwake/XWF", "Xwake/XIFN", "Xwake/XHS", "tap"]),
-    ("pmos", ["Xwake/XWRP", "Xwake/XWB", "Xwake/XWFP", "Xwake/XIFP", "Xwake/XHR", "Xwake/XHF",
-              "Xwake/XUC", "Xwake/XDC"]),
 ]
 
 # Capacitors from left to right, above the rows
 CAPS = ["Xmirror/XCY2", "Xbias/XCVB", "Xbias/XCVR", "Xamp_out/XC3", "Xamp_out/XCB",
-        "Xamp_in/XCB", "Xamp_in/XCC1", "Xamp_in/XCC2", "Xwake/XCW", "Xwake/XCH"]
+        "Xamp_in/XCB", "Xamp_in/XCC1", "Xamp_in/XCC2"]
 
 # Drawing rules in um
 # The kit's MOS PCell draws fingers of 10 um at most, so a wider device is

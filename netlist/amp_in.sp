@@ -1,5 +1,5 @@
 * Kimro input amplifier A1
-.subckt kimro_amp_in IN VREF VC VPF VPC G RST_N VNA NB ZU ZD ZN VDD VSS
+.subckt kimro_amp_in IN VREF VC VPF VPC G RST_N VNA NB ZU ZN VDD VSS
 
 * input pair
 XA1 E IN S VSS sg13_lv_nmos w=4u l=4u $ weak inversion at 37 nA, gm near 1.3 uS
@@ -47,18 +47,16 @@ XF VDD N G VSS sg13_lv_nmos w=16u l=1u ng=2 $ weak inversion, so N sits only 0.2
 XK G VNA VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ 4 uA from the tail bias, weak inversion so that G may fall to 0.14 V
 
 * slew boost on G
-* Pull G directly while IN is more than about 12 mV above or 15 mV below
+* Pull G directly while IN is more than about 20 mV above or 15 mV below
 * VREF, so that G moves with the photodiode edge. Each detector is a pair
-* whose mirror takes 1.4 (pull-up) or 1.5 (pull-down) times the current of
-* the other side, so it stays off until one side carries 58 or 60 % of its
+* whose mirror takes 1.75 (pull-up) or 1.5 (pull-down) times the current of
+* the other side, so it stays off until one side carries 64 or 60 % of its
 * tail. A pull-down at G makes the follower carry more and lowers G below N.
-* Between edges kimro_wake holds ZU and ZD at VDD, so a detector that a
-* mismatch draw leaves partly on at rest adds no second path to the loop.
 XU1 ZU IN SU VSS sg13_lv_nmos w=4u l=1u $ pull-up detector pair, weak inversion at 0.25 uA
 XU2 DU VREF SU VSS sg13_lv_nmos w=4u l=1u $ equal to XU1
 XUT SU NB VSS VSS sg13_lv_nmos w=1u l=2u $ 0.5 uA tail
 XUD DU DU VDD VDD sg13_lv_pmos w=1u l=1u $ diode
-XUM ZU DU VDD VDD sg13_lv_pmos w=1.4u l=1u $ 1.4 times XUD, early enough to finish a rising edge once the wake has opened the clamps
+XUM ZU DU VDD VDD sg13_lv_pmos w=1.75u l=1u $ 1.75 times XUD, wide enough to keep the input loop above 45 deg at fast_hot and 1.08 V
 XUZ ZU ZU VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XU1 only
 XUG G ZU VDD VDD sg13_lv_pmos w=20u l=0.5u $ pull-up, 10 uA at full excess
 XD1 DD IN SD VSS sg13_lv_nmos w=4u l=1u $ pull-down detector pair, as XU1
@@ -69,7 +67,7 @@ XDM ZD DD VDD VDD sg13_lv_pmos w=1.5u l=1u $ 1.5 times XDD, a dead zone of about
 XDZ ZD ZD VDD VDD sg13_lv_pmos w=1u l=0.5u $ carries the excess of XD2 only
 XDO ZN ZD VDD VDD sg13_lv_pmos w=2u l=0.5u $ twice XDZ into the NMOS diode
 XDN ZN ZN VSS VSS sg13_lv_nmos w=1u l=0.5u $ diode
-XDG G ZN VSS VSS sg13_lv_nmos w=20u l=0.5u $ pull-down, 20 uA at full excess, makes up the wake's delay on a falling edge
+XDG G ZN VSS VSS sg13_lv_nmos w=10u l=0.5u $ pull-down, 10 uA at full excess
 
 * Move N and the charge of C_c while IN is off VREF. On a rising edge N
 * gains what X loses, so C_c takes its new level without a long tail

@@ -13,7 +13,7 @@ XB7 P VPC E VDD sg13_lv_pmos w=2u l=1u $ equal to XB6
 XB9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 77 nA at rest, strongly inverted as in A1
 XB9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
 XB9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
-XB10 KS P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9, sinks K through XKF
+XB10 K P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9
 XB10B S10 P T10 VSS sg13_lv_nmos w=0.5u l=8u
 XB10C T10 P VSS VSS sg13_lv_nmos w=0.5u l=8u
 
@@ -35,12 +35,4 @@ XC3 K VSS cap_cmim w=45u l=45u $ C_c3, 3 pF puts the crossover at 15 to 51 kHz
 * copy stops for 50 us after a falling edge.
 XKU K ZU VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ 0.15 uA at full excess of the pull-up detector
 XKD K ZN VSS VSS sg13_lv_nmos w=0.2u l=0.5u $ 0.2 uA at full excess of the pull-down detector
-
-* floor on the gate of M3
-* Take A2's sink through XKF, which stops passing it once K falls to about
-* one PMOS threshold. After a falling edge Y2 sits high for 60 to 100 us
-* while the copy repays the photodiode's dip. Without the floor A2 winds K
-* to 0 V, needs 20 to 50 us at its tail current to bring M3 back, and Y2
-* falls far under VREF meanwhile.
-XKF KS VSS K VDD sg13_lv_pmos w=1u l=1u $ floor 0.15 V at fast_hot to 0.42 V at slow_cold, 0.26 to 0.40 V under K at 10 nA, and passes the full sink at 0 nA
 .ends kimro_amp_out

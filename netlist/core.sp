@@ -4,12 +4,10 @@
 .include amp_in.sp
 .include amp_out.sp
 .include bias.sp
-.include wake.sp
 
 .subckt kimro_core IN OUT IREF RST_N NBIAS VDD VSS
 Xbias IREF NBIAS NR VB VREF VC VNA VPF VPC IN Y2 VDD VSS kimro_bias
 Xmirror IN Y2 OUT G K VB VSS kimro_mirror
-Xamp_in IN VREF VC VPF VPC G RST_N VNA NR ZU ZD ZN VDD VSS kimro_amp_in
+Xamp_in IN VREF VC VPF VPC G RST_N VNA NR ZU ZN VDD VSS kimro_amp_in
 Xamp_out Y2 VREF VPF VPC K RST_N VNA ZU ZN VDD VSS kimro_amp_out
-Xwake IN ZU ZD VPF VNA VDD VSS kimro_wake
 .ends kimro_core

@@ -14,7 +14,7 @@ from loop_netlist import NetlistError  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
 KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2}
-PROJECT_CELLS = ["stacks.sp", "mirror.sp", "amp_in.sp", "amp_out.sp", "bias.sp", "wake.sp", "core.sp"]
+PROJECT_CELLS = ["stacks.sp", "mirror.sp", "amp_in.sp", "amp_out.sp", "bias.sp", "core.sp"]
 
 
 def core_schematic():
@@ -51,8 +51,7 @@ def test_probed_core_moves_pull_drains_and_reference_gates():
     assert nodes["XDG_Xamp_in"][0] == "det_pull_down"
     assert nodes["XU2_Xamp_in"][1] == "det_ref"
     assert nodes["XA2_Xamp_in"][1].lower() == "vref"
-    assert probed.ports[-7:] == ["G", "Xamp_in_N", "VREF", "Xwake_H", "det_pull_up", "det_pull_down",
-                                 "det_ref"]
+    assert probed.ports[-6:] == ["G", "Xamp_in_N", "VREF", "det_pull_up", "det_pull_down", "det_ref"]
 
 
 def test_probed_core_refuses_a_missing_pull_device():
@@ -67,14 +66,6 @@ def test_probed_core_refuses_a_missing_net():
     circuit.elements = [element for element in circuit.elements if "zu" not in
                         [node.lower() for node in element.nodes]]
     with pytest.raises(NetlistError, match="ZU"):
-        detector.probed_core(circuit)
-
-
-def test_probed_core_refuses_a_core_without_the_wake():
-    circuit = core_schematic()
-    circuit.elements = [element for element in circuit.elements if "xwake_h" not in
-                        [node.lower() for node in element.nodes]]
-    with pytest.raises(NetlistError, match="Xwake_H"):
         detector.probed_core(circuit)
 
 

@@ -15,7 +15,7 @@ Kimro is the photocurrent input channel of a wrist-worn pulse oximeter, built in
    |  IN --> A1 --> follower --> G                  |
    |  G --> mirror M1, M2 with cascodes M1C, M2C    |
    |  Y2 --> A2 --> K --> M3 -----------------------+------+ INT
-   |  edge detectors --> G, C_c, K, clamped by wake |      |
+   |  edge detectors --> G, C_c, K                  |      |
    |  bias Ib1, Ib2, VB, VREF                       |      |
    +---------^------------------^-------------------+      |
              |                  |                          |
@@ -64,9 +64,7 @@ The datasheet (doc/datasheet.md) gives the pins, how to operate the channel, and
 
 The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, and amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage. Both amplifiers are folded-cascode stages with an adaptively biased tail, a cut-off MOS large resistor and a MIM battery capacitor, as in the paper's Fig. 3. The bias sources Ib1 and Ib2 carry 91 nA, so that a mismatch of M1 and M2 reaches a small copy little.
 
-An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and act when IN is more than about 12 mV above it or 15 mV below it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin.
-
-Between edges the wake (netlist/wake.sp) holds both detector outputs at VDD, so a detector that a mismatch draw leaves partly on adds no second path from IN to G, and the input loop keeps the margin of a core without pulls in every part. IN drives a 4 pF MIM capacitor into a diode node biased at 110 nA. At rest that capacitor carries no current, so the wake's state does not depend on A1's offset or on the detectors'. Two current-ratio comparators on the diode node open the clamps when IN moves by about 15 to 20 mV within a microsecond, either way, and a small sink closes them again 40 to 65 us after the edge. The detectors and the wake draw about 2.4 uA.
+An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 20 mV above it or 15 mV below it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
 
 ## Model
 
@@ -273,7 +271,7 @@ The channel bench runs a single transient because the co-simulated counter can't
 
 The loop bench is a command on the cell kimro_core, so it judges the netlist that signoff gives, the extraction of the drawn core. It flattens that netlist, naming inner nets as the extraction does (x1/n becomes x1_n), and writes a copy with both loops opened. The input loop is opened at the source of the follower, the NMOS with its gate on A1's node N (Xamp_in_N) and its channel from VDD to G, and the output loop at the gate of M3 on K. Every finger of either device is opened, because the extraction gives one device for each finger. A double-injection probe (0 V and 0 A at DC) is placed in each opening. One ngspice session runs the netlist as given and then, read with `source`, the opened copy, and the bench checks that V(IN), V(G), V(K) and V(Y2) of the opened circuit are within 0.1 mV of the closed one's at 10 nA and 2 uA. Each operating point must then hold through a 200 us transient that starts from it (IN within 0.1 mV and the copy within 0.05 % or 5 pA from 100 us on), as in the copy bench, because a point that the part never reaches gives the margin of no real state. A point that its transient leaves gives no figure, and the log says so. The bench then prints the phase margins, the crossovers and the loop gain at 0.01 Hz, from sweeps at 20 points a decade. It stops with an error when one of those nets is missing, when the follower or the gate of M3 can't be found, or when a line of the netlist can't be read. Under mismatch it runs once for each of the 40 fixed samples.
 
-The detector bench holds IN, G and N at their rest through 1 kOhm, holds the wake's node H at VDD so that the clamps are open, and sweeps the detectors' own reference 100 mV each way. Each pull's onset is the input at which it carries 1 % of its current at the end of its sweep, and its margin is the distance from IN's rest offset to that onset. The rest share is each pull's current at rest, with the wake free, as a share of that full current.
+The detector bench holds IN, G and N at their rest through 1 kOhm and sweeps the detectors' own reference 100 mV each way. Each pull's onset is the input at which it carries 1 % of its current at the end of its sweep, and its margin is the distance from IN's rest offset to that onset. The rest share is each pull's current at rest as a share of that full current.
 
 The corner bench (benches/corner.py) builds the mismatch corner of the detectors. For each detector, at each corner and supply end, it widens one input device (XU1 for the pull-up, XD2 for the pull-down) in its own run until the detector bench's onset has moved toward IN's rest by six sigma of that detector's margin. The sigmas are typed in the bench with the run that they came from, and the rows detector_sigma_* fail when a later change makes one of them stale. With the widened device it prints the input loop's margins at 10 nA and 2 uA and the peak-to-peak of the copy about its chord at the end of each level of an LED edge from 10 nA to 2 uA and back.
 

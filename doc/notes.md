@@ -168,14 +168,14 @@ The mismatch corner of attempt 13 was run on scratch copies of the clone with XU
 The other benches of attempt 13 (`--samples 0`) against fe979f6 are as follows. The copy rows are met except copy_error_1n (2.59 against 2.29 %) and copy_tight_10n (0.300 against 0.251 %) at fast_hot with vout at 0.95 V, which fe979f6 misses as well. All five margin rows miss at slow_cold (-41 to -195 mV at 1.08 V), because the margins deck's operating point no longer converges there. Gmin and source stepping fail, and ngspice goes on from a transient point in which IN sits at 0.83 V at 2.5 uA and both comparators have tripped. The start-up row is met at 56 to 96 us (60 to 63 us before). The quiescent current rises by 0.13 uA (41.68 uA at typ), and the iq bench gives no figure at fast_hot in both, because it refuses its own operating point with V(IN) at 0.643 V, above its 0.6 V bound.
 
 Not run on attempt 13 are the extraction (layout/core.py does not draw the new devices), the detector bench (it holds IN, G and N and would need WAKE forced high to see the pairs at all), the 40-sample copy bench, the channel and model benches, and the transient through a full swap pair that R51 asks of any detector state with a history, which WAKE is. The netlist is back at the standing tails, and R33 and R43 stay open. A wake that senses dIN/dt into a node held low by a flipped voltage follower would not need the 10 mV move, but with VREF on the follower's gate its drain sat in triode in a hand deck, so it is untried.
-**Detectors clamped between edges, attempts B1 and B2.** The input loop over mismatch is now kept by a wake instead of by the dead zone. kimro_wake (netlist/amp_in.sp) holds ZU and ZD at VDD through two long PMOS clamps (XUC, XDC) while its hold node H is low, so a detector that a draw leaves partly on drives no pull device, no mover and no feed-forward on K at rest. The loop then sees the core as it does with the pulls tied off. IN drives a 4 pF MIM capacitor (XCW) into a diode node W that carries 110 nA of bias (XWB into XWD). At rest the capacitor carries no current, so W sits at its bias whatever the offsets of A1 and of the detectors. Two ratio comparators on W charge H through weak switches, R when XWD carries 1.3 to 1.6 times its bias (IN rising by about 15 to 20 mV within a microsecond) and F when it carries 0.6 to 0.8 times. An 18 nA sink (XHS) runs H down, and the clamps close gradually 40 to 65 us after the edge, later where the PMOS threshold is higher. Each trip sits at least 20 % from the bias at every corner (hand runs of the sensor alone), against a ratio sigma of about 4 % estimated from the kit's mismatch figures. The core instances kimro_wake after A2, so that the sign-off's fixed draws of the older devices stay as they were. The wake adds 16 devices and raises the channel's quiescent current by 0.9 uA at typ and 0.6 uA at slow_cold (iq bench), and layout/core.py does not place it yet.
+**Detectors clamped between edges, attempts B1 and B2, taken back.** These attempts keep the input loop over mismatch by a wake instead of by the dead zone. kimro_wake (in netlist/amp_in.sp, later netlist/wake.sp) holds ZU and ZD at VDD through two long PMOS clamps (XUC, XDC) while its hold node H is low, so a detector that a draw leaves partly on drives no pull device, no mover and no feed-forward on K at rest. The loop then sees the core as it does with the pulls tied off. IN drives a 4 pF MIM capacitor (XCW) into a diode node W that carries 110 nA of bias (XWB into XWD). At rest the capacitor carries no current, so W sits at its bias whatever the offsets of A1 and of the detectors. Two ratio comparators on W charge H through weak switches, R when XWD carries 1.3 to 1.6 times its bias (IN rising by about 15 to 20 mV within a microsecond) and F when it carries 0.6 to 0.8 times. An 18 nA sink (XHS) runs H down, and the clamps close gradually 40 to 65 us after the edge, later where the PMOS threshold is higher. Each trip sits at least 20 % from the bias at every corner (hand runs of the sensor alone), against a ratio sigma of about 4 % estimated from the kit's mismatch figures. The core instances kimro_wake after A2, so that the sign-off's fixed draws of the older devices stay as they were. The wake adds 16 devices and raises the channel's quiescent current by 0.9 uA at typ and 0.6 uA at slow_cold (iq bench).
 
 The detectors now wake about 15 to 20 mV into an edge and start from a clamped state. XDG is doubled to 20u so that the wide pulse's charge at fast_hot stays near 0.4 %, and attempt B2 lowers the pull-up mirror to 1.4 times, which the clamps allow, to win back the finish of a rising edge at slow_cold. The figures come from `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 3` and `signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40 --schematic -j 3` (B1 with -j 2), on the schematic.
 
 | Attempt | Change | Least input loop over 40 samples at 1.08 V, 10 nA / 2 uA | Pulse rows | Outcome |
 |---|---|---|---|---|
 | B1 | kimro_wake clamps ZU and ZD between edges, XDG at 20u | 51.3 / 64.8 deg typ, 48.5 / 70.2 slow_cold, 46.5 / 63.2 fast_hot | settle_1u 1.045 % slow_cold and 1.229 % slow_cold 1.32 V, ring_2u 0.134 % typ, 0.297 % slow_cold, 0.218 % typ 1.32 V and 1.283 % slow_cold 1.32 V, charge_2u 0.408 % fast_hot 1.08 V | missed settle_1u and ring_2u |
-| B2 | as B1, XUM at 1.4 times XUD | as B1, to the digit | every row met but ring_2u, 0.134 % typ, 0.298 % slow_cold, 0.218 % typ 1.32 V and 1.266 % slow_cold 1.32 V; charge_2u 0.401 % fast_hot 1.08 V, settle_1u 0.655 % at worst | kept, ring_2u open |
+| B2 | as B1, XUM at 1.4 times XUD | as B1, to the digit | every row met but ring_2u, 0.134 % typ, 0.298 % slow_cold, 0.218 % typ 1.32 V and 1.266 % slow_cold 1.32 V; charge_2u 0.401 % fast_hot 1.08 V, settle_1u 0.655 % at worst | best on the schematic, ring_2u open; taken back after its extraction (below) |
 
 At 2 uA the least sample at fast_hot reads 63.2 deg against 26.7 deg before B1 (the same command at fast_hot on the earlier netlist), and no sample depends on a detector's rest share any more. At 10 nA the loop loses 5 to 7 deg at fast_hot (nominal 57.0 to 50.1 deg at 1.08 V), because the partly-on detectors of the earlier core added gain at 10 nA as well, and the margin is now that of the core with the pulls tied off. The output loop keeps 75.1 deg or more at 10 nA and 89.1 deg at 2 uA. Samples 6 and 34 at fast_hot give no value. IN sits at 0.651 to 0.659 V there, Y2 is held at OUT (0.65 V), M3 has no drain voltage and the output loop has -25 to -38 dB at DC, while the input loop reads 51.9 and 64.3 deg (sample 6) and 50.4 and 65.8 deg (sample 34) in a hand run of benches/loop.py that goes on past that error. The core before B1 loses sample 34 the same way in the same command at fast_hot, with seven samples under 45 deg at 2 uA (least 26.7 deg, sample 37), so this is M3's headroom at INT = 0.65 V and not the boost.
 
@@ -189,7 +189,7 @@ At 2 uA the least sample at fast_hot reads 63.2 deg against 26.7 deg before B1 (
 
 Y2 still stores the charge that the copy owes for the photodiode's dip, and the copy stays near zero until the 10 nA copy has discharged it. That wait belongs to the charge row, because a copy that cannot go negative can repay the dip only this way. Attempt C3 took the surplus off Y2 instead, and the wide pulse then counted 0.5 to 0.86 % too much charge.
 
-Attempt C1 is kept. Its pulse figures come from `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 3` on the schematic, with the same command on 2528c7e (B2) in parentheses.
+Attempt C1 is the best of the three. Its pulse figures come from `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 3` on the schematic, with the same command on 2528c7e (B2) in parentheses.
 
 | Corner and supply | charge_2u | settle_2u | settle_1u | ring_2u | ring_1u |
 |---|---|---|---|---|---|
@@ -205,7 +205,7 @@ The ring rows still miss at slow_cold at both supply ends and at fast_hot with 1
 
 | Attempt | Change | ring_2u, worst | Outcome |
 |---|---|---|---|
-| C1 | XKF 1 by 1 um in A2's sink | 0.238 % slow_cold 1.32 V, 0.168 % slow_cold 1.08 V, 0.114 % fast_hot 1.32 V | kept, misses the ring rows at those three |
+| C1 | XKF 1 by 1 um in A2's sink | 0.238 % slow_cold 1.32 V, 0.168 % slow_cold 1.08 V, 0.114 % fast_hot 1.32 V | best of three, misses the ring rows at those three; taken back with the wake, not run on the extraction |
 | C2 | XKF 0.3 by 4 um, a floor about 0.03 to 0.06 V higher | 0.174 % slow_cold 1.32 V, 0.148 % slow_cold 1.08 V, 0.089 % fast_hot 1.08 V | not taken: XKF then limits the sink at rest, Y2 sits 26 mV high at typ and 0 nA, and the copy there moves by about 7 pA |
 | C3 | C1 with a reverse path from Y2 into the sink (a starved inverter on the drain of XKF drives an NMOS from Y2 to that drain) | 0.178 % slow_cold 1.32 V, 0.050 % fast_hot 1.32 V | not taken: charge_2u 0.857 % at fast_hot 1.32 V and 0.502 % at typ |
 
@@ -223,6 +223,16 @@ The other benches of C1 are met except the two copy rows that B2 also misses. Th
 Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0.65 V), so the four mismatch rows read as not measured. `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` gives for copy the same figures as B2: every row met but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, with the copy at 10 nA within 0.055 % elsewhere. Margins are met (A1 12.4 mV least, at fast_hot 1.08 V, and A2 27.5 mV), and the start-up takes 63.6 to 87.2 us. The margins deck does not judge XKF, which sits in triode at rest on purpose. The iq bench (same command) reads 42.4 uA at typ and 39.7 uA at slow_cold, as for B2, and again gives no figure at fast_hot. Not run on C1 are the detector, channel and model benches, the 40-sample copy bench and the extraction. layout/core.py places XKF beside XKU and writes the GDS, but DRC, LVS and extraction were not run on it.
 
 **Other benches with B2.** `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` for copy, margins, startup and iq. Margins and startup are met (A1 margin 12.4 mV least at fast_hot 1.08 V, start-up 63.8 to 87.2 us). The copy bench meets every row but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, which the core before B1 also misses (0.251 and 2.29 %, same command at fast_hot). The iq bench reads 42.4 uA at typ and 39.7 uA at slow_cold (41.5 and 39.1 uA before B1) and gives no figure at fast_hot, because its operating point puts IN at 0.643 V, above the bench's 0.6 V limit, as it does before B1 (0.645 V). The detector bench was not run. It holds the loop and sweeps the detectors' references, so it needs Xwake/H forced to VDD to open the clamps, and its rest share is the clamps' leakage. The extraction was not run, because layout/core.py does not place the wake, and `make layout` now stops with 'Xwake/XWB has 0.000 of its 4.000 um of gate width placed'.
+**Wake taken back after its extraction.** Attempt B2 was drawn (two rows of the wake's devices and its two capacitors, placed by layout/core.py, DRC and LVS clean) and run through the whole channel configuration on its extraction (`signoff run signoff/kimro.toml -j 4`, 46 minutes beside other runs, without C1). It keeps the input loop in the mismatch corner (49.5 deg or more with either detector's onset six sigma toward rest, row corner_pm_input met), but it breaks three rows that the core without the wake meets, so the wake and C1 were taken back and the core is the one before B1:
+
+| Row | With the wake, extracted | Without it, extracted |
+|---|---|---|
+| startup | 218.8 us at slow_cold (140.7 at fast_hot, 168.6 at typ), against 200 us | 114.9 us at slow_cold |
+| pulse_charge_2u_supply | 0.539 % at fast_hot and 1.08 V, against 0.5 % | 0.494 % |
+| ratio_spread | 2.41 % at slow_cold, 2.17 % at typ and 1.93 % at fast_hot, against 1.8 % | 1.798 % at slow_cold |
+
+The start-up at 10 nA is slow because every edge of the supply ramp opens the clamps and the copy at 10 nA then returns as after a falling LED edge. The wide pulse's charge at fast_hot rises by 0.14 % from schematic to extraction, against 0.06 % before, because the clamps sit in the wake's rows and put their long tracks on ZU and ZD (47 fF on ZD alone added 0.08 % in the drawn-core entry below). The ratio spread changes with the draw and not with the circuit. Magic numbers the devices of the drawn core by position, so two more rows reorder the extraction and give every device a new draw in each fixed sample. Sample 31 then lies +2.1 to +2.3 % off, and the 40 samples no longer hold 1.8 % at 3 sigma at any corner. The same run also left samples 13 and 24 at fast_hot without a loop figure (the output loop never reaches 0 dB, M3's headroom at INT = 0.65 V, as in samples 6 and 34 of the schematic), the mismatch corner's LED edge at 4.1 to 238.5 % of the level peak to peak about its chord (the limit cycle holds the clamps open), and the ring rows at up to 1.73 % at slow_cold and 1.32 V. A wake that stays with the drawn core must therefore keep the clamps by the detectors, ignore the supply ramp, refuse to be held open by a limit cycle, and keep the extraction's device order, or the ratio spread has to be met with margin for any draw.
+
 ## Input loop over mismatch
 
 **The input loop at 2 uA below 45 degrees in 24 of 120 samples.** The loop bench over the 40 fixed samples at 1.08 V with INT at 0.65 V, on the extracted core before the edge boost was redesigned, gives the figures below (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40`). The output loop keeps 71.7 degrees or more in every sample, and the input loop at 10 nA 49.0 degrees or more.
