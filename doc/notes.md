@@ -231,7 +231,7 @@ Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0
 | pulse_charge_2u_supply | 0.539 % at fast_hot and 1.08 V, against 0.5 % | 0.494 % |
 | ratio_spread | 2.41 % at slow_cold, 2.17 % at typ and 1.93 % at fast_hot, against 1.8 % | 1.798 % at slow_cold |
 
-The start-up at 10 nA is slow because every edge of the supply ramp opens the clamps and the copy at 10 nA then returns as after a falling LED edge. The wide pulse's charge at fast_hot rises by 0.14 % from schematic to extraction, against 0.06 % before, because the clamps sit in the wake's rows and put their long tracks on ZU and ZD (47 fF on ZD alone added 0.08 % in the drawn-core entry below). The ratio spread changes with the draw and not with the circuit. Magic numbers the devices of the drawn core by position, so two more rows reorder the extraction and give every device a new draw in each fixed sample. Sample 31 then lies +2.1 to +2.3 % off, and the 40 samples no longer hold 1.8 % at 3 sigma at any corner. The same run also left samples 13 and 24 at fast_hot without a loop figure (the output loop never reaches 0 dB, M3's headroom at INT = 0.65 V, as in samples 6 and 34 of the schematic), the mismatch corner's LED edge at 4.1 to 238.5 % of the level peak to peak about its chord (the limit cycle holds the clamps open), and the ring rows at up to 1.73 % at slow_cold and 1.32 V. A wake that stays with the drawn core must therefore keep the clamps by the detectors, ignore the supply ramp, refuse to be held open by a limit cycle, and keep the extraction's device order, or the ratio spread has to be met with margin for any draw.
+The causes were not traced in the time. The start-up misses at 10 nA, where each edge of the supply ramp can open the clamps. The wide pulse's charge at fast_hot rises by 0.14 % from schematic to extraction, against 0.06 % before, and the clamps sit in the wake's rows with long tracks on ZU and ZD, where 47 fF on ZD alone added 0.08 % in the drawn-core entry below. The ratio spread is likely a new draw rather than a new circuit, because Magic numbers the devices of the drawn core by position, so two more rows can reorder the extraction and give every device a new draw in each fixed sample. The schematic's 40 samples with the wake were not run to settle it. Sample 31 then lies +2.1 to +2.3 % off, and the 40 samples no longer hold 1.8 % at 3 sigma at any corner. The same run also left samples 13 and 24 at fast_hot without a loop figure (the output loop never reaches 0 dB, M3's headroom at INT = 0.65 V, as in samples 6 and 34 of the schematic), the mismatch corner's LED edge at 4.1 to 238.5 % of the level peak to peak about its chord (the limit cycle holds the clamps open), and the ring rows at up to 1.73 % at slow_cold and 1.32 V. A wake that stays with the drawn core must therefore keep the clamps by the detectors, ignore the supply ramp, refuse to be held open by a limit cycle, and keep the extraction's device order, or the ratio spread has to be met with margin for any draw.
 
 ## Input loop over mismatch
 
