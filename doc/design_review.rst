@@ -282,13 +282,13 @@ The core that closed the supply crossings was checked by runs that its own bench
      - the specification's margin row fails in part of the population, and a tail oscillates
      - Detectors that can't close a second fast loop at rest in any sample, and both loops at 45 deg or more in every sample at the three corners at 1.08 V. A mismatch corner at six sigma of each detector's margin.
      - rows mismatch_pm_input_10n, mismatch_pm_input_2u, mismatch_pm_output_10n and mismatch_pm_output_2u (loop bench, both loops in each of 40 samples at three corners, 1.08 V, extracted); mismatch corner rows
-     - open; the four rows are in the sign-off, and mismatch_pm_input_2u is pending with 23.2 deg in sample 1 at typ (loop bench, extracted). The edge boost's redesign and the mismatch corner are not built yet
+     - open; mismatch_pm_input_2u is missed on the extraction, 23.2 deg at typ (sample 1), 34.4 deg at slow_cold and 34.3 deg at fast_hot, 24 of 120 samples under 45 deg (loop bench, 40 samples, 1.08 V, INT at 0.65 V); the other three rows are met. Two redesigns reached the loop rows, detector tails woken by the edge (attempts 9 to 13, schematic) and detector outputs clamped between edges (B1, B2, extracted least 55.1 deg at 2 uA), and both were taken back because they missed pulse, start-up or ratio-spread rows that the core meets (design notes, Edge detectors over mismatch)
    * - R44
      - With XD2 at 1.45 times (pull-down margin -4.9 mV, 5.6 % of full pull at rest) the schematic core at fast_hot and 1.08 V oscillates at 2 uA, the copy swinging 1.38 uA peak to peak near 0.7 MHz, while the copied charge of a 60 us pulse still reads 0.35 %.
      - a failure that no row sees
      - The copy's peak-to-peak about its chord over the last 10 us of each level is held to 0.1 % of the level, on the pulse bench and in the mismatch corner.
      - rows pulse_ring_2u, pulse_ring_1u, pulse_ring_2u_supply and pulse_ring_1u_supply (pulse bench, core); mismatch corner rows
-     - open; the four pulse rows are in the sign-off, but no figure of them is recorded yet, and the mismatch corner is not built yet
+     - open; pulse_ring_2u and pulse_ring_1u are met at the three corners, and pulse_ring_2u_supply is missed at slow_cold with 1.32 V (1.39 %, the copy at 10 nA still returning 140 us after the wide pulse, no limit cycle). corner_ring is missed, the widened core oscillating after the edge (corner bench, extracted)
    * - R45
      - The README no longer opened with the block diagram and the results, which had moved to the datasheet, so a reader met the model's equations first.
      - documentation that a user reads first
@@ -306,34 +306,34 @@ The core that closed the supply crossings was checked by runs that its own bench
      - a small change fails CI
      - Both rows stay met through the redesign, and the design notes state each one's margin.
      - rows ratio_spread and pulse_charge_2u_supply in the sign-off
-     - open; both are still met by a hair (1.80 % and 0.494 %, extracted), and the redesign is not built yet
+     - met; ratio_spread reads 1.798 % at slow_cold against 1.8 % and the wide pulse's charge 0.494 % at fast_hot with 1.08 V against 0.5 %, both unchanged because the core is unchanged, and the design notes state both margins. The wake of attempt B2 missed both on its extraction
    * - R48
      - The loop runs over mismatch cost 120 runs of about 40 s (eight AC sweeps of 501 points each) on top of a CI run of up to 28 minutes, while elsewhere the faults took only 181 s of a 966 s run, and runs stretch up to three times under full load.
      - breaks the 30-minute CI
      - One command bench gives each sample's loop and detector figures from one ngspice process, with AC at about 20 points a decade from 1 kHz. The whole CI, the second channel included, is budgeted and checked by a timed run under full load.
      - timed CI run on a clean clone
-     - open; the loop and detector benches still run apart, with 50 points a decade, and no timed run has been made
+     - open; the loop bench runs one ngspice session a sample (closed reference, opened copy, hold transients, sweeps at 20 points a decade), about 17 s a sample. The detector bench stays a bench of its own, because its rows run at both supply ends and the loop rows at 1.08 V alone, so one bench for both would run the loop at 1.32 V as well and cost more than the separate parse it saves. CI time: see the README
    * - R49
      - A mismatch corner made by widening one device 1.9 times moves the pull-up onset by about 23 mV at fast_hot, six sigma there, but by about 18 mV at 0 C, only 3.6 sigma of slow_cold's 5.1 mV. The pull-down moves on another slope, and nothing fails when a later change raises the sigma.
      - the decisive case tested short of six sigma
      - The bench searches the widening in its own run until the onset has moved by the typed figure for that corner and supply, and rows on the margins' sigma (at most a sixth of that figure) fail CI when the figure goes stale.
      - mismatch corner bench; margin sigma rows
-     - open; the mismatch corner and the margin sigma rows are not built yet
+     - met as a bench; the corner bench searches the widening of XU1 or XD2 in its own run until the onset has moved by six typed sigmas, and rows detector_sigma_* hold each margin's sigma to the typed figure at every corner and supply end. Its rows corner_pm_input and corner_ring are missed on today's core
    * - R50
      - The three ways of the first loop plan fall short. Larger devices alone were detector attempts 1 to 3 (margin sigma 2.0 to 2.4 mV, pulse rows missed). A degenerated or slowed pull needs 30 to 60 times less gain per unit of rest share. Inputs coupled through a cut-off MOS remember the mean of IN for up to a second at slow_cold and leak unevenly across the pair.
      - a way that can't meet its own rows
      - The edge boost becomes a wide release with a fast linear finish, a boost that follows dIN/dt with no dead zone, or detectors that live only through an edge. The three first ways are not acceptable as they stand.
      - loop rows over mismatch, mismatch corner, pulse rows
-     - open; the edge boost's redesign is not built yet
+     - open; the second and third ways were tried (a wake that clamps the detectors' outputs, detector tails woken by the edge) and are recorded with their figures; neither is taken
    * - R51
      - A coupled or averaging detector carries the 2 to 4 mV current-dependent shift of IN as a standing offset through a long window at 2 uA, as in the second channel's MODE 1 with A at 2 uA and B at 10 nA. AC rows about an operating point don't see it.
      - a failure outside the rows
      - Such inputs are not acceptable as they stand (R50), and any detector state that depends on history is judged in the mismatch corner by a transient through a full swap pair.
      - mismatch corner transient
-     - open; the present detectors compare IN with the amplifier reference directly, but the edge boost's redesign and the mismatch corner are not built yet
+     - open; the present detectors compare IN with VREF directly and hold no history. The wake of attempts 9 to 13 and B1 to B2 did, and it was taken back. The transient through a full swap pair belongs to the second channel, which is not built
    * - R52
      - The loop bench takes its figures from a chain of operating points that no transient confirms, the path that gave seed 7's false point at fast_hot (R35), and a pull that is partly on is where such points are likely.
      - a margin of a state that the part never reaches
      - Each sample's point is confirmed by a short transient from it, or replaced by a start from a supply ramp, and the bench prints which.
      - loop and detector bench logs
-     - open; the loop bench does not confirm its points with a transient yet
+     - met; the loop bench confirms each operating point with a 200 us transient from it and gives no figure for a point that its transient leaves, and its log says which points held

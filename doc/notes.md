@@ -253,6 +253,8 @@ A detector that is partly on at rest adds a second path from IN to G around A1's
 
 **Peak-to-peak of the copy at the end of a level.** Taken as it stands, the copy at the 10 nA level after the wide pulse still drifts by 0.56 % of the level in the last 10 us at typ, 140 us after the falling edge, while what is left about a straight line through the window is 0.014 %. The ring rows therefore take the peak-to-peak about the chord of the window, which a limit cycle fills and a slow settling does not, and the pulse bench prints the plain peak-to-peak beside it as drift_2u_pct and drift_1u_pct.
 
+**Two rows met by a hair.** The core is the one before the wake, so both rows keep the figures that the review found thin. ratio_spread reads 1.798 % at slow_cold against 1.8 %, a margin of 0.002 % (copy bench, 40 samples, extracted), and the wide pulse's copied charge at fast_hot with 1.08 V reads 0.494 % against 0.5 %, a margin of 0.006 % (`signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot`, extracted). The wake's extraction above shows how little it takes: a new draw of the same samples moved the ratio spread to 2.41 %, and 0.14 % more charge came from the drawing alone.
+
 ## Drawn core
 
 **Metal1 area on the inner contacts of the replica stack.** The 0.5 um wide segments of XBM leave inner contact stripes of 0.08 um2 of Metal1, under the 0.09 um2 minimum (M1.d), where nothing else is connected. layout/core.py pads every short stripe to 0.11 um2.
