@@ -354,6 +354,8 @@ M1 and M2 are a common-centroid array of eight units with a dummy at each end of
 These figures are not met yet, and each is listed in signoff/pending with its reason. The design notes (doc/notes.md) record the attempts made on each.
 
 - The restart level at fast_hot is -0.102 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.19 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
-- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3.0 to 5.4 mV against a mean of 4.3 to 10.3 mV, and 11 of the 240 samples carry more than 1 % of the full pull current at rest, at most 2.2 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted). A pull that is partly on at rest adds gain to the input loop. The loop and pulse benches have not been run with mismatch. The copy-bench mismatch rows are met in every sample at the three corners, and every row of the copy, loop and pulse benches at both supply ends.
+- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3.0 to 5.4 mV against a mean of 4.3 to 10.3 mV, and 11 of the 240 samples carry more than 1 % of the full pull current at rest, at most 2.2 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted).
+- A pull that is partly on at rest adds a second path to the input loop. Over the same 40 samples at 1.08 V with INT at 0.65 V, the input loop at 2 uA keeps 45 deg or more in 96 of 120 samples and falls to 23.2 deg in sample 1 at typ, 34.4 deg at slow_cold and 34.3 deg at fast_hot (row mismatch_pm_input_2u, loop bench, extracted). The input loop at 10 nA and the output loop keep 49.0 and 71.7 deg in every sample. With either detector's onset moved six sigma toward IN's rest (corner bench), the core oscillates at 2 uA (rows corner_pm_input and corner_ring).
+- The copy at 10 nA after the wide pulse still returns 140 us after its falling edge at slow_cold with 1.32 V, and its peak-to-peak about the chord of the last 10 us is 1.39 % of the level against 0.1 % (row pulse_ring_2u_supply, pulse bench, extracted). A2 winds the gate of M3 down while the photodiode refills, and M3 takes the copy back only once A2 has slewed it up again.
 
 Runs at the crossings of the ranges are recorded in doc/crossings.md. The reset switch leaks at most 0.463 nA into INT at ff, 70 C and 1.08 V (budget 0.5 nA), and the channel runs there at 10 nA and 0 nA.
