@@ -223,6 +223,53 @@ The other benches of C1 are met except the two copy rows that B2 also misses. Th
 Samples 6 and 34 at fast_hot give no value, as with B2 (M3's headroom at INT = 0.65 V), so the four mismatch rows read as not measured. `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` gives for copy the same figures as B2: every row met but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, with the copy at 10 nA within 0.055 % elsewhere. Margins are met (A1 12.4 mV least, at fast_hot 1.08 V, and A2 27.5 mV), and the start-up takes 63.6 to 87.2 us. The margins deck does not judge XKF, which sits in triode at rest on purpose. The iq bench (same command) reads 42.4 uA at typ and 39.7 uA at slow_cold, as for B2, and again gives no figure at fast_hot. Not run on C1 are the detector, channel and model benches, the 40-sample copy bench and the extraction. layout/core.py places XKF beside XKU and writes the GDS, but DRC, LVS and extraction were not run on it.
 
 **Other benches with B2.** `signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot --schematic -j 3 --samples 0` for copy, margins, startup and iq. Margins and startup are met (A1 margin 12.4 mV least at fast_hot 1.08 V, start-up 63.8 to 87.2 us). The copy bench meets every row but copy_tight_10n (0.265 %) and copy_error_1n (2.37 %) at fast_hot with INT at 0.95 V, which the core before B1 also misses (0.251 and 2.29 %, same command at fast_hot). The iq bench reads 42.4 uA at typ and 39.7 uA at slow_cold (41.5 and 39.1 uA before B1) and gives no figure at fast_hot, because its operating point puts IN at 0.643 V, above the bench's 0.6 V limit, as it does before B1 (0.645 V). The detector bench was not run. It holds the loop and sweeps the detectors' references, so it needs Xwake/H forced to VDD to open the clamps, and its rest share is the clamps' leakage. The extraction was not run, because layout/core.py does not place the wake, and `make layout` now stops with 'Xwake/XWB has 0.000 of its 4.000 um of gate width placed'.
+**Edge wake locked out through its window, attempts E1 to E3, taken back with the wake.** In the corner bench's mismatch corner the stressed detector is strongly on whenever the clamps are open, and the core goes into a limit cycle about 12 to 20 us after the LED edge, with IN swinging 19 to 23 mV peak to peak. The cycle trips the wake's comparators as an edge does. At typ and 1.08 V the fall comparator swings fully on every cycle, and at fast_hot and 1.32 V the rise comparator sags far enough for XHR to balance the sink with H near 1.14 V. The clamps then never close. Where the cycle does not retrigger the wake, the hold itself is too long, because the clamps close 40 to 45 us after the edge at fast_hot and about 58 us after it at slow_cold, while the ring window starts 50 us after the edge. The fix therefore needs a window that cannot be retriggered and a shorter, tighter hold.
+
+kimro_wake now locks its charge switches out for the length of the window. XHR and XHF draw from HV, which XLB connects to VDD only while L is low. The inverter XIHP and XIHN watches H, and while H is high XLC charges L through a weak device, so the lock comes about 1 us after the edge and H is full before it. Once H has fallen past the inverter's threshold, which sits near the clamps' own (VDD less 0.41 to 0.54 V), XLS runs L down and the wake is armed again. The hold is 2.6 pF again, with a 0.75 um wide sink and charge switches of 1 um. The 0.75 um sink runs H down 17 % faster at slow_cold than at fast_hot (12.8 against 10.9 mV/us at 1.08 V), where the 0.5 um one ran both at about 8.3 mV/us, and that offsets part of the clamps' later threshold at slow_cold. In hand runs of the mismatch corner the lock engages 0.5 to 1.0 us after the edge with H within 2 mV of VDD, ZU and ZD are back within 20 mV of VDD 44 to 52 us after the edge, and the wake is armed again 42 to 47 us after it. Note that a second LED edge inside the window is served only for what is left of the window, and one that comes during the lock after it is not served by the detectors at all. The falling edge of a 60 us pulse comes after the rearm at every corner.
+
+Figures marked "hand" come from copies of the corner bench's edge decks (edge_up.sp and edge_down.sp, which hold the widened core flat) with kimro_wake replaced, or of the pulse bench's deck, on the schematic at the corners and supply ends shown. The others come from `signoff sim signoff/kimro.toml corner --corner typ,slow_cold,fast_hot --schematic -j 2` and `signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic -j 2`.
+
+| Attempt | Change | Figures | Outcome |
+|---|---|---|---|
+| E1 | Lock as above, with the clamps driven from H through two inverters for a sharp close and the sink doubled | hand: ring at 2 uA 0.013 % or less in 11 of the 12 edges. At slow_cold and 1.08 V the operating point failed (gmin and source stepping) in the mismatch corner, and the transient op that followed started with the clamps open. Four more sizings of the two inverters, and four variants of a separate timer node that switched the sink of H, moved the failure between the pull-up and the pull-down case but never cleared both. Keeping the old clamps on H beside the sharp ones cleared it, but brings the gradual close back. The separate timer read settle_1u 1.45 % at fast_hot and 2.52 % at slow_cold with 1.32 V (hand), because the lock closed before H was full | missed, not robust at DC |
+| E2 | Clamps on H as before, lock through the inverter on H, hold of 1.9 pF | hand: ring at 2 uA 0.042 % at most over the 12 edges. pulse: settle_1u 1.244 % at fast_hot and 1.266 % at slow_cold with 1.32 V, charge_2u 0.468 % at fast_hot and 1.08 V | missed settle_1u |
+| E3 | As E2 with a slower lock (XLC 0.15/10 um), hold of 2.6 pF, sink 0.75/10 um, charge switches 1/1 um (commit 3f7e45b) | see the tables below | best of three on the schematic; taken back with the wake, not drawn |
+
+E2 shows why the close must stay clear of the settle point. The clamps close over 10 to 15 us as H passes the PMOS threshold, and at 100 nA the copy moved from 105.7 to 89.5 nA while they closed (hand, fast_hot), so a close that is under way 30 us after the narrow pulse's falling edge shows in settle_1u. A sharp close would avoid that, but every sharp variant of E1 lost the operating point at slow_cold. The lock of E2 also cut H short at slow_cold, where XHR had filled H only to 0.99 V at 1.08 V before L rose (1.078 V with the slower lock of E3).
+
+Corner bench on E3, schematic. The row takes the larger of the two levels. The 2 uA level is 50 to 60 us after the rising edge, the 10 nA level 130 to 140 us after the falling edge.
+
+| Corner and supply | Widening up / down | Ring at 2 uA, up / down | Ring at 10 nA, up / down | Least input loop |
+|---|---|---|---|---|
+| typ, 1.08 V | 1.668 / 1.477 | 0.037 / 0.037 % | 0.091 / 0.026 % | 54.8 deg |
+| typ, 1.32 V | 1.728 / 1.532 | 0.036 / 0.038 % | 0.579 / 0.040 % | 54.7 deg |
+| slow_cold, 1.08 V | 1.771 / 1.575 | 0.038 / 0.038 % | 0.622 / 0.492 % | 52.4 deg |
+| slow_cold, 1.32 V | 1.839 / 1.630 | 0.041 / 0.042 % | 1.286 / 0.149 % | 52.2 deg |
+| fast_hot, 1.08 V | 1.500 / 1.375 | 0.033 / 0.031 % | 0.026 / 0.131 % | 50.1 deg |
+| fast_hot, 1.32 V | 1.556 / 1.413 | 0.032 / 0.033 % | 0.095 / 0.0999 % | 50.0 deg |
+
+At 2 uA no edge leaves a limit cycle, and every value is 0.04 % or less. At 10 nA six values miss 0.1 %. A hand run at slow_cold with 1.32 V (pull-up stressed) shows no oscillation there. The clamps are closed from about 40 us after the falling edge, and the copy stays near 0 for about 100 us and then rises slowly through the window (10.0 to 14.4 nA from 190 to 220 us). That is the slow return through A2 that the pulse bench's ring_2u rows see on the unstressed core (0.31 % at slow_cold and 1.57 % at slow_cold with 1.32 V below), so corner_ring stays open until A2's recovery is mended.
+
+Pulse bench on E3, schematic, against B2 where the notes above give it. charge_1u stays at -0.004 % or less.
+
+| Corner and supply | charge_2u | settle_1u | settle_2u | ring_2u | ring_1u | IN dip |
+|---|---|---|---|---|---|---|
+| typ, 1.08 V | 0.220 % | 0.494 % | 0.526 % | 0.044 % | 0.053 % | 37.2 mV |
+| typ, 1.2 V | 0.158 % | 0.578 % | 0.531 % | 0.129 % | 0.049 % | 37.3 mV |
+| typ, 1.32 V | 0.103 % | 0.686 % | 0.537 % | 0.243 % | 0.045 % | 37.5 mV |
+| slow_cold, 1.08 V | 0.077 % | 0.670 % | 0.507 % | 0.311 % | 0.062 % | 36.8 mV |
+| slow_cold, 1.32 V | -0.105 % | 0.682 % | 0.525 % | 1.570 % | 0.048 % | 37.0 mV |
+| fast_hot, 1.08 V | 0.428 % | 0.465 % | 0.517 % | 0.060 % | 0.048 % | 41.1 mV |
+| fast_hot, 1.32 V | 0.387 % | 0.854 % | 0.529 % | 0.074 % | 0.045 % | 41.5 mV |
+
+The charge and settle rows are met at every corner, with the wide pulse at 0.428 % at fast_hot and 1.08 V (0.401 % on B2) and settle_1u at 0.854 % at fast_hot (0.655 % at worst on B2). ring_1u rose to 0.045 to 0.062 % and stays met. B2 reads 0.008 % at typ (hand run of the pulse deck), so this rise comes from the wake's earlier close at 1 uA, whose recovery reaches the 50 to 60 us window. ring_2u reads 1.570 % at slow_cold with 1.32 V (1.266 % on B2) and 0.243 % at typ with 1.32 V (0.218 %), and typ and slow_cold at their nominal supply within 0.02 % of B2.
+
+The loop bench over the 40 samples at 1.08 V (`signoff sim signoff/kimro.toml loop --corner typ,slow_cold,fast_hot --samples 40 --schematic -j 2`, schematic) gives the least input loop at 10 nA and 2 uA of 51.3 deg (sample 2) and 64.8 deg (sample 12) at typ, 48.5 deg (2) and 70.1 deg (32) at slow_cold, and 46.5 deg (2) and 63.2 deg (32) at fast_hot, as B2 within 0.1 deg. The output loop keeps 75.1 deg at 10 nA and 89.1 deg at 2 uA. Samples 6 and 34 at fast_hot give no value, as on B2, because of M3's headroom at INT = 0.65 V.
+
+The wake was checked at rest in the same 120 samples with a deck of the loop bench's sources, each sample's header and netlist (scratch script, schematic). The draws agree with the loop bench (IN at 10 nA reads 0.6489 V in sample 1 at fast_hot in both). It takes the operating point at 10 nA and at 2 uA and a 30 us transient from each. H stays at 3.7 mV or less and ZU and ZD within 9.9 mV of VDD in every sample, and no operating point needed a fallback.
+
+Not run on E3 are the extraction (layout/core.py does not place the wake), the detector bench, the copy, margins, startup and iq benches, and the channel and model benches. corner_ring stays open on the 10 nA level.
+
 **Wake taken back after its extraction.** Attempt B2 was drawn (two rows of the wake's devices and its two capacitors, placed by layout/core.py, DRC and LVS clean) and run through the whole channel configuration on its extraction (`signoff run signoff/kimro.toml -j 4`, 46 minutes beside other runs, without C1). It keeps the input loop in the mismatch corner (49.5 deg or more with either detector's onset six sigma toward rest, row corner_pm_input met), but it breaks three rows that the core without the wake meets, so the wake and C1 were taken back and the core is the one before B1:
 
 | Row | With the wake, extracted | Without it, extracted |
