@@ -124,7 +124,7 @@ Attempt 8 takes up the wider pull-up mirror of the input-loop entry below. It wi
 | 10 | As 9 with load ratios of 1.3 and 1.25 (thresholds near 5 and 11 mV at typ) and a 216 fF WAKE | typ: charge_2u 0.134 %, settle_1u 0.946 %, ring_2u 0.286 %. fast_hot, 1.08 V: charge_2u 0.677 % with WAKE high at rest. slow_cold, 1.32 V: settle_1u 1.28 %, ring_2u 1.6 % | missed |
 | 11 | A 4/0.13 um switch, a 0.49 pF WAKE with a clamp (XWP), load ratios of 1.7 and 1.3 | typ: charge_2u 0.16 to 0.20 %, settle_1u 0.79 to 0.84 %, ring_2u 0.07 to 0.08 %. slow_cold, 1.32 V: settle_1u 1.12 %, ring_2u 0.47 to 1.13 %. fast_hot, 1.08 V: WAKE high at rest with a 1 um long XWO | missed |
 | 12 | One 2.7 pF coupling node for both directions, the falling comparator a second mirror of the same diode against 0.8 times its current, and the tails steered into VDD by XUB and XDB instead of switched | typ: charge_2u 0.36 to 1.1 %, settle_1u 0.82 to 2.7 %. fast_hot, 1.08 V: charge_2u 0.60 to 1.15 % | missed |
-| 13 | As 9 with the tails steered as in 12, the falling comparator on a 4/8 um PMOS diode in weak inversion, XWO a stack of two short devices, a 1.2 pF WAKE (commit 01c00f4) | see the tables below | missed the pulse and margin rows, met the loop rows |
+| 13 | As 9 with the tails steered as in 12, the falling comparator on a 4/8 um PMOS diode in weak inversion, XWO a stack of two short devices, a 1.2 pF WAKE | see the tables below | missed the pulse and margin rows, met the loop rows |
 
 In attempt 9 the narrow falling edge left the pull-down at a few microamperes while IN sat 9 mV below VREF, and cutting it then lifted G by 19 mV. The old detectors release only as IN returns, so a pull must not be cut while it still carries current. The tails must not be switched in their sources either. The 0.5/10 um switch degenerated them by about 50 mV, and with the tails held on through it the wide pulse read 0.137 % at typ and 0.677 % at fast_hot with 1.08 V, against 0.090 and 0.392 % through the 4/0.13 um switch. That switch in turn kicked NB at every edge, and the hand deck at slow_cold with 1.32 V stopped with 'timestep too small' at node iref. Steering each tail between its pair and VDD, with VREF on the second gate, keeps NB still. Pulls on G driven straight from the comparators, tried as a variant of attempt 11, gave a limit cycle at 2 uA (settle_2u 87 %).
 
@@ -233,7 +233,7 @@ Figures marked "hand" come from copies of the corner bench's edge decks (edge_up
 |---|---|---|---|
 | E1 | Lock as above, with the clamps driven from H through two inverters for a sharp close and the sink doubled | hand: ring at 2 uA 0.013 % or less in 11 of the 12 edges. At slow_cold and 1.08 V the operating point failed (gmin and source stepping) in the mismatch corner, and the transient op that followed started with the clamps open. Four more sizings of the two inverters, and four variants of a separate timer node that switched the sink of H, moved the failure between the pull-up and the pull-down case but never cleared both. Keeping the old clamps on H beside the sharp ones cleared it, but brings the gradual close back. The separate timer read settle_1u 1.45 % at fast_hot and 2.52 % at slow_cold with 1.32 V (hand), because the lock closed before H was full | missed, not robust at DC |
 | E2 | Clamps on H as before, lock through the inverter on H, hold of 1.9 pF | hand: ring at 2 uA 0.042 % at most over the 12 edges. pulse: settle_1u 1.244 % at fast_hot and 1.266 % at slow_cold with 1.32 V, charge_2u 0.468 % at fast_hot and 1.08 V | missed settle_1u |
-| E3 | As E2 with a slower lock (XLC 0.15/10 um), hold of 2.6 pF, sink 0.75/10 um, charge switches 1/1 um (commit 3f7e45b) | see the tables below | best of three on the schematic; taken back with the wake, not drawn |
+| E3 | As E2 with a slower lock (XLC 0.15/10 um), hold of 2.6 pF, sink 0.75/10 um, charge switches 1/1 um | see the tables below | best of three on the schematic; taken back with the wake, not drawn |
 
 E2 shows why the close must stay clear of the settle point. The clamps close over 10 to 15 us as H passes the PMOS threshold, and at 100 nA the copy moved from 105.7 to 89.5 nA while they closed (hand, fast_hot), so a close that is under way 30 us after the narrow pulse's falling edge shows in settle_1u. A sharp close would avoid that, but every sharp variant of E1 lost the operating point at slow_cold. The lock of E2 also cut H short at slow_cold, where XHR had filled H only to 0.99 V at 1.08 V before L rose (1.078 V with the slower lock of E3).
 
