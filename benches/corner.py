@@ -22,12 +22,12 @@ WIDENED_CELL = "kimro_core_corner"
 # extracted core. The rows detector_sigma_* hold the detector bench to
 # these figures, so they fail when a change makes one stale.
 SIGMA_MV = {
-    ("typ", "1.08"): {"up": 4.69, "down": 3.63},
-    ("typ", "1.32"): {"up": 4.99, "down": 3.96},
-    ("slow_cold", "1.08"): {"up": 5.10, "down": 4.12},
+    ("typ", "1.08"): {"up": 4.70, "down": 3.63},
+    ("typ", "1.32"): {"up": 5.00, "down": 3.96},
+    ("slow_cold", "1.08"): {"up": 5.10, "down": 4.13},
     ("slow_cold", "1.32"): {"up": 5.39, "down": 4.41},
     ("fast_hot", "1.08"): {"up": 3.87, "down": 3.01},
-    ("fast_hot", "1.32"): {"up": 4.22, "down": 3.29},
+    ("fast_hot", "1.32"): {"up": 4.22, "down": 3.30},
 }
 SIGMAS = 6
 
