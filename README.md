@@ -56,7 +56,7 @@ The table holds each binding row of the specification with its worst figure over
 | Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | typ | extracted core | `signoff sim signoff/kimro.toml iq --corner typ` |
 | Model against transistors at 1 uA | within 3 % | -0.15 % | typ and slow_cold | model and extracted core | `signoff sim signoff/kimro.toml model --corner typ,slow_cold` |
 
-Every row is met at the three corners. The copy-ratio sigma is judged at typ, where it is 0.262 %. The copy and loop rows at both ends of the supply range are met too, and the lowest of them is the input loop's margin at 2 uA, 48.4 deg at fast_hot with 1.08 V. The rows that are not met yet, among them both loops over 40 mismatch samples at 1.08 V, are listed with their reasons in signoff/pending.
+Every row is met at the three corners. The copy-ratio sigma is judged at typ, where it is 0.262 %. The copy and loop rows at both ends of the supply range are met too, and the lowest of them is the input loop's margin at 2 uA, 48.4 deg at fast_hot with 1.08 V. The project's own rows that are not met yet are listed with their reasons in signoff/pending. Among them are the input loop at 2 uA over the 40 mismatch samples at 1.08 V, which falls to 23.2 deg in sample 1 at typ (loop bench, extracted), and the edge detectors' mismatch corner, in which the core oscillates.
 
 The datasheet (doc/datasheet.md) gives the pins, how to operate the channel, and the full tables at every corner, at both supply ends and over mismatch. The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
 
