@@ -41,8 +41,8 @@ DETECTORS = {
 
 # Onset search
 SEARCH_CURRENT = "2u"
-SEARCH_TOLERANCE_MV = 0.25
-SEARCH_RUNS = 8
+SEARCH_TOLERANCE_MV = 0.5
+SEARCH_RUNS = 10
 FIRST_WIDENING = 1.5
 MAX_WIDENING = 8.0
 
@@ -156,18 +156,23 @@ def number(text):
 # Onset search
 
 def next_widening(tries, target):
-    """Next widening from the (factor, shift) pairs so far, by a secant on the log of the factor."""
+    """Next widening from the (factor, shift) pairs so far, by a secant on the log of the factor.
+
+    The core as drawn, a factor of 1 with no shift, is the first point below
+    the target, so a widening that overshoots is always bracketed.
+    """
     if not tries:
         return FIRST_WIDENING
-    below = [pair for pair in tries if pair[1] < target]
-    above = [pair for pair in tries if pair[1] >= target]
+    points = [(1.0, 0.0)] + list(tries)
+    below = [pair for pair in points if pair[1] < target]
+    above = [pair for pair in points if pair[1] >= target]
     if below and above:
         low = max(below, key=lambda pair: pair[1])
         high = min(above, key=lambda pair: pair[1])
         fraction = (target - low[1]) / (high[1] - low[1])
         return math.exp(math.log(low[0]) + fraction * (math.log(high[0]) - math.log(low[0])))
-    if len(tries) >= 2:
-        (first, first_shift), (second, second_shift) = sorted(tries, key=lambda pair: pair[0])[-2:]
+    if len(points) >= 2:
+        (first, first_shift), (second, second_shift) = sorted(points, key=lambda pair: pair[0])[-2:]
         if second_shift > first_shift:
             slope = (second_shift - first_shift) / (math.log(second) - math.log(first))
             factor = math.exp(math.log(second) + (target - second_shift) / slope)

@@ -86,6 +86,16 @@ def test_search_converges_on_a_known_shift(target):
     assert tries[-1][0] == pytest.approx(math.exp(target / 35.0), rel=0.02)
 
 
+def test_search_brackets_an_overshoot_with_the_core_as_drawn():
+    tries = [(1.5, 24.07), (3.0, 68.2)]
+    factor = corner.next_widening(tries, 18.06)
+    print("overshoot:", factor)
+    assert factor == pytest.approx(1.5 ** (18.06 / 24.07), rel=1e-6)
+    tries.append((factor, shift_of(factor, slope=24.07 / math.log(1.5))))
+    assert corner.next_widening(tries, 18.06) != pytest.approx(factor, rel=1e-3) or \
+        abs(tries[-1][1] - 18.06) <= corner.SEARCH_TOLERANCE_MV
+
+
 def test_search_widens_while_every_try_falls_short():
     assert corner.next_widening([], 20.0) == corner.FIRST_WIDENING
     assert corner.next_widening([(1.5, 0.0)], 20.0) == 3.0
