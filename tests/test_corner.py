@@ -10,18 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner  # noqa: E402
-import loop_netlist  # noqa: E402
 from loop_netlist import NetlistError  # noqa: E402
 from spice_run import BenchError  # noqa: E402
-
-KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2}
-PROJECT_CELLS = ["stacks.sp", "mirror.sp", "amp_in.sp", "amp_out.sp", "bias.sp", "core.sp"]
-
-
-def core_schematic():
-    text = "\n".join((ROOT / "netlist" / name).read_text() for name in PROJECT_CELLS)
-    text = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
-    return loop_netlist.flatten(loop_netlist.parse(text, KIT), "kimro_core", KIT)
+from test_detector import core_schematic  # noqa: E402
 
 
 def widths(circuit, names):
