@@ -260,11 +260,11 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | rtl/kimro_counter.sv | the counter: toggle synchroniser, window timer of 2^(8+4 WIN) clock cycles, count register |
 | model/kimro_model.sv | the real-number model of the conversion |
 | flow/ | the counter's ORFS configuration, its SDC, and the flow's Tcl hooks (post-CTS repair, routing tracks, global routing layers) |
-| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the model bench (model.py with its decks model_*.sp, and linearity.py) and the linearity bench (model.py --blocks), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
+| benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the mismatch corner bench (corner.py), the model bench (model.py with its decks model_*.sp, and linearity.py) and the linearity bench (model.py --blocks), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
 | layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the supply and noise tables, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
+| tests/ | tests of the channel measurement, the loop bench, the corner bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the supply and noise tables, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
 | doc/ | the datasheet, the design review, the design notes, the record of runs outside CI, the linearity sweep, and the plots with their scripts |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the datasheet's conversion table. It counts the resets on INT itself (a fall to within 20 mV of VTH followed by a return to within 20 mV of VRST), so a fault on PULSE, which also clocks the counter, can't reach both sides of count_error.
