@@ -224,7 +224,7 @@ make channel
 make test
 ```
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 966 s on eight cores: 22 s for the drawn core and 933 s for the channel configuration (751 s for the rows, 181 s for the planted faults). That run predates the mismatch rows of both loops and the move of the model's fault from the model bench to the linearity bench, and no whole CI run has been timed since. With five runs at a time on eight cores, the copy bench's 150 runs at the three corners (nominal, both supply ends and 40 mismatch samples) took 214 s, the detector bench's 240 runs (40 samples at three corners and two supplies, about 20 s each) 466 s, the loop bench's 18 runs 62 s and the pulse bench's 9 runs 63 s (`signoff sim signoff/kimro.toml BENCH --corner typ,slow_cold,fast_hot -j 5`). The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 1151 s on eight cores with an empty HOME: 17 s for the drawn core and 1125 s for the channel configuration (1058 s for the rows, 66 s for the four planted faults), with 229 project tests passed. The loop bench takes about 17 s a sample (138 runs, the 40 samples at three corners and the nominal cases), the detector bench about 11 s a sample (240 runs) and the corner bench 2 to 4 minutes a corner and supply end (6 runs), each one ngspice run at a time on one core. The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
 
 Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and the run fails unless the named check fails on that copy. Each fault is aimed at a short bench.
 
@@ -236,7 +236,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | counter_short_window | every counter window one cycle short | row counter_bench | counter |
 | m2_unit_to_m1 (signoff/core.toml) | one unit of M2 wired to M1's drain | LVS | the core rebuilt by `make layout` |
 
-The check of the channel's faults alone, `signoff run signoff/kimro.toml --only faults -j 2`, failed on this revision after 3727 s with a time-out for every fault. Before it judges the faults it runs every row on a clean copy, and that run had not finished within its 60 minutes on two cores. The linearity bench's runs with the one-shot fault had finished within it and gave the figures of the Model section. A whole CI run on eight cores has not been made since.
+The check of the channel's faults alone (`signoff run signoff/kimro.toml --only faults`) first runs every row on a clean copy, so it takes about as long as the whole configuration. Run on two cores it did not finish within its 60 minutes, and the figures of the linearity bench's fault runs in the Model section come from a scratch copy with the patch applied. In the whole CI run above the four faults took 66 s.
 
 These make targets run records that CI leaves out, or one part of CI alone.
 
