@@ -2,7 +2,6 @@
 # Kimro mismatch corner of the edge detectors
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,6 @@ from loop_netlist import Circuit, Element, NetlistError, core_instance
 from spice_run import BenchError, environment, run_ngspice
 
 CELL = "kimro_core"
-WIDENED_CELL = "kimro_core_corner"
 
 # Sigma of each detector's margin over the 40 fixed samples, in mV, at each
 # corner and supply end, rounded up to 0.01 mV. The corner moves each onset
@@ -202,8 +200,8 @@ def onset_point(header, circuit, directory, name):
                             detector.read_sweep(directory / f"{name}_down_{SEARCH_CURRENT}.txt"))
 
 
-def search(header, circuit, directory, detector_name, target):
-    base = onset_point(header, circuit, directory, f"onset_{detector_name}_base")
+def search(header, circuit, directory, detector_name, target, base):
+    """Widening that moves the detector's onset by target from its onset in base."""
     tries = []
     for index in range(SEARCH_RUNS):
         factor = next_widening(tries, target)
@@ -309,12 +307,15 @@ def run():
     kit = loop_netlist.kit_subcircuits()
     circuit = loop_netlist.flatten(loop_netlist.parse(netlist_path.read_text(), kit), CELL, kit)
 
+    # Take both detectors' onsets of the core as drawn once
+    base = onset_point(header, circuit, directory, "onset_base")
+
     figures = []
     for detector_name in DETECTORS:
         sigma = SIGMA_MV[(corner, supply)][detector_name]
         target = SIGMAS * sigma
         say(f"{detector_name}: onset to move {target:.2f} mV toward rest ({SIGMAS} times {sigma} mV)")
-        factor, shift, point = search(header, circuit, directory, detector_name, target)
+        factor, shift, point = search(header, circuit, directory, detector_name, target, base)
         widened, devices = widen(circuit, detector_name, factor)
         say(f"{detector_name}: corner at {', '.join(device.name for device in devices)} "
             f"{factor:.4f} times as wide")
