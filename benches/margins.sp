@@ -27,10 +27,11 @@ VNL nbias_load 0 0.6
 * Wire the four blocks here as kimro_core wires them. Device probes need
 * the schematic's instance names, which the drawn core's extraction does
 * not keep, so this bench judges the schematic whatever the core's view.
-Xbias iref nbias nr vb vref vc vna vpf vpc in y2 vdd 0 kimro_bias
+Xbias iref nbias nr vb vref vc vna vpf vpc vp1 in y2 vdd 0 kimro_bias
 Xmirror in y2 out g k vb 0 kimro_mirror
 Xamp_in in vref vc vpf vpc g rst_n vna nr zu zn vdd 0 kimro_amp_in
 Xamp_out y2 vref vpf vpc k rst_n vna zu zn vdd 0 kimro_amp_out
+Xref vb nr vp1 vref vdd 0 kimro_vref
 
 .options reltol=1e-5 abstol=1e-15
 .control

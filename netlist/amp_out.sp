@@ -13,7 +13,7 @@ XB7 P VPC E VDD sg13_lv_pmos w=2u l=1u $ equal to XB6
 XB9 P P S9 VSS sg13_lv_nmos w=0.5u l=8u $ mirror, 77 nA at rest, strongly inverted as in A1
 XB9B S9 P T9 VSS sg13_lv_nmos w=0.5u l=8u
 XB9C T9 P VSS VSS sg13_lv_nmos w=0.5u l=8u
-XB10 K P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9
+XB10 KS P S10 VSS sg13_lv_nmos w=0.5u l=8u $ equal to XB9, sinks K through XKF
 XB10B S10 P T10 VSS sg13_lv_nmos w=0.5u l=8u
 XB10C T10 P VSS VSS sg13_lv_nmos w=0.5u l=8u
 
@@ -35,4 +35,11 @@ XC3 K VSS cap_cmim w=45u l=45u $ C_c3, 3 pF puts the crossover at 15 to 51 kHz
 * copy stops for 50 us after a falling edge.
 XKU K ZU VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ 0.15 uA at full excess of the pull-up detector
 XKD K ZN VSS VSS sg13_lv_nmos w=0.2u l=0.5u $ 0.2 uA at full excess of the pull-down detector
+
+* floor on the gate of M3
+* Take A2's sink through XKF, which stops passing it once K falls to about
+* one PMOS threshold. After a falling edge Y2 sits high while the copy repays
+* the photodiode's dip, and without the floor A2 winds K to 0 V and then
+* needs 40 us or more at its tail current to bring M3 back.
+XKF KS VSS K VDD sg13_lv_pmos w=4u l=0.5u $ floor about one PMOS threshold above VSS, passes the whole sink with K at its rest
 .ends kimro_amp_out

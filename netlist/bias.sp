@@ -1,5 +1,5 @@
 * Kimro bias
-.subckt kimro_bias IREF NBIAS NR VB VREF VC VNA VPF VPC IB1 IB2 VDD VSS
+.subckt kimro_bias IREF NBIAS NR VB VREF VC VNA VPF VPC VP1 IB1 IB2 VDD VSS
 
 * reference diodes and PMOS reference
 XRC IREF IREF NR VSS sg13_lv_nmos w=2u l=2u $ cascode diode, sets the drain of XRP equal to NR
@@ -33,17 +33,18 @@ XPB VB VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 0.25 uA
 XBC VB VB DR VSS sg13_lv_nmos w=2u l=2u $ unit of M1C at the density of 2 uA
 XBM DR VB VSS kimro_replica_unit $ narrow M1 unit, its width sets the M1 margin
 
-* amplifier reference
-* F copies the M1C source at low current, and XX less XZ adds a margin that
-* has no threshold in it, so IN tracks the M1 drains over corners.
-XFC VDD VB F VSS sg13_lv_nmos w=2u l=2u m=8 $ copy of M1C, follower at 0.55 uA
+* gate of the lag resistor
+* VQ is a copy of the M1C source at low current plus a strong-inversion
+* margin, and VC sits one diode above it, so R_z follows the process as
+* A1's gain does.
+XFC VDD VB F VSS sg13_lv_nmos w=2u l=2u m=8 $ copy of M1C, follower at 0.5 uA
 XNF F NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink, half of it from XX
 XPX H VP1 VDD VDD sg13_lv_pmos w=4u l=10u $ 0.5 uA
 XX H H F VSS sg13_lv_nmos w=0.3u l=2u $ high density diode
-XZ VDD H VREF VSS sg13_lv_nmos w=16u l=2u ng=2 $ low density follower, its width sets the M1C margin
-XNZ VREF NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink
+XZ VDD H VQ VSS sg13_lv_nmos w=40u l=2u ng=5 $ low density follower, its width sets VC
+XNZ VQ NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink, a quarter of it from XRY
 XPR VC VP1 VDD VDD sg13_lv_pmos w=2u l=10u $ 0.25 uA
-XRY VC VC VREF VSS sg13_lv_nmos w=2u l=1u $ cascode gate for both amplifiers
+XRY VC VC VQ VSS sg13_lv_nmos w=2u l=1u $ diode to the lag resistor's gate
 
 * folded cascode biases for both amplifiers
 XPFD VPF VPF VDD VDD sg13_lv_pmos w=10u l=4u $ folding source diode, 0.25 uA
@@ -53,5 +54,5 @@ XNPC VPC NR VSS VSS sg13_lv_nmos w=0.5u l=2u $ 0.25 uA
 
 * decoupling
 XCVB VB VSS cap_cmim w=20u l=20u $ 0.6 pF against kicks from IN and Y2
-XCVR VREF VSS cap_cmim w=20u l=20u $ 0.6 pF, shared by both amplifiers
+XCVR VREF VSS cap_cmim w=20u l=20u $ 0.6 pF on the amplifier reference
 .ends kimro_bias

@@ -26,5 +26,8 @@ XM3 OUT K Y2 VSS sg13_lv_nmos w=120u l=2u ng=12 $ long and wide, weak inversion 
 * At 10 nA only 10 nA restores Y2. Without XCY2 a start-up can leave Y2
 * swinging far enough to take M2C out of saturation, and the M2 gate-drain
 * capacitance then kicks G into a limit cycle with the input loop.
-XCY2 Y2 VSS cap_cmim w=18u l=18u $ 0.49 pF, keeps the output loop pole at 10 nA above 100 kHz
+* After a falling LED edge M2 carries less than Ib2 until the photodiode has
+* refilled, and Y2 holds that owed copy until it clips near VDD. Whatever is
+* clipped is counted as extra copy.
+XCY2 Y2 VSS cap_cmim w=20u l=20u $ 0.6 pF, holds enough of the owed copy for the wide pulse's charge at fast_hot and 1.08 V
 .ends kimro_mirror

@@ -30,14 +30,14 @@ XS11 S10 G S11 VDD sg13_lv_pmos w=8u l=9.17u
 XS12 S11 G VDD VDD sg13_lv_pmos w=8u l=9.17u
 .ends kimro_ib_source
 
-* replica of an M1 unit, 0.5/51 um as six segments
+* replica of an M1 unit, 0.6/51 um as six segments
 .subckt kimro_replica_unit D G VSS
-XS1 D G S1 VSS sg13_lv_nmos w=0.5u l=8.5u
-XS2 S1 G S2 VSS sg13_lv_nmos w=0.5u l=8.5u
-XS3 S2 G S3 VSS sg13_lv_nmos w=0.5u l=8.5u
-XS4 S3 G S4 VSS sg13_lv_nmos w=0.5u l=8.5u
-XS5 S4 G S5 VSS sg13_lv_nmos w=0.5u l=8.5u
-XS6 S5 G VSS VSS sg13_lv_nmos w=0.5u l=8.5u
+XS1 D G S1 VSS sg13_lv_nmos w=0.6u l=8.5u
+XS2 S1 G S2 VSS sg13_lv_nmos w=0.6u l=8.5u
+XS3 S2 G S3 VSS sg13_lv_nmos w=0.6u l=8.5u
+XS4 S3 G S4 VSS sg13_lv_nmos w=0.6u l=8.5u
+XS5 S4 G S5 VSS sg13_lv_nmos w=0.6u l=8.5u
+XS6 S5 G VSS VSS sg13_lv_nmos w=0.6u l=8.5u
 .ends kimro_replica_unit
 
 * cascode gate load, 3/30 um as three segments
