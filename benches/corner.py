@@ -22,8 +22,8 @@ CELL = "kimro_core"
 SIGMA_MV = {
     ("typ", "1.08"): {"up": 4.70, "down": 3.63},
     ("typ", "1.32"): {"up": 5.00, "down": 3.96},
-    ("slow_cold", "1.08"): {"up": 5.10, "down": 4.13},
-    ("slow_cold", "1.32"): {"up": 5.39, "down": 4.41},
+    ("slow_cold", "1.08"): {"up": 5.10, "down": 4.16},
+    ("slow_cold", "1.32"): {"up": 5.39, "down": 4.46},
     ("fast_hot", "1.08"): {"up": 3.87, "down": 3.01},
     ("fast_hot", "1.32"): {"up": 4.22, "down": 3.30},
 }
