@@ -18,19 +18,19 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks the input phase-margin rows
      - The lag network sits on A1's gain node N, an NMOS follower drives G, and R_z is a MOS biased from A1's current so that it tracks gm of A1.
      - loop bench (pm_in_10n, pm_in_2u with crossovers) at every corner
-     - built; 51.2 deg worst at the three corners (fast_hot, 2 uA, extracted) and 48.4 deg at fast_hot with 1.08 V (row pm_input_2u_supply), with the pull-up detector's mirror at 1.75 times
+     - built; 51.9 deg worst at the three corners (fast_hot, 2 uA, extracted) and 49.5 deg with fast transistors at 1.08 V (rows pm_input_2u_supply and pm_input_2u_temperature), with the pull-up detector's mirror at 1.75 times
    * - R2
      - M1 and M2 at 100 um2 and gm/Id of 17 /V give about 1.4 % ratio sigma, and with their drains at 0.15 V they sit in triode, where the cascode threshold mismatch passes into the ratio.
      - blocks copy_sigma_1u
      - M1 and M2 at gm/Id of about 10 /V and about 450 um2 each, Ib1 cut to 0.25 uA, VB from a replica of M1C on M1, IN and Y2 raised to 0.40 to 0.50 V.
      - copy bench saturation margins at every corner, 40-sample sigma
-     - met; copy sigma 0.262, 0.281 and 0.235 % at typ, slow_cold and fast_hot (40 samples, extracted)
+     - met; copy sigma 0.277, 0.297 and 0.247 % at typ, slow_cold and fast_hot (40 samples, extracted)
    * - R3
      - A large resistor that RST_N cuts off leaves each quasi-floating node to gate leakage, drifting 10 mV/s to 1 V/s, and an operating point with RST_N high finds the end of that drift.
      - circuit stops working
      - The cut-off MOS stays in place permanently and a separate start-up switch in parallel closes while RST_N is low. R_large C_bat is at least 50 us at fast_hot.
      - copy and loop benches, which solve the operating point with RST_N high, and the startup bench
-     - met; start-up 126.9, 114.9 and 103.8 us (extracted)
+     - met; start-up 106.9, 176.1 and 109.2 us (extracted)
    * - R4
      - A NAND edge one-shot ends when the comparator recovers, so a 5 ns reset leaves INT 41 mV short and f(1 uA) reads 193 kHz. An integrator that starts below VTH never gives an edge and the channel locks up.
      - blocks freq_1u and the model, and locks up
@@ -48,19 +48,19 @@ Before circuit work the plan of the channel was checked against the specificatio
      - blocks model_agreement
      - The model takes C_int and the restart level from block runs at its corner.
      - model bench agree_pct at every corner
-     - met; the model is 0.15 % below the transistor channel at typ and slow_cold and 0.05 % below at fast_hot (model bench)
+     - met; the model is 0.19, 0.18 and 0.16 % below the transistor channel at typ, slow_cold and fast_hot (model bench)
    * - R7
      - A short M3 at slow_cold, 2 uA and INT at 0.65 V needs its gate at 1.03 V, above what A2 can reach at 1.08 V.
      - blocks copy_error_2u and pm_output_2u at slow_cold
      - M3 is long (L of 2 um or more) in weak inversion, with its gate at most VDD - 0.2 V at slow_cold.
      - copy bench vg_m3 and m3_headroom_mv
-     - met; 262.6 mV of headroom for M3's gate at slow_cold (copy bench, extracted)
+     - met; 360.6 mV of headroom for M3's gate at slow_cold (copy bench, extracted)
    * - R8
      - A 40 ns pulse alone fills a 40 ns dead-time budget, and the 1 GOhm shunt costs up to 0.91 %, so the ratio error reached -2.5 %.
      - margin
      - Dead time at most 80 ns at slow_cold. The copy gain error cancels in the ratio, which leaves -2.4 % at worst. The model carries the dead time of its corner.
      - channel bench ratio at every corner
-     - met; ratio 9.899, 9.907 and 9.888 (channel, extracted core)
+     - met; ratio 9.900, 9.905 and 9.893 (channel, extracted core)
    * - R9
      - At ff, 70 C and 1.08 V the reset switch gate is only 0.13 V above VRST and a 20 um PMOS leaks about 1 nA into INT, 1 % of 100 nA.
      - margin at a required crossing
@@ -96,7 +96,7 @@ Before circuit work the plan of the channel was checked against the specificatio
      - margin
      - C_c3 of 2 to 5 pF with A2 at about 30 nA keeps the crossover below 80 kHz.
      - loop bench pm_out_10n and pm_out_2u
-     - met; 66.9 deg worst (fast_hot, 10 nA, extracted)
+     - met; 63.8 deg worst (fast_hot, 10 nA, extracted)
    * - R15
      - Twelve long channel runs, not six, once the faults rerun their rows.
      - margin
@@ -124,19 +124,19 @@ The first cut was then checked by simulations that its own benches did not make:
      - breaks pulsed light
      - Two dead-zone detectors compare IN with VREF and act beyond about 15 mV in either direction. They pull G, move N and the charge of C_c, and move the gate of M3 with the edge. Quiescent current and small-signal compensation are unchanged.
      - pulse bench (pulse_charge_2u, pulse_charge_1u) at every corner
-     - met at the three corners; charge within 0.401 % (fast_hot, extracted)
+     - met at the three corners; charge within 0.395 % (fast_hot, extracted)
    * - R17
      - After a step the copy takes 100 to 500 us to go from 1 % to 0.1 %, because A1's tail node is displaced and returns through the large resistor.
      - breaks pulsed light
      - The detectors carry the edge, so the tail is displaced little, and they draw nothing once IN is back within the dead zone. Nothing is stored on a battery.
      - pulse bench (pulse_settle_2u, pulse_settle_1u)
-     - met at the three corners; within 0.541 % of the step 30 us after each edge (extracted)
+     - met at the three corners; within 0.532 % of the step 30 us after each edge of the wide pulse and 0.921 % of the narrow one (extracted)
    * - R18
      - M1 and M2 carry I + Ib1, so their mismatch is an offset of about 1.8 nA sigma, and the 1 uA to 100 nA copy ratio has 1.38 % sigma over the 40 seeds.
      - breaks the frequency ratio under mismatch
      - Ib1 and Ib2 cut to 91 nA from 220 um2 PMOS stacks, M1 and M2 at 1.5 times their area. The copy bench prints the offset and the gain error apart.
      - copy bench ratio_spread over 40 seeds at typ; channel at the two worst seeds (make worst-seeds, outside CI)
-     - met; offset sigma 0.573 nA at typ, ratio_spread within 1.80 % at the three corners (extracted); worst seeds recorded among the runs outside CI
+     - met; offset sigma 0.540 nA at typ, ratio_spread within 1.68 % at the three corners (extracted); worst seeds recorded among the runs outside CI
    * - R19
      - The copy bench refused a point with an error above 20 %, so mismatch samples silently lost their 10 nA figure and the margins skipped them.
      - bench honesty
@@ -154,7 +154,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - a project row cannot close
      - Charge-balanced switch or two-step release, and the model carries the restart level.
      - channel bench restart_level at every corner and crossing
-     - open after three recorded attempts; a PMOS dummy on its own node tracks the kick, -0.102 mV at fast_hot and within 0.1 mV at typ, slow_cold, both supply crossings and the four passives crossings (channel, extracted core); the model carries the restart level
+     - open after three recorded attempts; a PMOS dummy on its own node tracks the kick, -0.109 mV at fast_hot and within 0.1 mV at typ, slow_cold, both supply crossings and the four passives crossings (channel, extracted core); the model carries the restart level
    * - R22
      - The channel transient stops with 'timestep too small' at ff, 70 C and 1.08 V, so the leakage crossing cannot run.
      - a check that cannot run
@@ -196,7 +196,7 @@ The first cut was then checked by simulations that its own benches did not make:
      - margin
      - RST_N low for at least 50 us after the supply and IREF settle, and the first window after release is not used.
      - startup bench
-     - built; the datasheet gives the 50 us reset and the unused first window; start-up 126.9, 114.9 and 103.8 us (extracted)
+     - built; the datasheet gives the 50 us reset and the unused first window; start-up 106.9, 176.1 and 109.2 us (extracted)
    * - R29
      - 1 % of the final copy 20 us after a falling edge to 10 nA cannot be met with a 8.6 us lag zero and a 60 kHz crossover.
      - a row that cannot be met
@@ -242,25 +242,25 @@ The built design was checked again by reading its netlists, benches and records,
      - breaks a row at a required crossing, yield
      - The mean margin between the rest point of IN and each pull's onset is at least six sigma at every corner and supply end, and the pull devices carry under 1 % of their full excess at rest in every sample.
      - detector bench (detector_rest_pull, detector_margin_up, detector_margin_down, 40 samples at three corners and both supply ends); copy, loop and pulse rows
-     - open after eight attempts recorded in the design notes, three of them on A1's output current at X. The pull-up mirror at 1.75 times mends the input loop at fast_hot and 1.08 V (48.4 deg), but over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.48 to 0.89 against 0.1667 and 11 of 240 samples pull more than 1 % at rest, at most 2.22 % (detector bench, extracted), so the three detector rows are listed in signoff/pending
+     - open after eight attempts recorded in the design notes, three of them on A1's output current at X. The pull-up mirror at 1.75 times mends the input loop at fast_hot and 1.08 V (49.5 deg), but over 40 samples at the three corners and both supply ends the margins' sigma over mean reads 0.43 to 1.06 against 0.1667 and 12 of 240 samples pull more than 1 % at rest, at most 2.35 % (detector bench, extracted), so the three detector rows are listed in signoff/pending
    * - R34
      - The 40-sample rows ran at typ alone in CI, because a row with samples runs at the typical corner unless it names its corners.
      - rows not judged as recorded
      - The project's own mismatch rows name typ, slow_cold and fast_hot.
      - ratio_spread and the copy bench's mismatch rows in the sign-off
-     - built; ratio_spread and the mismatch rows run their 40 samples at typ, slow_cold and fast_hot in the sign-off, and ratio_spread reads 1.67, 1.80 and 1.47 % against 1.8 % (copy bench, extracted)
+     - built; ratio_spread and the mismatch rows run their 40 samples at typ, slow_cold and fast_hot in the sign-off, and ratio_spread reads 1.55, 1.68 and 1.37 % against 1.8 % (copy bench, extracted)
    * - R35
      - At fast_hot, seed 7, the copy bench's chain of operating points landed at 2 uA on a solution with the copy 168 % off, which a transient start-up of the same draw never reaches.
      - a false point read as a circuit fault
      - Every sample's figures come from a state that a transient reaches, and every sample holds the node within 10 mV and copies 1 uA and 2 uA within 1.5 %.
      - copy bench, rows mismatch_pd_movement, mismatch_copy_1u and mismatch_copy_2u at three corners
-     - met; every point of the 120 samples held at the first try but one (sample 33 at slow_cold, 10 nA, taken from the start-up after a failed DC iteration), the worst sample moves the node by 3.97 mV and copies 1 uA within 0.631 % and 2 uA within 0.483 %, and seed 7 at fast_hot copies 2 uA within 0.219 % (copy bench, extracted)
+     - met; every point of the 120 samples held at the first try but two (sample 37 at slow_cold at 1 nA and sample 34 at fast_hot at 2 uA, taken from the start-up), the worst sample moves the node by 4.63 mV and copies 1 uA within 0.897 % and 2 uA within 0.669 %, and seed 7 at fast_hot copies 2 uA within 0.382 % (copy bench, extracted)
    * - R36
      - The supply crossings ran outside CI, and the one that missed was only listed.
      - a mended case must stay a row
      - The copy, loop and pulse benches have rows at both supply ends of every corner.
      - rows ending in _supply in signoff/kimro.toml
-     - met; every copy, loop and pulse row holds at both supply ends of the three corners, the input loop at fast_hot, 1.08 V and 2 uA with 48.4 deg (extracted)
+     - met; every copy, loop and pulse row holds at both supply ends of the three corners, the input loop at fast_hot, 1.08 V and 2 uA with 49.5 deg (extracted)
 
 Review of the loop over mismatch
 --------------------------------
@@ -282,13 +282,13 @@ The core that closed the supply crossings was checked by runs that its own bench
      - the specification's margin row fails in part of the population, and a tail oscillates
      - Detectors that can't close a second fast loop at rest in any sample, and both loops at 45 deg or more in every sample at the three corners at 1.08 V. A mismatch corner at six sigma of each detector's margin.
      - rows mismatch_pm_input_10n, mismatch_pm_input_2u, mismatch_pm_output_10n and mismatch_pm_output_2u (loop bench, both loops in each of 40 samples at three corners, 1.08 V, extracted); mismatch corner rows
-     - open; mismatch_pm_input_2u is missed on the extraction, 23.2 deg at typ (sample 1), 34.4 deg at slow_cold and 34.3 deg at fast_hot, 24 of 120 samples under 45 deg (loop bench, 40 samples, 1.08 V, INT at 0.65 V); the other three rows are met. Two redesigns reached the loop rows, detector tails woken by the edge (attempts 9 to 13, schematic) and detector outputs clamped between edges (B1, B2, extracted least 55.1 deg at 2 uA), and both were taken back because they missed pulse, start-up or ratio-spread rows that the core meets (design notes, Edge detectors over mismatch)
+     - open; mismatch_pm_input_2u is missed on the extraction, -19.0 deg at typ, -6.4 deg at slow_cold and 16.7 deg at fast_hot (all sample 33), 26 of 120 samples under 45 deg (loop bench, 40 samples, 1.08 V, INT at 0.65 V); the other three rows are met. Two redesigns reached the loop rows, detector tails woken by the edge (attempts 9 to 13, schematic) and detector outputs clamped between edges (B1, B2, extracted least 55.1 deg at 2 uA), and both were taken back because they missed pulse, start-up or ratio-spread rows that the core meets (design notes, Edge detectors over mismatch)
    * - R44
      - With XD2 at 1.45 times (pull-down margin -4.9 mV, 5.6 % of full pull at rest) the schematic core at fast_hot and 1.08 V oscillates at 2 uA, the copy swinging 1.38 uA peak to peak near 0.7 MHz, while the copied charge of a 60 us pulse still reads 0.35 %.
      - a failure that no row sees
      - The copy's peak-to-peak about its chord over the last 10 us of each level is held to 0.1 % of the level, on the pulse bench and in the mismatch corner.
      - rows pulse_ring_2u, pulse_ring_1u, pulse_ring_2u_supply and pulse_ring_1u_supply (pulse bench, core); mismatch corner rows
-     - open; pulse_ring_2u and pulse_ring_1u are met at the three corners, and pulse_ring_2u_supply is missed at slow_cold with 1.32 V (1.39 %, the copy at 10 nA still returning 140 us after the wide pulse, no limit cycle). corner_ring is missed, the widened core oscillating after the edge (corner bench, extracted)
+     - open; the pulse ring rows are met at every corner and supply end, at most 0.050 % (slow_cold, extracted), since A2 sinks the gate of M3 through a floor; corner_ring is missed, the widened core oscillating after the edge (corner bench, extracted)
    * - R45
      - The README no longer opened with the block diagram and the results, which had moved to the datasheet, so a reader met the model's equations first.
      - documentation that a user reads first
@@ -306,7 +306,7 @@ The core that closed the supply crossings was checked by runs that its own bench
      - a small change fails CI
      - Both rows stay met through the redesign, and the design notes state each one's margin.
      - rows ratio_spread and pulse_charge_2u_supply in the sign-off
-     - met; ratio_spread reads 1.798 % at slow_cold against 1.8 % and the wide pulse's charge 0.494 % at fast_hot with 1.08 V against 0.5 %, both unchanged because the core is unchanged, and the design notes state both margins. The wake of attempt B2 missed both on its extraction
+     - met; ratio_spread reads 1.68 % at slow_cold against 1.8 % and the wide pulse's charge 0.484 % at fast_hot with 1.08 V against 0.5 % on the core rebuilt for 70 C, and the design notes state both margins. The wake of attempt B2 missed both on its extraction
    * - R48
      - The loop runs over mismatch cost 120 runs of about 40 s (eight AC sweeps of 501 points each) on top of a CI run of up to 28 minutes, while elsewhere the faults took only 181 s of a 966 s run, and runs stretch up to three times under full load.
      - breaks the 30-minute CI
@@ -337,3 +337,9 @@ The core that closed the supply crossings was checked by runs that its own bench
      - Each sample's point is confirmed by a short transient from it, or replaced by a start from a supply ramp, and the bench prints which.
      - loop and detector bench logs
      - met; the loop bench confirms each operating point with a 200 us transient from it and gives no figure for a point that its transient leaves, and its log says which points held
+   * - R53
+     - Typical or slow transistors at 70 C, INT at 0.65 V: IN above INT, copy at 10 nA -21 %, output loop open.
+     - binding rows missed
+     - VREF a few UT above a copy of the M1 drain
+     - rows \*_temperature
+     - met

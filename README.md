@@ -42,27 +42,27 @@ The table holds each binding row of the specification with its worst figure over
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | 0.180 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
-| Copy error at 1 uA | within 0.5 % | -0.0045 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
-| Copy error at 2 uA | within 0.5 % | -0.0046 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
-| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less at typ | 0.281 % | slow_cold | extracted | `signoff sim signoff/kimro.toml copy --corner slow_cold` |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 3.49 mV | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
-| Phase margin, input loop, 10 nA | 45 deg or more | 53.2 deg | slow_cold | extracted | `signoff sim signoff/kimro.toml loop --corner slow_cold` |
-| Phase margin, input loop, 2 uA | 45 deg or more | 51.2 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
-| Phase margin, output loop, 10 nA | 45 deg or more | 66.7 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
-| Phase margin, output loop, 2 uA | 45 deg or more | 88.4 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
-| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.891 | fast_hot | extracted core | `signoff sim signoff/kimro.toml channel --corner fast_hot` |
+| Copy error at 10 nA | within 0.5 % | 0.217 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy error at 1 uA | within 0.5 % | -0.0032 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy error at 2 uA | within 0.5 % | -0.0034 % | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less at typ | 0.297 % | slow_cold | extracted | `signoff sim signoff/kimro.toml copy --corner slow_cold` |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 3.57 mV | fast_hot | extracted | `signoff sim signoff/kimro.toml copy --corner fast_hot` |
+| Phase margin, input loop, 10 nA | 45 deg or more | 52.6 deg | slow_cold | extracted | `signoff sim signoff/kimro.toml loop --corner slow_cold` |
+| Phase margin, input loop, 2 uA | 45 deg or more | 51.9 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Phase margin, output loop, 10 nA | 45 deg or more | 63.8 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Phase margin, output loop, 2 uA | 45 deg or more | 88.5 deg | fast_hot | extracted | `signoff sim signoff/kimro.toml loop --corner fast_hot` |
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.893 | fast_hot | extracted core | `signoff sim signoff/kimro.toml channel --corner fast_hot` |
 | Deviation from a best straight line, 10 nA to 2 uA | 1 % FS or less | 0.180 % FS | fast_hot | model | `signoff sim signoff/kimro.toml model --corner fast_hot` |
-| Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | typ | extracted core | `signoff sim signoff/kimro.toml iq --corner typ` |
-| Model against transistors at 1 uA | within 3 % | -0.15 % | typ and slow_cold | model and extracted core | `signoff sim signoff/kimro.toml model --corner typ,slow_cold` |
+| Quiescent supply current, less the signal | 60 uA or less at typ | 42.6 uA | typ | extracted core | `signoff sim signoff/kimro.toml iq --corner typ` |
+| Model against transistors at 1 uA | within 3 % | -0.19 % | typ | model and extracted core | `signoff sim signoff/kimro.toml model --corner typ` |
 
-Every row is met at the three corners. The copy-ratio sigma is judged at typ, where it is 0.262 %. The copy and loop rows at both ends of the supply range are met too, and the lowest of them is the input loop's margin at 2 uA, 48.4 deg at fast_hot with 1.08 V. The project's own rows that are not met yet are listed with their reasons in signoff/pending. Among them are the input loop at 2 uA over the 40 mismatch samples at 1.08 V, which falls to 23.2 deg in sample 1 at typ (loop bench, extracted), and the edge detectors' mismatch corner, in which the core oscillates.
+Every row is met at the three corners. The copy-ratio sigma is judged at typ, where it is 0.277 %. The copy and loop rows are also met at both ends of the supply range and, at each supply end, at 0 and 70 C with each corner's process, with INT at 0.65 and 0.95 V. The lowest of them is the input loop's margin at 2 uA, 49.5 deg with fast transistors at 70 C and 1.08 V (loop bench, extracted). The project's own rows that are not met yet are listed with their reasons in signoff/pending. Among them are the input loop at 2 uA over the 40 mismatch samples at 1.08 V, which falls to -19.0 deg in sample 33 at typ (loop bench, extracted), and the edge detectors' mismatch corner, in which the core oscillates.
 
 The datasheet (doc/datasheet.md) gives the pins, how to operate the channel, and the full tables at every corner, at both supply ends and over mismatch. The design review's findings and their status are in doc/design_review.rst, the failures met during the design in doc/notes.md, the runs outside CI in doc/crossings.md, and the model's full linearity sweep in doc/linearity.md.
 
 ## Circuit
 
-The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, and amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage. Both amplifiers are folded-cascode stages with an adaptively biased tail, a cut-off MOS large resistor and a MIM battery capacitor, as in the paper's Fig. 3. The bias sources Ib1 and Ib2 carry 91 nA, so that a mismatch of M1 and M2 reaches a small copy little.
+The mirror follows "An Accurate, Wide Dynamic Range Current Mirror Structure" (Section II, Fig. 2 to 4). Amplifier A1 drives the mirror gates from the photodiode node through a follower, and amplifier A2 drives the output device M3 so that both cascode drains sit at the same voltage. Both amplifiers are folded-cascode stages with an adaptively biased tail, a cut-off MOS large resistor and a MIM battery capacitor, as in the paper's Fig. 3. The bias sources Ib1 and Ib2 carry 91 nA, so that a mismatch of M1 and M2 reaches a small copy little. The amplifier reference VREF, where both amplifiers hold IN and Y2, sits a few thermal voltages above a copy of the M1 drain at 10 nA. M1C then stays saturated at 0 and 70 C at both supply ends of every corner (margins bench, schematic), and M3 keeps at least 44 mV across it with INT at 0.65 V, IN resting between 0.48 and 0.62 V (operating points of the extracted core at 10 nA and 2 uA at the 27 crossings of supply, temperature and process, a hand run).
 
 An LED pulse moves the photodiode node faster than the small-signal loop can follow. Two detectors compare IN with the amplifier reference and wake only when IN is more than about 20 mV above it or 15 mV below it. They pull the mirror gates G directly, move the charge of A1's lag capacitor C_c across it, and move the gate of M3 with the edge, so that M1, M2 and M3 stay in saturation and the copied charge of a 60 us pulse matches the charge into the pin. At rest they draw only their 1.5 uA of tail current.
 

@@ -27,7 +27,7 @@ The copy is made by an amplified low-voltage cascode mirror after "An Accurate, 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for every block |
-| IN | input | 0.55 to 0.65 V | photodiode anode, the photocurrent flows into the pin |
+| IN | input | 0.48 to 0.62 V | photodiode anode, the photocurrent flows into the pin |
 | IREF | input | diode to VSS | 1 uA reference current |
 | VTH | input | 0.65 V | comparator threshold, no DC current |
 | VRST | input | 0.95 V | reset level, 6 pC each reset |
@@ -61,7 +61,7 @@ You select WIN before a window starts. A change in the middle of a window takes 
 
 ## Characteristics
 
-Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner CORNER` on the sources of this revision, one bench at a time. The source column says what was simulated: the extraction of the drawn core (extracted), the extracted core with the integrator, comparator and one-shot as schematics (extracted core), the schematic, or the model. Where a row is taken with INT at 0.65 and at 0.95 V, the worse figure is given.
+Every figure below was printed by the sign-off's benches on the sources of this revision, in a whole `signoff run signoff/kimro.toml` or with `signoff sim signoff/kimro.toml BENCH --corner CORNER`, which runs one bench the same way. The source column says what was simulated: the extraction of the drawn core (extracted), the extracted core with the integrator, comparator and one-shot as schematics (extracted core), the schematic, or the model. Where a row is taken with INT at 0.65 and at 0.95 V, the worse figure is given.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -73,20 +73,20 @@ Every figure below was printed by `signoff sim signoff/kimro.toml BENCH --corner
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | -0.009 % | -0.020 % | 0.180 % | copy | extracted |
-| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0030 % | -0.0045 % | copy | extracted |
-| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0028 % | -0.0046 % | copy | extracted |
-| Copy error at 1 nA (stretch) | within 2 % | 0.108 % | -0.108 % | 1.63 % | copy | extracted |
-| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less | 0.262 % | 0.281 % | 0.235 % | copy | extracted |
-| 1 uA to 100 nA copy ratio, 3 sigma about the mean, 40 samples | within 1.8 % | 1.67 % | 1.80 % | 1.48 % | copy | extracted |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.35 mV | 2.09 mV | 3.49 mV | copy | extracted |
-| Phase margin, input loop, 10 nA | 45 deg or more | 54.9 deg | 53.2 deg | 54.3 deg | loop | extracted |
-| Phase margin, input loop, 2 uA | 45 deg or more | 55.6 deg | 61.2 deg | 51.2 deg | loop | extracted |
-| Phase margin, output loop, 10 nA | 45 deg or more | 74.1 deg | 81.8 deg | 66.7 deg | loop | extracted |
-| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 90.2 deg | 88.4 deg | loop | extracted |
-| Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 131.3 us | 155.8 us | 109.5 us | startup | extracted |
+| Copy error at 10 nA | within 0.5 % | 0.017 % | -0.017 % | 0.217 % | copy | extracted |
+| Copy error at 1 uA | within 0.5 % | -0.0020 % | -0.0029 % | -0.0032 % | copy | extracted |
+| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0029 % | -0.0034 % | copy | extracted |
+| Copy error at 1 nA (stretch) | within 2 % | 0.188 % | -0.084 % | 1.90 % | copy | extracted |
+| Copy-ratio sigma at 1 uA, 40 samples | 0.5 % or less | 0.277 % | 0.297 % | 0.247 % | copy | extracted |
+| 1 uA to 100 nA copy ratio, 3 sigma about the mean, 40 samples | within 1.8 % | 1.55 % | 1.68 % | 1.37 % | copy | extracted |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.46 mV | 2.25 mV | 3.57 mV | copy | extracted |
+| Phase margin, input loop, 10 nA | 45 deg or more | 54.7 deg | 52.6 deg | 54.3 deg | loop | extracted |
+| Phase margin, input loop, 2 uA | 45 deg or more | 56.5 deg | 62.2 deg | 51.9 deg | loop | extracted |
+| Phase margin, output loop, 10 nA | 45 deg or more | 72.0 deg | 80.8 deg | 63.8 deg | loop | extracted |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.4 deg | 90.3 deg | 88.5 deg | loop | extracted |
+| Start-up, copy within 1 % after release from a supply ramp | 200 us or less | 106.9 us | 176.1 us | 109.2 us | startup | extracted |
 
-The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot (0.180 %).
+The copy error within 0.1 % (a stretch goal) is met everywhere except at 10 nA at fast_hot with INT at 0.95 V (0.217 %), and the copy error at 1 nA (the other stretch goal) stays within 2 % at every corner, at most 1.90 % there.
 
 ### Both supply ends
 
@@ -94,34 +94,52 @@ The core's rows are also taken at both ends of the supply range at every corner,
 
 | Parameter | Limit | typ 1.08 V | typ 1.32 V | slow_cold 1.08 V | slow_cold 1.32 V | fast_hot 1.08 V | fast_hot 1.32 V | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Copy error at 10 nA | within 0.5 % | -0.011 % | 0.008 % | -0.020 % | -0.019 % | 0.176 % | 0.180 % | copy |
-| Copy error at 1 uA | within 0.5 % | -0.0021 % | -0.0021 % | -0.0030 % | -0.0030 % | -0.0040 % | -0.0045 % | copy |
-| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0021 % | -0.0028 % | -0.0029 % | -0.0039 % | -0.0046 % | copy |
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.25 mV | 2.42 mV | 2.09 mV | 2.20 mV | 3.09 mV | 3.49 mV | copy |
-| Phase margin, input loop, 10 nA | 45 deg or more | 54.8 deg | 55.1 deg | 53.2 deg | 53.3 deg | 56.4 deg | 54.3 deg | loop |
-| Phase margin, input loop, 2 uA | 45 deg or more | 55.2 deg | 55.8 deg | 61.2 deg | 61.7 deg | 48.4 deg | 51.2 deg | loop |
-| Phase margin, output loop, 10 nA | 45 deg or more | 74.0 deg | 74.1 deg | 81.8 deg | 81.9 deg | 66.8 deg | 66.7 deg | loop |
-| Phase margin, output loop, 2 uA | 45 deg or more | 89.2 deg | 89.3 deg | 90.2 deg | 90.2 deg | 88.3 deg | 88.4 deg | loop |
-| Copied charge of a 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.230 % | 0.147 % | 0.071 % | -0.079 % | 0.494 % | 0.439 % | pulse |
-| Copied charge of a 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.0031 % | -0.0030 % | -0.0033 % | -0.0037 % | -0.0048 % | -0.0041 % | pulse |
-| Copy 30 us after each edge, 10 nA to 2 uA | 1 % or less | 0.525 % | 0.536 % | 0.503 % | 0.523 % | 0.517 % | 0.526 % | pulse |
-| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.824 % | 0.904 % | 0.775 % | 0.917 % | 0.474 % | 0.573 % | pulse |
+| Copy error at 10 nA | within 0.5 % | 0.015 % | 0.019 % | -0.017 % | -0.016 % | 0.209 % | 0.217 % | copy |
+| Copy error at 1 uA | within 0.5 % | -0.0020 % | -0.0020 % | -0.0029 % | -0.0029 % | -0.0035 % | -0.0032 % | copy |
+| Copy error at 2 uA | within 0.5 % | -0.0021 % | -0.0020 % | -0.0029 % | -0.0061 % | -0.0035 % | -0.0034 % | copy |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.38 mV | 2.53 mV | 2.25 mV | 2.36 mV | 3.19 mV | 3.57 mV | copy |
+| Phase margin, input loop, 10 nA | 45 deg or more | 54.5 deg | 54.8 deg | 52.6 deg | 52.6 deg | 56.1 deg | 54.3 deg | loop |
+| Phase margin, input loop, 2 uA | 45 deg or more | 56.2 deg | 56.7 deg | 62.2 deg | 62.7 deg | 49.5 deg | 51.9 deg | loop |
+| Phase margin, output loop, 10 nA | 45 deg or more | 71.9 deg | 72.0 deg | 80.8 deg | 81.0 deg | 63.9 deg | 63.8 deg | loop |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.3 deg | 89.4 deg | 90.3 deg | 90.4 deg | 88.4 deg | 88.5 deg | loop |
+| Copied charge of a 60 us pulse, 10 nA to 2 uA | within 0.5 % | 0.196 % | 0.114 % | 0.091 % | 0.002 % | 0.484 % | 0.395 % | pulse |
+| Copied charge of a 60 us pulse, 100 nA to 1 uA | within 0.5 % | -0.0035 % | -0.0035 % | -0.0033 % | -0.0032 % | -0.0039 % | -0.0032 % | pulse |
+| Copy 30 us after each edge, 10 nA to 2 uA | 1 % or less | 0.526 % | 0.538 % | 0.529 % | 0.541 % | 0.521 % | 0.531 % | pulse |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.871 % | 0.940 % | 0.757 % | 0.875 % | 0.501 % | 0.600 % | pulse |
+| Copy about its chord at the end of each level, 10 nA to 2 uA | 0.1 % or less | 0.007 % | 0.009 % | 0.050 % | 0.048 % | 0.007 % | 0.014 % | pulse |
 
-Every row holds. The tightest are the copied charge of the wide pulse at fast_hot with 1.08 V (0.494 % against 0.5 %) and the copy 30 us after a 100 nA to 1 uA edge at slow_cold with 1.32 V (0.917 % against 1 %). Both come from the dead zone of the pull-up detector, which was widened to keep the input loop at fast_hot and 1.08 V above 45 deg (see Open items).
+Every row holds. The tightest are the copied charge of the wide pulse at fast_hot with 1.08 V (0.484 % against 0.5 %) and the copy 30 us after a 100 nA to 1 uA edge at typ with 1.32 V (0.940 % against 1 %). Both come from the dead zone of the pull-up detector, which was widened to keep the input loop at fast_hot and 1.08 V above 45 deg (see Open items).
+
+### Both temperature ends
+
+The sign-off's corners pair fast transistors with 70 C and slow ones with 0 C, and the amplifier reference, which sets the resting level of IN, is highest with typical and slow transistors at 70 C. The copy and loop rows are therefore also taken at 0 and 70 C at both supply ends of every corner, each corner keeping its process and its resistor and capacitor corner. Each figure is the worst of the two supply ends and of INT at 0.65 and 0.95 V (`signoff sim signoff/kimro.toml copy loop --corner typ,slow_cold,fast_hot --at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65,0.95`, extracted).
+
+| Parameter | Limit | tt, 0 C | tt, 70 C | ss, 0 C | ss, 70 C | ff, 0 C | ff, 70 C |
+|---|---|---|---|---|---|---|---|
+| Copy error at 10 nA | within 0.5 % | 0.013 % | 0.057 % | -0.017 % | 0.023 % | 0.115 % | 0.217 % |
+| Copy error at 1 uA | within 0.5 % | -0.0019 % | -0.0025 % | -0.0029 % | -0.0029 % | -0.0015 % | -0.0035 % |
+| Copy error at 2 uA | within 0.5 % | -0.0019 % | -0.0026 % | -0.0061 % | -0.0029 % | -0.0016 % | -0.0035 % |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.22 mV | 3.17 mV | 2.36 mV | 3.07 mV | 2.20 mV | 3.57 mV |
+| Phase margin, input loop, 10 nA | 45 deg or more | 53.9 deg | 57.0 deg | 52.6 deg | 56.5 deg | 53.7 deg | 54.3 deg |
+| Phase margin, input loop, 2 uA | 45 deg or more | 57.3 deg | 51.4 deg | 62.2 deg | 57.0 deg | 51.9 deg | 49.5 deg |
+| Phase margin, output loop, 10 nA | 45 deg or more | 72.5 deg | 71.2 deg | 80.8 deg | 77.9 deg | 63.0 deg | 63.8 deg |
+| Phase margin, output loop, 2 uA | 45 deg or more | 89.4 deg | 89.3 deg | 90.3 deg | 90.1 deg | 88.2 deg | 88.4 deg |
+
+IN rests between 0.48 V (slow transistors, 1.08 V, 0 C, 10 nA) and 0.62 V (fast transistors, 1.32 V, 70 C, 2 uA) over the 27 crossings of supply (1.08, 1.2 and 1.32 V), temperature (0, 27 and 70 C) and process, and Y2 stays at least 44 mV below INT at 0.65 V (operating points of the extracted core at 10 nA and 2 uA, a hand run outside the sign-off). With INT at 0.65 V, M3 therefore always has drain-source voltage left, and A2 regulates.
 
 ### Conversion
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.904 | 9.912 | 9.891 | channel | extracted core |
-| Reset frequency at 1 uA | 150 to 183 kHz at typ | 164.2 kHz | 149.3 kHz | 181.9 kHz | channel | extracted core |
+| Frequency ratio f(1 uA)/f(100 nA) | 9.7 to 10.3 | 9.900 | 9.905 | 9.893 | channel | extracted core |
+| Reset frequency at 1 uA | 150 to 183 kHz at typ | 164.2 kHz | 149.3 kHz | 182.0 kHz | channel | extracted core |
 | Count error in one window at 1 uA, against the resets seen on INT | within 1 | 0 | 0 | 0 | channel | extracted core and RTL |
 | Reset pulse width | 15 to 30 ns | 18.1 ns | 21.5 ns | 18.1 ns | channel | extracted core |
-| Restart level, 0.95 V minus INT after each reset | within 0.1 mV | -0.062 mV | 0.064 mV | -0.102 mV, missed | channel | extracted core |
+| Restart level, 0.95 V minus INT after each reset | within 0.1 mV | -0.063 mV | 0.065 mV | -0.109 mV, missed | channel | extracted core |
 | Resets after a start from INT at 0.3 V | 1 or more | 1 | 1 | 1 | channel | extracted core |
 | Dead time at the 1 uA ramp | 40 ns or less | 30.9 ns | 38.4 ns | 27.6 ns | reset | schematic |
 | Reset frequency at 1 uA, conversion blocks fed by a bench current sink | 150 to 183 kHz at typ | 165.1 kHz | 150.0 kHz | 183.3 kHz | reset | schematic |
-| Quiescent supply current, less the signal | 60 uA or less at typ | 41.6 uA | | | iq | extracted core |
+| Quiescent supply current, less the signal | 60 uA or less at typ | 42.6 uA | | | iq | extracted core |
 
 The conversion gain is held at typ only, because C_int follows the capacitor corner by about 10 %. The frequency ratio, which is what a pulse oximeter uses, holds at every corner.
 
@@ -135,50 +153,50 @@ Every device of both amplifiers, the mirror, its cascodes and the bias sources m
 
 | Smallest saturation margin | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| A1 and its follower | 0 mV or more | 69.8 mV | 13.4 mV | 12.7 mV | schematic |
-| A2 | 0 mV or more | 42.1 mV | 28.4 mV | 55.7 mV | schematic |
-| M1 and M2 | 0 mV or more | 56.3 mV | 51.8 mV | 64.5 mV | schematic |
-| M1C and M2C | 0 mV or more | 46.0 mV | 63.0 mV | 22.7 mV | schematic |
-| Ib sources and their cascodes | 0 mV or more | 42.9 mV | 55.8 mV | 28.4 mV | schematic |
+| A1 and its follower | 0 mV or more | 69.6 mV | 13.4 mV | 12.8 mV | schematic |
+| A2 | 0 mV or more | 42.1 mV | 28.9 mV | 55.7 mV | schematic |
+| M1 and M2 | 0 mV or more | 25.2 mV | 20.0 mV | 32.6 mV | schematic |
+| M1C and M2C | 0 mV or more | 18.4 mV | 9.6 mV | 23.1 mV | schematic |
+| Ib sources and their cascodes | 0 mV or more | 43.0 mV | 56.1 mV | 28.5 mV | schematic |
 
-The margins are also rows at both supply ends of every corner. The smallest are at fast_hot with 1.08 V: 12.4 mV for A1, 28.3 mV for A2, 11.1 mV for M1C and M2C and 20.1 mV for the Ib sources (`signoff sim signoff/kimro.toml margins --corner typ,slow_cold,fast_hot`, schematic). The dead time at both supply ends stays within 38.4 ns, its figure at slow_cold (reset bench, schematic). Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
+The margins are also rows at both supply ends of every corner. The smallest there are 12.5 mV for A1 (fast_hot with 1.08 V), 28.9 mV for A2, 20.0 mV for M1 and M2 and 9.6 mV for M1C and M2C (slow_cold with 1.08 V) and 20.3 mV for the Ib sources (fast_hot with 1.08 V) (`signoff sim signoff/kimro.toml margins --corner typ,slow_cold,fast_hot`, schematic). The margins of M1 and M2, M1C and M2C and the Ib sources are rows at 0 and 70 C at both supply ends of every corner as well, and stay at 20.0, 9.6 and 20.3 mV or more. A1 and A2 have no rows there. With slow transistors at 70 C and 1.08 V, at 2.5 uA, A1's PMOS cascode sits 0.8 mV into triode and A2's output cascode 1.0 mV with INT at 0.65 V (margins bench with `--at temp=70 --at vdd=1.08 --at vout=0.65`, schematic), while the copy and both loops hold there. The dead time at both supply ends stays within 38.4 ns, its figure at slow_cold (reset bench, schematic). Runs at the crossings of transistors against passives are recorded in doc/crossings.md.
 
 ## Copy error
 
-The copy error is (I_INT - I_IN) / I_IN, with I_IN the current into the pin and INT held at 0.65 or 0.95 V. Without mismatch it stays within 0.02 % from 10 nA to 2 uA at typ and slow_cold. At fast_hot the leakage of the core's junctions adds about 19 pA, 0.18 % at 10 nA and 1.6 % at 1 nA.
+The copy error is (I_INT - I_IN) / I_IN, with I_IN the current into the pin and INT held at 0.65 or 0.95 V. Without mismatch it stays within 0.02 % from 10 nA to 2 uA at typ and slow_cold. At fast_hot with INT at 0.95 V the leakage of the core's junctions adds about 22 pA, 0.22 % at 10 nA and 1.9 % at 1 nA.
 
 ![Copy error against current](plots/copy_error.png)
 
 The plot shows the copy bench's six currents at the three corners on the extracted core, without mismatch (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`, drawn by doc/plots/plot_datasheet.py with `make plots`).
 
-Every mismatch figure of the copy bench comes from an operating point that a 200 us transient holds, with IN within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that the transient leaves is replaced by a start-up from a supply ramp at the same current, and a point that neither holds gives no figure and fails its rows. In the runs below every point held at the first try but one, the 10 nA point of sample 33 at slow_cold, where the DC iteration failed and the figures come from the start-up. The worst of the 40 fixed samples at each corner, at INT 0.8 V on the extracted core (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`):
+Every mismatch figure of the copy bench comes from an operating point that a 200 us transient holds, with IN within 0.1 mV and the copy within 0.05 % (or 5 pA) of it from 100 us on. A point that the transient leaves is replaced by a start-up from a supply ramp at the same current, and a point that neither holds gives no figure and fails its rows. In the runs below every point held at the first try but two, the 1 nA point of sample 37 at slow_cold and the 2 uA point of sample 34 at fast_hot, whose figures come from the start-up. The worst of the 40 fixed samples at each corner, at INT 0.8 V on the extracted core (`signoff sim signoff/kimro.toml copy --corner typ,slow_cold,fast_hot`):
 
 | Parameter | Limit, every sample | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 2.64 mV (sample 27) | 2.40 mV (sample 37) | 3.97 mV (sample 26) |
-| Copy error at 1 uA | within 1.5 % | 0.592 % (sample 35) | -0.631 % (sample 8) | 0.538 % (sample 35) |
-| Copy error at 2 uA | within 1.5 % | 0.458 % (sample 35) | 0.483 % (sample 35) | 0.418 % (sample 35) |
+| Photodiode node movement, 10 nA to 2 uA | 10 mV or less | 3.46 mV (sample 38) | 3.29 mV (sample 38) | 4.63 mV (sample 38) |
+| Copy error at 1 uA | within 1.5 % | -0.836 % (sample 12) | -0.897 % (sample 12) | -0.745 % (sample 12) |
+| Copy error at 2 uA | within 1.5 % | -0.624 % (sample 12) | -0.669 % (sample 12) | -0.557 % (sample 12) |
 
 The same runs split the copy error into an offset and a gain error. At typ:
 
 | Figure | Mean | Sigma |
 |---|---|---|
-| Offset | -0.14 nA | 0.57 nA |
-| Gain error | -0.059 % | 0.211 % |
-| Copy ratio at 1 uA | 99.93 % | 0.262 % |
+| Offset | -0.10 nA | 0.54 nA |
+| Gain error | -0.043 % | 0.227 % |
+| Copy ratio at 1 uA | 99.95 % | 0.277 % |
 
-An offset sigma of 0.57 nA is 5.7 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.67 % at 3 sigma about its mean at typ, 1.80 % at slow_cold and 1.48 % at fast_hot, against the budget of 1.8 %.
+An offset sigma of 0.54 nA is 5.4 % of a 10 nA copy, so the copy at the lowest currents is only as good as the offset that your system calibrates out, for example with the LEDs off. The ratio of two copies (1 uA against 100 nA), which sets the ratio of two light levels, stays within 1.55 % at 3 sigma about its mean at typ, 1.68 % at slow_cold and 1.37 % at fast_hot, against the budget of 1.8 %.
 
 The copy error splits among four sources:
 
 | Source | Found from | Effect |
 |---|---|---|
-| Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.9 mV from A2's systematic offset | at most -0.0021 % at 1 uA and -0.0095 % at 10 nA (the whole error without mismatch) |
-| Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (4.5 mV sigma) times the slope of the copy ratio against it | 0.023 % sigma at 1 uA |
-| Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.261 % sigma at 1 uA |
-| Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current of the integrator and comparator at INT at 0.8 V at fast_hot (model bench) | 19 pA from the core, 165 pA into INT from the integrator |
+| Cascode drain mismatch | copy bench at typ without mismatch, with V(IN) - V(Y2) of 6.4 mV from A2's systematic offset | at most -0.0020 % at 1 uA and 0.017 % at 10 nA (the whole error without mismatch) |
+| Amplifier offset | spread of V(IN) - V(Y2) over the 40 samples (5.7 mV sigma) times the slope of the copy ratio against it | 0.057 % sigma at 1 uA |
+| Device mismatch | the rest of the copy ratio's spread (M1 and M2, Ib1 and Ib2, M3) | 0.271 % sigma at 1 uA |
+| Hot leakage | the 10 nA copy error at fast_hot less that at typ, and the current of the integrator and comparator at INT at 0.8 V at fast_hot (model bench) | 20 pA from the core, 165 pA into INT from the integrator |
 
-The cascodes M1C and M2C isolate the mirror from its drains, so even 6.9 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
+The cascodes M1C and M2C isolate the mirror from its drains, so even 6.4 mV between IN and Y2 moves the copy by only a few thousandths of a percent, and the amplifiers' offsets reach it as little. The mirror's own mismatch dominates. At fast_hot the integrator returns about 165 pA to INT, mostly through the reset switch, so a 10 nA photocurrent gives 1.6 % fewer resets than its copy alone would. The model carries that leakage at each corner. The split is computed by benches/copy_split.py from the copy bench's runs and the model bench at fast_hot (`make plots`).
 
 ## Supply rejection and noise
 
@@ -210,45 +228,45 @@ Change of the copy error (I_OUT - I_IN) per volt of supply, photodiode on a quie
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.00147 nA/V | -1.4e-05 nA/V | 0.011 nA/V |
-| 10 nA | 1 kHz | 0.132 nA/V | 0.199 nA/V | 0.116 nA/V |
-| 10 nA | 100 kHz | 108 nA/V | 93.6 nA/V | 146 nA/V |
-| 1 uA | DC | 0.00171 nA/V | -0.00248 nA/V | 0.0168 nA/V |
-| 1 uA | 1 kHz | 0.134 nA/V | 0.205 nA/V | 0.118 nA/V |
-| 1 uA | 100 kHz | 4.13 nA/V | 6.87 nA/V | 2.26 nA/V |
+| 10 nA | DC | 0.00201 nA/V | 0.000506 nA/V | 0.0132 nA/V |
+| 10 nA | 1 kHz | 0.0551 nA/V | 0.0796 nA/V | 0.0473 nA/V |
+| 10 nA | 100 kHz | 60.4 nA/V | 30.3 nA/V | 97.3 nA/V |
+| 1 uA | DC | 0.00192 nA/V | -0.00285 nA/V | 0.0183 nA/V |
+| 1 uA | 1 kHz | 0.0592 nA/V | 0.0869 nA/V | 0.0512 nA/V |
+| 1 uA | 100 kHz | 0.822 nA/V | 0.753 nA/V | 2.62 nA/V |
 
 Change of the copy error per volt of supply, photodiode on VDD:
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.00143 nA/V | -4.9e-05 nA/V | 0.0108 nA/V |
-| 10 nA | 1 kHz | 0.33 nA/V | 0.383 nA/V | 0.346 nA/V |
-| 10 nA | 100 kHz | 2510 nA/V | 1820 nA/V | 3280 nA/V |
-| 1 uA | DC | 0.00169 nA/V | -0.00251 nA/V | 0.0167 nA/V |
-| 1 uA | 1 kHz | 0.133 nA/V | 0.204 nA/V | 0.115 nA/V |
-| 1 uA | 100 kHz | 217 nA/V | 220 nA/V | 217 nA/V |
+| 10 nA | DC | 0.00196 nA/V | 0.00047 nA/V | 0.0129 nA/V |
+| 10 nA | 1 kHz | 0.311 nA/V | 0.333 nA/V | 0.342 nA/V |
+| 10 nA | 100 kHz | 2650 nA/V | 1910 nA/V | 3500 nA/V |
+| 1 uA | DC | 0.0019 nA/V | -0.00288 nA/V | 0.0182 nA/V |
+| 1 uA | 1 kHz | 0.0591 nA/V | 0.0866 nA/V | 0.0503 nA/V |
+| 1 uA | 100 kHz | 248 nA/V | 243 nA/V | 250 nA/V |
 
 Change of the copy (I_OUT) per volt of supply, photodiode on VDD:
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.953 nA/V | 0.935 nA/V | 0.966 nA/V |
-| 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 10 nA | 100 kHz | 2320 nA/V | 1680 nA/V | 3040 nA/V |
-| 1 uA | DC | 0.953 nA/V | 0.932 nA/V | 0.971 nA/V |
-| 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 1 uA | 100 kHz | 12200 nA/V | 10800 nA/V | 13100 nA/V |
+| 10 nA | DC | 0.973 nA/V | 0.968 nA/V | 0.986 nA/V |
+| 10 nA | 1 kHz | 123 nA/V | 122 nA/V | 123 nA/V |
+| 10 nA | 100 kHz | 2060 nA/V | 1480 nA/V | 2740 nA/V |
+| 1 uA | DC | 0.973 nA/V | 0.964 nA/V | 0.991 nA/V |
+| 1 uA | 1 kHz | 122 nA/V | 122 nA/V | 122 nA/V |
+| 1 uA | 100 kHz | 12200 nA/V | 10800 nA/V | 13300 nA/V |
 
 Change of the current into IN per volt of supply, photodiode on VDD:
 
 | Current | Frequency | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 10 nA | DC | 0.952 nA/V | 0.935 nA/V | 0.955 nA/V |
-| 10 nA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 10 nA | 100 kHz | 2910 nA/V | 2260 nA/V | 3490 nA/V |
-| 1 uA | DC | 0.952 nA/V | 0.934 nA/V | 0.954 nA/V |
-| 1 uA | 1 kHz | 120 nA/V | 118 nA/V | 120 nA/V |
-| 1 uA | 100 kHz | 12100 nA/V | 10700 nA/V | 13000 nA/V |
+| 10 nA | DC | 0.971 nA/V | 0.967 nA/V | 0.973 nA/V |
+| 10 nA | 1 kHz | 122 nA/V | 122 nA/V | 123 nA/V |
+| 10 nA | 100 kHz | 2870 nA/V | 2210 nA/V | 3480 nA/V |
+| 1 uA | DC | 0.971 nA/V | 0.967 nA/V | 0.972 nA/V |
+| 1 uA | 1 kHz | 122 nA/V | 122 nA/V | 122 nA/V |
+| 1 uA | 100 kHz | 12200 nA/V | 10700 nA/V | 13200 nA/V |
 
 Noise of the copy referred to IN, 10 nA into IN:
 
@@ -256,10 +274,10 @@ Noise of the copy referred to IN, 10 nA into IN:
 |---|---|---|---|
 | Input-referred noise at 1 Hz | 2.34 pA/sqrt(Hz) | 2.46 pA/sqrt(Hz) | 2.19 pA/sqrt(Hz) |
 | Input-referred noise at 10 Hz | 0.795 pA/sqrt(Hz) | 0.83 pA/sqrt(Hz) | 0.752 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz | 0.382 pA/sqrt(Hz) | 0.377 pA/sqrt(Hz) | 0.388 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz, shunt silent | 0.382 pA/sqrt(Hz) | 0.377 pA/sqrt(Hz) | 0.388 pA/sqrt(Hz) |
-| Input-referred noise, 0.5 to 5 Hz, rms | 3.58 pA | 3.76 pA | 3.35 pA |
-| Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 3.58 pA | 3.76 pA | 3.35 pA |
+| Input-referred noise at 1 kHz | 0.375 pA/sqrt(Hz) | 0.374 pA/sqrt(Hz) | 0.379 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.375 pA/sqrt(Hz) | 0.374 pA/sqrt(Hz) | 0.379 pA/sqrt(Hz) |
+| Input-referred noise, 0.5 to 5 Hz, rms | 3.58 pA | 3.77 pA | 3.35 pA |
+| Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 3.58 pA | 3.77 pA | 3.35 pA |
 | Shot noise of the photocurrent | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) | 0.0566 pA/sqrt(Hz) |
 | Shot noise of the photocurrent, 0.5 to 5 Hz, rms | 0.12 pA | 0.12 pA | 0.12 pA |
 
@@ -268,9 +286,9 @@ Noise of the copy referred to IN, 1 uA into IN:
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | Input-referred noise at 1 Hz | 11.2 pA/sqrt(Hz) | 11.8 pA/sqrt(Hz) | 10.4 pA/sqrt(Hz) |
-| Input-referred noise at 10 Hz | 3.57 pA/sqrt(Hz) | 3.76 pA/sqrt(Hz) | 3.33 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz | 0.712 pA/sqrt(Hz) | 0.714 pA/sqrt(Hz) | 0.708 pA/sqrt(Hz) |
-| Input-referred noise at 1 kHz, shunt silent | 0.712 pA/sqrt(Hz) | 0.714 pA/sqrt(Hz) | 0.708 pA/sqrt(Hz) |
+| Input-referred noise at 10 Hz | 3.58 pA/sqrt(Hz) | 3.78 pA/sqrt(Hz) | 3.33 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz | 0.709 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.703 pA/sqrt(Hz) |
+| Input-referred noise at 1 kHz, shunt silent | 0.709 pA/sqrt(Hz) | 0.713 pA/sqrt(Hz) | 0.703 pA/sqrt(Hz) |
 | Input-referred noise, 0.5 to 5 Hz, rms | 17 pA | 17.9 pA | 15.8 pA |
 | Input-referred noise, 0.5 to 5 Hz, rms, shunt silent | 17 pA | 17.9 pA | 15.8 pA |
 | Shot noise of the photocurrent | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) | 0.566 pA/sqrt(Hz) |
@@ -279,14 +297,14 @@ Noise of the copy referred to IN, 1 uA into IN:
 
 ## Pulsed light
 
-The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 20 mV upwards or 15 mV downwards at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents.
+The LEDs of a pulse oximeter are pulsed, typically 60 us on at 25 Hz to 1 kHz, and the channel copies the charge of a pulse as faithfully as DC light. When IN leaves its reference by more than about 20 mV upwards or 15 mV downwards at an edge, the edge detectors pull the mirror gates, move the charge of A1's lag capacitor and move the gate of M3 with the edge, so the mirror stays in saturation. At rest they draw only their tail currents. After a falling edge A2 holds the gate of M3 above a floor of about one PMOS threshold, so that M3 takes the copy back soon after Y2 has returned to its rest instead of waiting for A2 to slew the gate up from 0 V.
 
 | Figure, pulse bench on the extracted core | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Copied charge, 60 us from 10 nA to 2 uA and back, over the pulse and 140 us after it | within 0.5 % | 0.181 % | 0.071 % | 0.439 % |
-| Copied charge, 60 us from 100 nA to 1 uA and back | within 0.5 % | -0.003 % | -0.003 % | -0.004 % |
-| Copy 30 us after each edge, 10 nA to 2 uA, distance from final in % of the step | 1 % or less | 0.530 % | 0.503 % | 0.526 % |
-| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.880 % | 0.775 % | 0.573 % |
+| Copied charge, 60 us from 10 nA to 2 uA and back, over the pulse and 140 us after it | within 0.5 % | 0.144 % | 0.091 % | 0.395 % |
+| Copied charge, 60 us from 100 nA to 1 uA and back | within 0.5 % | -0.003 % | -0.003 % | -0.003 % |
+| Copy 30 us after each edge, 10 nA to 2 uA, distance from final in % of the step | 1 % or less | 0.532 % | 0.529 % | 0.531 % |
+| Copy 30 us after each edge, 100 nA to 1 uA | 1 % or less | 0.921 % | 0.757 % | 0.600 % |
 
 The photodiode node falls at most 39 mV below its resting level during either pulse at typ. The copy takes longer than 30 us to come within 1 % of a 10 nA final value after the falling edge, because the lag network's zero lies near 8.6 us and the loop crosses over near 60 kHz at 10 nA, but the charge row holds the total. If your system samples the copy within a pulse, allow 30 us after each edge.
 
@@ -304,17 +322,17 @@ The lines are the model at 200 currents with each corner's parameters, the cross
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Model against transistors at 1 uA | within 3 % | -0.15 % | -0.15 % | -0.05 % | model bench (model and extracted core) |
+| Model against transistors at 1 uA | within 3 % | -0.19 % | -0.18 % | -0.16 % | model bench (model and extracted core) |
 | Deviation from a straight line, 10 nA to 2 uA, ten currents | 1 % FS or less | 0.169 % | 0.179 % | 0.180 % | model bench (model) |
 | Deviation from a straight line, 200 currents | 1 % FS or less | 0.190 % | 0.200 % | 0.201 % | `make linearity` (model) |
-| Reset frequency at 2 uA | | 325.8 kHz | 296.1 kHz | 361.3 kHz | `make linearity` (model) |
+| Reset frequency at 2 uA | | 325.8 kHz | 296.1 kHz | 361.2 kHz | `make linearity` (model) |
 
 The model's parameters at each corner, as the model bench extracted them:
 
 | Parameter | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Copy gain error | -0.0020 % | -0.0028 % | -0.0044 % |
-| Copy offset | -0.34 pA | -1.71 pA | 9.12 pA |
+| Copy gain error | -0.0021 % | -0.0027 % | -0.0049 % |
+| Copy offset | 0.31 pA | -1.41 pA | 11.46 pA |
 | Leakage drawn from INT at VRST, and its slope with VRST - INT | -3.1 pA, -51 pA/V | 3.0 pA, -19 pA/V | -104 pA, -406 pA/V |
 | Falling trip level | 650.22 mV | 650.04 mV | 650.42 mV |
 | Hysteresis | 10.5 mV | 9.2 mV | 12.1 mV |
@@ -343,7 +361,7 @@ The counter bench and the flow bench were run with `signoff sim signoff/kimro.to
 
 ## Layout
 
-The mirror core (both branches, both amplifiers, the edge detectors and the bias block) is drawn in 349 by 242 um by a klayout.db script with the kit's PCells. It passes the kit's DRC deck and LVS, and every row that lists the core is simulated on its extraction by Magic. The integrator, comparator, one-shot and counter are not drawn, and their rows come from their schematics (the counter's from its routed layout).
+The mirror core (both branches, both amplifiers, the edge detectors, the bias block and the amplifier reference) is drawn in 351 by 247 um by a klayout.db script with the kit's PCells. It passes the kit's DRC deck and LVS, and every row that lists the core is simulated on its extraction by Magic. The integrator, comparator, one-shot and counter are not drawn, and their rows come from their schematics (the counter's from its routed layout).
 
 ![Drawn core](plots/core_layout.png)
 
@@ -353,9 +371,8 @@ M1 and M2 are a common-centroid array of eight units with a dummy at each end of
 
 These figures are not met yet, and each is listed in signoff/pending with its reason. The design notes (doc/notes.md) record the attempts made on each.
 
-- The restart level at fast_hot is -0.102 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.19 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
-- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 3.0 to 5.4 mV against a mean of 4.3 to 10.3 mV, and 11 of the 240 samples carry more than 1 % of the full pull current at rest, at most 2.2 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted).
-- A pull that is partly on at rest adds a second path to the input loop. Over the same 40 samples at 1.08 V with INT at 0.65 V, the input loop at 2 uA keeps 45 deg or more in 96 of 120 samples and falls to 23.2 deg in sample 1 at typ, 34.4 deg at slow_cold and 34.3 deg at fast_hot (row mismatch_pm_input_2u, loop bench, extracted). The input loop at 10 nA and the output loop keep 49.0 and 71.7 deg in every sample. With either detector's onset moved six sigma toward IN's rest (corner bench), the core oscillates at 2 uA (rows corner_pm_input and corner_ring).
-- The copy at 10 nA after the wide pulse still returns 140 us after its falling edge at slow_cold with 1.32 V, and its peak-to-peak about the chord of the last 10 us is 1.39 % of the level against 0.1 % (row pulse_ring_2u_supply, pulse bench, extracted). A2 winds the gate of M3 down while the photodiode refills, and M3 takes the copy back only once A2 has slewed it up again.
+- The restart level at fast_hot is -0.109 mV against +/-0.1 mV. The reset switch's kick is cancelled by a PMOS dummy that tracks it over process and supply, but the 100 nA and 1 uA resets differ by about 0.1 mV and the five corners and crossings span 0.20 mV of the 0.2 mV window. Its effect on the rate is 0.03 % of the 0.3 V swing, and it cancels in the ratio of two light levels.
+- The edge detectors do not hold a dead zone of six sigma over mismatch. Over the 40 fixed samples at the three corners and both supply ends, the margin between the rest point of IN and the onset of each pull has a sigma of 2.8 to 4.5 mV against a mean of 2.8 to 8.7 mV, and 12 of the 240 samples carry more than 1 % of the full pull current at rest, at most 2.4 % (rows detector_margin_up, detector_margin_down and detector_rest_pull, detector bench, extracted).
+- A pull that is partly on at rest adds a second path to the input loop. Over the same 40 samples at 1.08 V with INT at 0.65 V, the input loop at 2 uA keeps 45 deg or more in 94 of 120 samples and falls to -19.0 deg at typ, -6.4 deg at slow_cold and 16.7 deg at fast_hot, each in sample 33 (row mismatch_pm_input_2u, loop bench, extracted). The input loop at 10 nA and the output loop keep 48.2 and 67.1 deg in every sample. With either detector's onset moved six sigma toward IN's rest (corner bench), the core oscillates at 2 uA (rows corner_pm_input and corner_ring).
 
 Runs at the crossings of the ranges are recorded in doc/crossings.md. The reset switch leaks at most 0.463 nA into INT at ff, 70 C and 1.08 V (budget 0.5 nA), and the channel runs there at 10 nA and 0 nA.

@@ -6,8 +6,8 @@ The model's reset frequency was computed at 200 currents in equal steps from 10 
 
 | Corner | Deviation (% FS) | Worst current | f at 10 nA | f at 2 uA | Dead time | C_int | Limit |
 |---|---|---|---|---|---|---|---|
-| typ | 0.190 | 10 nA | 1.6460 kHz | 325.81 kHz | 35.2 ns | 20.24 pF | met |
-| slow_cold | 0.200 | 10 nA | 1.4982 kHz | 296.09 kHz | 40.8 ns | 22.25 pF | met |
-| fast_hot | 0.201 | 10 nA | 1.8003 kHz | 361.31 kHz | 33.6 ns | 18.25 pF | met |
+| typ | 0.190 | 10 nA | 1.6459 kHz | 325.76 kHz | 35.2 ns | 20.24 pF | met |
+| slow_cold | 0.200 | 10 nA | 1.4981 kHz | 296.06 kHz | 40.8 ns | 22.25 pF | met |
+| fast_hot | 0.201 | 10 nA | 1.8004 kHz | 361.24 kHz | 33.6 ns | 18.25 pF | met |
 
 The deviation comes from the dead time, during which INT is not integrating. The frequency is I / (C_int dV + I t_dead), so the line bends down at high currents, and the least-squares line leaves its largest deviation at the ends of the range.

@@ -300,7 +300,48 @@ A detector that is partly on at rest adds a second path from IN to G around A1's
 
 **Peak-to-peak of the copy at the end of a level.** Taken as it stands, the copy at the 10 nA level after the wide pulse still drifts by 0.56 % of the level in the last 10 us at typ, 140 us after the falling edge, while what is left about a straight line through the window is 0.014 %. The ring rows therefore take the peak-to-peak about the chord of the window, which a limit cycle fills and a slow settling does not, and the pulse bench prints the plain peak-to-peak beside it as drift_2u_pct and drift_1u_pct.
 
-**Two rows met by a hair.** The core is the one before the wake, so both rows keep the figures that the review found thin. ratio_spread reads 1.798 % at slow_cold against 1.8 %, a margin of 0.002 % (copy bench, 40 samples, extracted), and the wide pulse's copied charge at fast_hot with 1.08 V reads 0.494 % against 0.5 %, a margin of 0.006 % (`signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot`, extracted). The wake's extraction above shows how little it takes: a new draw of the same samples moved the ratio spread to 2.41 %, and 0.14 % more charge came from the drawing alone.
+**Two rows met by a hair.** Both rows that the review found thin were met by a hair on the core before the wake: ratio_spread read 1.798 % at slow_cold against 1.8 %, and the wide pulse's copied charge at fast_hot with 1.08 V 0.494 % against 0.5 %. The wake's extraction above shows how little it takes: a new draw of the same samples moved the ratio spread to 2.41 %, and 0.14 % more charge came from the drawing alone. After the reference was rebuilt for 70 C (below) the extraction lists its devices in yet another order, and the two rows read 1.68 % and 0.484 % (whole `signoff run signoff/kimro.toml`, extracted).
+
+## Reference at 70 C
+
+**Copy lost at 70 C with typical and slow transistors, INT at 0.65 V.** With the core drawn before this revision, the copy bench read -21.1 % at 10 nA with typical transistors at 1.32 V and 70 C, -7.12 % with slow ones at 1.32 V and 70 C, and the loop bench found no crossing of the output loop at those two crossings and at 70 C with slow transistors at 1.08 V (`signoff sim signoff/kimro.toml copy loop --corner typ,slow_cold,fast_hot --at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65,0.95 --samples 0`, extracted). IN rested at 0.66 to 0.69 V there, above INT, so Y2 was pulled down to INT, M3 had no drain-source voltage and A2 drove K to the rail. The sign-off's corners pair fast transistors with 70 C, where IN stayed below 0.65 V, so no row saw it.
+
+The old reference was F, a copy of the M1C source at 0.5 uA, plus the gate-source drop of a strongly inverted diode less that of a weakly inverted follower. It rose about 1.6 mV/K, moved about 25 mV either way with the process, because the diode's overdrive follows the mobility, and about 15 mV over the supply range, because both followers had their drains on VDD. There is little room at 70 C. M1C needs IN at least about 4 UT (0.12 V) above its source at 10 nA, which lies about 0.11 V above its source at 2.5 uA, and M1 needs that to be its own saturation voltage at 2.5 uA. With no margin at all IN must be about 0.55 V at 70 C, and M3 needs a few UT below INT at 0.65 V.
+
+**Repair.** IN is now held a fixed number of thermal voltages above a copy of the M1 drain at 10 nA, and the M1 drains sit lower:
+
+- kimro_vref (netlist/vref.sp) drives VREF. XF copies M1C at five times its density at 10 nA, with its drain on VREF as M1C's is on IN. XD and XZ share their gate and run in weak inversion with fingers of the same 2 um width, so VREF - F is UT times the log of their density ratio, which follows the saturation voltage of M1C and hardly the process. XZ's finger count sets the margin.
+- XBM went from 0.5 to 0.6 um, which lowers the M1 drains by about 30 mV. M1's margin at 2.5 uA is now 20 to 33 mV over the crossings (margins bench, schematic).
+- The old chain stays for the gate of the lag resistor only. Its output is now VQ, and XZ there went from 16 to 40 um so that VC stays within 5 mV of its earlier value at the twelve crossings of 0 and 70 C, the corners and both supply ends (hand operating points, schematic), and R_z and the input loop stay as they were.
+
+Scratch operating points of the schematic at the 27 crossings of supply, temperature and process (each process with its own resistor and capacitor corner) steered the sizes. The table gives M1C's margin at 10 nA over the twelve crossings of 0 and 70 C, 1.08 and 1.32 V and the three processes, with the largest difference between processes at one temperature and supply.
+
+| Try | Change | M1C margin at 10 nA | Between processes | Outcome |
+|---|---|---|---|---|
+| 1 | old reference, XBM 0.7 um, old XZ at 40 um | 49 to 105 mV | 40 mV | the strongly inverted diode keeps the spread; IN 0.67 V with slow transistors at 70 C and 1.32 V |
+| 2 | old reference with XX and XZ both 4/2 um | -118 to -89 mV | 2 mV | weak inversion on both removes the spread, but the step is far too small |
+| 3 | XBM 0.6 um, F's follower drain on VREF, XX 1/2 um, XZ 40/2 um in 10 um fingers | -35 to 3 mV | 16 mV | XX near moderate inversion, unequal finger widths |
+| 4 | as 3 with XX 2/2 um and XZ 80/2 um in 2 um fingers | -45 to -16 mV | 9 mV | step too small |
+| 5 | as 4 with F's follower ten times wider | 21 to 48 mV | 14 mV | the narrow-width effect moves F against M1C |
+| 6 | kimro_vref with XD 4/16 um and XZ in 4 um fingers | -3 to 18 mV | 16 mV | not taken |
+| 7 | kimro_vref with XD 2/8 um and XZ in 48 fingers of 2/2 um | 9 to 25 mV | 10 mV | taken; M3's drain-source voltage with INT at 0.65 V 44 mV or more at the 27 crossings |
+
+**The wide pulse at 0 C with IN lower.** IN now rests 0.48 to 0.62 V over the crossings (0.52 to 0.70 V before), about 85 mV lower at slow_cold. After the wide pulse's falling edge Y2 rises to about 1 V while the copy that M2 owes is repaid, and A2 winds K to 0 V. With IN lower that return took a few microseconds longer, and ring_2u at slow_cold rose from 0.042 to 0.559 % (`signoff sim signoff/kimro.toml pulse --corner typ,slow_cold,fast_hot --schematic`), far over 0.1 %. The floor on K of attempt C1 (Floor on the gate of M3, above) came back as XKF in A2's sink. At 1 by 1 um it held part of the sink at 0 and 1 nA at 0 C with the lower K, up to 0.4 V across it at 0 nA, so it is now 4 by 0.5 um, which drops at most 20 mV there at every crossing. The ring rows then read at most 0.05 % at every corner and supply end, including slow_cold at 1.32 V, which missed before (whole sign-off run, extracted).
+
+**Copied charge at fast_hot with 1.08 V.** With the floor, the wide pulse read 0.501 % against 0.5 % at fast_hot and 1.08 V on the extraction, and 0.493 % with XKF shorted in the same hand run. A larger XCY2 holds more of the owed copy before Y2 clips near VDD, but delays the copy's return at 0 C. Hand runs of the extracted pulse deck, XCY2 in um a side, charge at fast_hot with 1.08 V and ring at slow_cold:
+
+| XCY2 | 18 | 19 | 20 | 21 | 22 | 24 | 30 |
+|---|---|---|---|---|---|---|---|
+| charge_2u, fast_hot 1.08 V | 0.501 % | 0.493 % | 0.484 % | 0.474 % | 0.463 % | 0.438 % | 0.338 % |
+| ring_2u, slow_cold | 0.027 % | 0.037 % | 0.050 % | 0.070 % | 0.097 % | 0.189 % | 0.780 % |
+
+XCY2 is 20 by 20 um. The two rows keep about the margins that they had before this revision.
+
+**The copy 30 us after a 100 nA to 1 uA edge.** The lower IN slows the input loop's finish after the narrow pulse's rising edge by about 0.04 % of the step over every corner (schematic), and a hand run with VREF raised by 34 mV took a third of that back, so the level itself and not the reference's drive sets it. On the extraction the row reads 0.94 % at typ with 1.32 V and 0.88 % at slow_cold with 1.32 V, against 0.90 and 0.92 % before.
+
+**Loop bench at slow_cold, sample 12.** The first whole run gave no loop figures for that sample, because V(K) at 10 nA was 0.118 mV apart opened and closed. The closed reference was solved with ngspice's default reltol of 1e-3, which allows about 0.5 mV on K, and the opened copy with 1e-4. Both now use 1e-4, and the sample's points agree.
+
+Not mended here, and no row judges them: A1's PMOS cascode XA7 sits 0.8 mV into triode at 2.5 uA with slow transistors at 70 C and 1.08 V, as it did before this revision, and A2's output cascode XB6 sits 1.0 mV into triode there with INT at 0.65 V (margins bench with `--at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65`, schematic). The copy and both loops hold at that crossing.
 
 ## Drawn core
 
@@ -373,6 +414,8 @@ fast_hot misses by 0.002 mV. The five cases span 0.19 mV against a window of 0.2
 **Restart level read the ramp as error.** INT was first sampled 2 ns after PULSE fell, and at 1 uA the ramp alone moves INT by 0.1 mV in that time. The ramp is now taken at 5 and 20 ns after the falling edge and extrapolated back to it.
 
 **Reset bench voided under the sign-off.** Its loop over PULSE falling edges ends on a measure that finds nothing, and the sign-off voids a run on a failed measure that other lines use. The bench lists that measure (tfall) as one that may fail, as the startup bench does for settled.
+
+**Schematic channel stops at slow_cold, not mended.** With the reference rebuilt for 70 C, the channel bench on the schematic core (`make worst-seeds`, `--schematic`) stopped with 'timestep too small' at node xbias.q1 at 205.6 us at slow_cold, nominal and at seed 25. The core before the rebuild ran through there (`signoff sim signoff/kimro.toml channel --corner slow_cold --schematic`). The same deck ran through with reltol at 5e-5, or with a largest step of 40 ns, so the stop is numerical. xbias.q1 carries only two small junctions on the schematic. The extracted core, which every row of the channel bench simulates, runs through at the three corners, at both supply crossings and at the four passives crossings, and the bench's options were left as they are, because a tighter tolerance would move the channel figures that CI judges. The record in doc/crossings.md lists the failed runs.
 
 ## Model bench
 
