@@ -34,9 +34,9 @@ XBC VB VB DR VSS sg13_lv_nmos w=2u l=2u $ unit of M1C at the density of 2 uA
 XBM DR VB VSS kimro_replica_unit $ narrow M1 unit, its width sets the M1 margin
 
 * gate of the lag resistor
-* VQ is a copy of the M1C source at low current plus a strong-inversion
-* margin, and VC sits one diode above it, so R_z follows the process as
-* A1's gain does.
+* VC sits one diode above VQ, a copy of the M1C source at low current plus
+* a strong-inversion margin. Its spread over corners and temperature sets
+* R_z, and the input loop's compensation was sized with it.
 XFC VDD VB F VSS sg13_lv_nmos w=2u l=2u m=8 $ copy of M1C, follower at 0.5 uA
 XNF F NR VSS VSS sg13_lv_nmos w=2u l=2u $ 1 uA sink, half of it from XX
 XPX H VP1 VDD VDD sg13_lv_pmos w=4u l=10u $ 0.5 uA

@@ -112,7 +112,7 @@ Every row holds. The tightest are the copied charge of the wide pulse at fast_ho
 
 ### Both temperature ends
 
-The sign-off's corners pair fast transistors with 70 C and slow ones with 0 C, and the amplifier reference, which sets the resting level of IN, is highest with typical and slow transistors at 70 C. The copy and loop rows are therefore also taken at 0 and 70 C at both supply ends of every corner, each corner keeping its process and its resistor and capacitor corner. Each figure is the worst of the two supply ends and of INT at 0.65 and 0.95 V (`signoff sim signoff/kimro.toml copy loop --corner typ,slow_cold,fast_hot --at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65,0.95`, extracted).
+The sign-off's corners pair fast transistors with 70 C and slow ones with 0 C, while the amplifier reference, which sets the resting level of IN, rises with temperature at every process and leaves the least room for M3 at 70 C. The copy and loop rows are therefore also taken at 0 and 70 C at both supply ends of every corner, each corner keeping its process and its resistor and capacitor corner. Each figure is the worst of the two supply ends and of INT at 0.65 and 0.95 V (`signoff sim signoff/kimro.toml copy loop --corner typ,slow_cold,fast_hot --at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65,0.95`, extracted).
 
 | Parameter | Limit | tt, 0 C | tt, 70 C | ss, 0 C | ss, 70 C | ff, 0 C | ff, 70 C |
 |---|---|---|---|---|---|---|---|
