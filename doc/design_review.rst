@@ -300,7 +300,7 @@ The core that closed the supply crossings was checked by runs that its own bench
      - breaks the 30-minute CI
      - The model's fault is aimed at a bench without the channel deck, and the loop bench runs one ngspice process a sample (R48).
      - row model_linearity_blocks and its fault long_oneshot_delay_model; timed CI run on a clean clone
-     - met; the fault now fails model_linearity_blocks, which the linearity bench judges from the block decks and the model sweep with no channel run (0.169 to 0.180 % FS without the fault, 5.22 to 5.60 % FS with it on a patched copy). A CI run on a clean clone took 1151 s on eight cores with the new rows, the four faults 66 s of it
+     - met; the fault now fails model_linearity_blocks, which the linearity bench judges from the block decks and the model sweep with no channel run (0.169 to 0.180 % FS without the fault, 5.22 to 5.60 % FS with it on a patched copy). A CI run on a clean clone took 1550 s on eight cores with the rows at both temperature ends, the four faults 61 s of it
    * - R47
      - Two rows pass by a hair: ratio_spread with 1.798 % at slow_cold against 1.8 %, and the copied charge of the wide pulse at fast_hot with 1.08 V with 0.494 % against 0.5 %.
      - a small change fails CI
@@ -312,7 +312,7 @@ The core that closed the supply crossings was checked by runs that its own bench
      - breaks the 30-minute CI
      - One command bench gives each sample's loop and detector figures from one ngspice process, with AC at about 20 points a decade from 1 kHz. The whole CI, the second channel included, is budgeted and checked by a timed run under full load.
      - timed CI run on a clean clone
-     - open; the loop bench runs one ngspice session a sample (closed reference, opened copy, hold transients, sweeps at 20 points a decade), about 17 s a sample. The detector bench stays a bench of its own, because its rows run at both supply ends and the loop rows at 1.08 V alone, so one bench for both would run the loop at 1.32 V as well and cost more than the separate parse it saves. A CI run on a clean clone took 1151 s on eight cores. The second channel is not built, so its share of the budget is not measured
+     - open; the loop bench runs one ngspice session a sample (closed reference, opened copy, hold transients, sweeps at 20 points a decade), about 17 s a sample. The detector bench stays a bench of its own, because its rows run at both supply ends and the loop rows at 1.08 V alone, so one bench for both would run the loop at 1.32 V as well and cost more than the separate parse it saves. A CI run on a clean clone took 1550 s on eight cores. The second channel is not built, so its share of the budget is not measured
    * - R49
      - A mismatch corner made by widening one device 1.9 times moves the pull-up onset by about 23 mV at fast_hot, six sigma there, but by about 18 mV at 0 C, only 3.6 sigma of slow_cold's 5.1 mV. The pull-down moves on another slope, and nothing fails when a later change raises the sigma.
      - the decisive case tested short of six sigma
