@@ -57,6 +57,9 @@ XNL nbias_load nbias 0 0 sg13_lv_nmos w=2u l=2u
 VNL nbias_load 0 0.6
 """
 
+# Solver options of both the closed reference and the opened copy
+SOLVER_OPTIONS = ".options method=gear reltol=1e-4"
+
 # Probe of each loop: name suffix, driver node, load node
 LOOPS = {
     "in": ("input", DRIVEN_NEW.lower(), DRIVEN.lower()),
@@ -133,7 +136,7 @@ def opened_circuit(header, netlist, ports):
     for loop, (_, driver, load) in LOOPS.items():
         lines.append(f"VP{loop.upper()} {load} {driver} dc 0 ac 0")
         lines.append(f"IP{loop.upper()} 0 {driver} dc 0 ac 0")
-    lines += ["", ".options method=gear reltol=1e-4", ".end"]
+    lines += ["", SOLVER_OPTIONS, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -153,7 +156,7 @@ def loop_deck(header, netlist, ports, opened_path):
         core_instance(ports, CELL),
         "",
         "* same tolerances as the opened copy, so that both points can agree to 0.1 mV",
-        ".options method=gear reltol=1e-4",
+        SOLVER_OPTIONS,
         "",
         ".control",
         "set num_threads=1",

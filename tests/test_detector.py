@@ -12,9 +12,9 @@ import detector  # noqa: E402
 import loop_netlist  # noqa: E402
 from loop_netlist import NetlistError  # noqa: E402
 from spice_run import BenchError  # noqa: E402
+from test_loop import PROJECT_CELLS  # noqa: E402
 
 KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2}
-PROJECT_CELLS = ["stacks.sp", "mirror.sp", "amp_in.sp", "amp_out.sp", "bias.sp", "vref.sp", "core.sp"]
 
 
 def core_schematic():

@@ -16,7 +16,17 @@ import loop_netlist  # noqa: E402
 from loop_netlist import NetlistError  # noqa: E402
 
 KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2}
-PROJECT_CELLS = ["stacks.sp", "mirror.sp", "amp_in.sp", "amp_out.sp", "bias.sp", "vref.sp", "core.sp"]
+
+
+def project_cells():
+    """The core's netlist files in the order that netlist/core.sp includes them, then core.sp."""
+    core = ROOT / "netlist" / "core.sp"
+    included = [line.split()[1] for line in core.read_text().splitlines()
+                if line.lower().startswith(".include")]
+    return included + ["core.sp"]
+
+
+PROJECT_CELLS = project_cells()
 
 
 def open_case(name, kit=KIT):
