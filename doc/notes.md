@@ -341,6 +341,8 @@ XCY2 is 20 by 20 um. The two rows keep about the margins that they had before th
 
 **Loop bench at slow_cold, sample 12.** The first whole run gave no loop figures for that sample, because V(K) at 10 nA was 0.118 mV apart opened and closed. The closed reference was solved with ngspice's default reltol of 1e-3, which allows about 0.5 mV on K, and the opened copy with 1e-4. Both now use 1e-4, and the sample's points agree.
 
+**Typed sigmas stale at slow_cold.** The first whole run on the repaired core failed rows detector_sigma_down_slow_cold_108 and _132: the pull-down margin's sigma over the 40 samples read 4.151 and 4.456 mV against the 4.13 and 4.41 mV that the corner bench had typed (detector bench, extracted). Both figures were retyped as 4.16 and 4.46 mV in the corner bench and its rows. The other ten sigmas came out lower than typed and were left as they are, so the mismatch corner moves no onset less far than before.
+
 Not mended here, and no row judges them: A1's PMOS cascode XA7 sits 0.8 mV into triode at 2.5 uA with slow transistors at 70 C and 1.08 V, as it did before this revision, and A2's output cascode XB6 sits 1.0 mV into triode there with INT at 0.65 V (margins bench with `--at temp=0,70 --at vdd=1.08,1.32 --at vout=0.65`, schematic). The copy and both loops hold at that crossing.
 
 ## Drawn core
