@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all counter counter-bench channel reset flow test signoff setup plots layout layout-plot crossings leak worst-seeds linearity supply-noise clean
+.PHONY: all counter counter-bench channel reset flow test signoff setup plots layout layout-plot rules crossings leak worst-seeds linearity supply-noise clean
 
 all: counter
 
@@ -27,6 +27,10 @@ layout:
 # Picture of the drawn core for the documents
 layout-plot: layout
 	klayout -zz -r layout/plot_core.py -rd gds=$(BUILD)/layout/kimro_core.gds -rd image=doc/plots/core_layout.png
+
+# The specification's own measurement of LU.b and the wide-line spacing
+rules: layout
+	klayout -zz -r layout/rules.py -rd gds=$(BUILD)/layout/kimro_core.gds
 
 # Main job: the channel at 1 uA, typical corner
 channel: counter layout

@@ -343,3 +343,9 @@ The core that closed the supply crossings was checked by runs that its own bench
      - VREF a few UT above a copy of the M1 drain
      - rows \*_temperature
      - met
+   * - R54
+     - Three parts of the long NMOS strips under the tallest channel lie up to 24 um from a substrate tie (LU.b, 20 um). The kit's deck passes an N+ area whole when any part of it lies within reach, so the sign-off's DRC does not show them.
+     - a kit rule broken
+     - Substrate ties on top of every NMOS strip that lies farther than 17 um from its VSS bands, each reaching 17 um along the row; the specification's own measurement of LU.b and the wide-line spacing judges every part.
+     - `make rules` (layout/rules.py); tests/test_rules.py with a planted patch that takes the strip ties away
+     - met; farthest N+ Activ 16.87 um from a tie, no space under the wide-line rules (drawn layout, `make rules`)

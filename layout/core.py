@@ -77,6 +77,14 @@ M4_PITCH = 0.8
 TRUNK_PITCH = 0.6
 JUMPER_PITCH = 0.5
 BAND_HEIGHT = 1.0
+# Substrate ties on long NMOS strips. LU.b asks that every part of an N+ area
+# outside a well lie within 20 um of a substrate tie. A strip whose VSS bands
+# lie farther than TIE_REACH from some part of it gets ties on top, each
+# reaching TIE_REACH along the row, 3 um inside the rule, except where a tap
+# in the row reaches. A tie keeps TIE_CLEAR from the stripes' risers (0.105 um
+# riser, 0.18 um Metal1 space, 0.13 um half of the tie's riser, and room).
+TIE_REACH = 17.0
+TIE_CLEAR = 0.6
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -419,6 +427,54 @@ def strip_geometry(drawing, strip):
     return cell, left, right, bottom, metal, poly
 
 
+# Substrate ties
+
+def strip_ties(rows, channels, band_nets, routed):
+    """Places (x, y, band y) of ties on NMOS strips that lie far from a VSS band and from row taps.
+
+    A tie sits 0.45 um above its strip's Activ (pSD 0.42 um above it, 0.3 um
+    being the space from pSD to an NFET gate) and rises in Metal1 to the VSS
+    band above, between the stripes' risers.
+    """
+    ties = []
+    for index, row in enumerate(rows):
+        if row["kind"] != "nmos":
+            continue
+        above = channels[index + 1]["band"] - row["y"] if band_nets[index + 1] == "VSS" else math.inf
+        below = row["y"] - channels[index]["band"] - BAND_HEIGHT if band_nets[index] == "VSS" else math.inf
+        reach = [(strip["x"] + strip["left"] - TIE_REACH, strip["x"] + strip["right"] + TIE_REACH)
+                 for strip in row["strips"] if strip["path"] == "tap"]
+        for strip in row["strips"]:
+            if strip["path"] in ("tap", "space") or min(above, below + strip["w"]) <= TIE_REACH:
+                continue
+            if band_nets[index + 1] != "VSS":
+                fail("%s lies far from a VSS band and has none above for its ties" % strip["path"])
+            left = strip["x"] + strip["left"]
+            right = strip["x"] + strip["right"]
+            risers = sorted(point["x"] for point in routed
+                            if point["strip"] is strip and point["type"] == "stripe")
+            free = [(left + TIE_CLEAR, right - TIE_CLEAR)]
+            for riser in risers:
+                free = [piece for low, high in free
+                        for piece in ((low, min(high, riser - TIE_CLEAR)), (max(low, riser + TIE_CLEAR), high))
+                        if piece[1] > piece[0]]
+            # walk along the strip and tie the first point that no tie reaches yet
+            point = left
+            while point < right:
+                covered = [high for low, high in reach if low <= point < high]
+                if covered:
+                    point = max(covered)
+                    continue
+                places = [snap(min(high, point + TIE_REACH)) for low, high in free if low <= point + TIE_REACH]
+                x = max(places, default=-math.inf)
+                if x < point - TIE_REACH + 1.0:
+                    fail("no room for a substrate tie on %s near x %.1f" % (strip["path"], point))
+                reach.append((x - TIE_REACH, x + TIE_REACH))
+                ties.append((x, snap(row["y"] + strip["w"] + 0.45), channels[index + 1]["band"] + BAND_HEIGHT / 2))
+                point = x + TIE_REACH
+    return ties
+
+
 # Routing plan
 
 def local_jumpers(pieces, spans, channels, region, cap_spans, cap_y):
@@ -572,6 +628,14 @@ def draw(drawing, devices):
         tap = "ptap1" if band_nets[index] == "VSS" else "ntap1"
         cell = drawing.pcell(tap, {"w": "%.3fu" % length, "l": "%.3fu" % BAND_HEIGHT})
         drawing.place(cell, left_edge, band)
+
+    # substrate ties on top of long NMOS strips far from a VSS band
+    ties = strip_ties(rows, channels, band_nets, routed)
+    print("layout: %d substrate ties on strips far from a VSS band" % len(ties))
+    for x, y, target in ties:
+        cell = drawing.pcell("ptap1", {"w": "0.6u", "l": "0.6u"})
+        drawing.place(cell, x - 0.3, y)
+        drawing.box("Metal1", x - 0.13, y + 0.17, x + 0.13, target + 0.3)
 
     # wells over PMOS rows and their bands
     for index, row in enumerate(rows):

@@ -156,12 +156,13 @@ The mirror core (kimro_core) is drawn by layout/core.py with klayout.db and the 
 
 ```
 make layout
+make rules
 signoff run signoff/core.toml
 ```
 
-`make layout` writes build/layout/kimro_core.gds, and the sign-off runs the kit's DRC deck, LVS and extraction with Magic and netgen, the copy bench on the extraction at the three corners, and the planted layout fault. signoff/kimro.toml gives the core its layout key too, so every channel row that lists the core simulates the extraction, and `make layout` must run before either configuration.
+`make layout` writes build/layout/kimro_core.gds. `make rules` measures two of the kit's rules on it with the specification's own script, layout/rules.py: LU.b, every part of N+ Activ outside NWell within 20 um of a substrate tie (a P+ Activ outside every well with a contact), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It prints the farthest N+ distance, each rule's count of spaces under it and the place of every miss, and exits non-zero on a miss or when it can't measure. `make test` runs it on a fresh drawing of the core. The sign-off runs the kit's DRC deck, LVS and extraction with Magic and netgen, the copy bench on the extraction at the three corners, and the planted layout fault. signoff/kimro.toml gives the core its layout key too, so every channel row that lists the core simulates the extraction, and `make layout` must run before either configuration.
 
-The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows and a substrate or well tie along every channel. A net whose tracks in different channels can meet is joined in place by a Metal3 jumper, capacitor nets included, and the supplies and A1's N and X run on Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources, the cascode load, the lag resistor and the NMOS mirrors of A1 and A2) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. A device with ng or wider than 10 um is drawn as equal fingers, which LVS merges back. The capacitors form a row above the transistors with nothing beneath them.
+The devices sit in rows of strips, one PCell each, with Metal2 tracks in the channels between rows and a substrate or well tie along every channel. An NMOS strip that lies farther than 17 um from its VSS bands, as the long strips under the tallest channel do, carries substrate ties on its top, each reaching 17 um along the row and rising in Metal1 to the band above between the strip's risers. A net whose tracks in different channels can meet is joined in place by a Metal3 jumper, capacitor nets included, and the supplies and A1's N and X run on Metal3 trunks on the right. Series stacks (the M1 and M2 units, the replica, the Ib sources, the cascode load, the lag resistor and the NMOS mirrors of A1 and A2) are drawn as one PCell with one gate for each segment and their inner contacts left open, so every segment stays its own device after extraction. A device with ng or wider than 10 um is drawn as equal fingers, which LVS merges back. The capacitors form a row above the transistors with nothing beneath them.
 
 | Group | Arrangement |
 |---|---|
@@ -175,7 +176,7 @@ The devices sit in rows of strips, one PCell each, with Metal2 tracks in the cha
 | Pull-up detector | its NMOS in A1's row, its PMOS lined up above them |
 | C_c | both units on one Metal5 plate at the end of the capacitor row nearest the trunks |
 
-Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are labelled on metal in the top cell. A1's node N and X get the first trunks, spare tracks beside them and the shortest capacitor feeds, because their added capacitance is budgeted. The specification's own measurement of LU.b and of the wide-line spacing is not written, because the sign-off's DRC runs the kit's deck, which holds both rules.
+Ports and the nets that benches probe or open (G, K, Y2 and A1's N and X) are labelled on metal in the top cell. A1's node N and X get the first trunks, spare tracks beside them and the shortest capacitor feeds, because their added capacitance is budgeted. The kit's deck, which the sign-off runs, passes an N+ area under LU.b as soon as any part of it lies within 20 um of a tie, so the specification's own measurement judges every part.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -210,7 +211,8 @@ You need these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 | signoff | the project's sign-off. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending |
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, with ngspice's ivlng) | the counter inside the channel bench, the model and the counter bench |
-| KLayout with its Python | drawing the core |
+| KLayout with its Python | drawing the core and measuring LU.b and the wide-line spacing on it |
+| Python's klayout module | drawing the small layouts of the rule measurement's tests |
 | Python 3 with pytest | the loop bench, the channel measurement, the worst-seed runs, the flow bench and their tests |
 | OpenROAD flow scripts with Yosys, OpenROAD and OpenSTA, under `$FLOW_HOME` | the counter flow |
 | matplotlib | the plots (`make plots` installs it when it is missing) |
@@ -236,6 +238,8 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | counter_short_window | every counter window one cycle short | row counter_bench | counter |
 | m2_unit_to_m1 (signoff/core.toml) | one unit of M2 wired to M1's drain | LVS | the core rebuilt by `make layout` |
 
+One more planted patch, tests/faults/no_strip_ties.patch, belongs to the project's tests, because the sign-off's DRC does not judge LU.b part by part: tests/test_rules.py draws a copy of the core with it, which gives the strip ties a reach of 40 um so that no strip gets one, and the measurement must report LU.b missed at three places up to 24.0 um from a tie.
+
 The check of the channel's faults alone (`signoff run signoff/kimro.toml --only faults`) first runs every row on a clean copy, so it takes about as long as the whole configuration. Run on two cores it did not finish within its 60 minutes, and the figures of the linearity bench's fault runs in the Model section come from a scratch copy with the patch applied. In the whole CI run above the four faults took 66 s.
 
 These make targets run records that CI leaves out, or one part of CI alone.
@@ -252,6 +256,10 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | `make counter-bench` | the counter bench and reset test | |
 | `make flow` | the counter through the stock ORFS flow | |
 
+## Known issues
+
+A miss of a kit rule that the sign-off does not show is listed here by the name under which it was reported (core:drc:kimro_core/LU.b, say), with its figure, and not in signoff/pending. None is open: on the drawing of this revision `make rules` gives every part of N+ Activ outside NWell within 16.87 um of a substrate tie (LU.b, at most 20 um) and no space under the wide-line rules on Metal1 to Metal5 (no TopMetal2 is drawn).
+
 ## Files
 
 | Path | Contents |
@@ -263,8 +271,8 @@ These make targets run records that CI leaves out, or one part of CI alone.
 | benches/ | the ngspice decks copy, margins, pulse, channel, iq, startup, reset, supply and noise, the supply and noise tables (supply_noise_tables.py), the threshold and reset-level feeds, the counter's d_cosim wrapper, the channel measurement script, the worst-seed runs (worst_seeds.py), the loop bench (loop.py with loop_netlist.py), the edge detector bench (detector.py), the mismatch corner bench (corner.py), the model bench (model.py with its decks model_*.sp, and linearity.py) and the linearity bench (model.py --blocks), the model's sweep testbench, the counter bench and reset test with their script (counter.py), and the flow bench (flow.py with flow_sta.tcl) |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copied limits of the specification, and the pending list |
 | crossings/ | the configurations of the passives crossings and of the leakage run, kept out of signoff/ because the lock holds no such corners |
-| layout/ | the klayout.db script of the drawn core and the script of its picture |
-| tests/ | tests of the channel measurement, the loop bench, the corner bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the supply and noise tables, the leakage measurement and the flow bench's report reading, with their cases, and the planted faults |
+| layout/ | the klayout.db script of the drawn core, the script of its picture, and the measurement of LU.b and the wide-line spacing (rules.py) |
+| tests/ | tests of the channel measurement, the loop bench, the corner bench, the worst-seed runs, the model bench, the model and the counter script, the copy error split, the supply and noise tables, the leakage measurement, the flow bench's report reading and the measurement of two kit rules, with their cases, and the planted faults |
 | doc/ | the datasheet, the design review, the design notes, the record of runs outside CI, the linearity sweep, and the plots with their scripts |
 
 The channel bench runs a single transient because the co-simulated counter can't be restarted within one ngspice session. Its measurement script, benches/channel_post.py, reads that run and prints the figures of the datasheet's conversion table. It counts the resets on INT itself (a fall to within 20 mV of VTH followed by a return to within 20 mV of VRST), so a fault on PULSE, which also clocks the counter, can't reach both sides of count_error.

@@ -361,7 +361,7 @@ The counter bench and the flow bench were run with `signoff sim signoff/kimro.to
 
 ## Layout
 
-The mirror core (both branches, both amplifiers, the edge detectors, the bias block and the amplifier reference) is drawn in 351 by 247 um by a klayout.db script with the kit's PCells. It passes the kit's DRC deck and LVS, and every row that lists the core is simulated on its extraction by Magic. The integrator, comparator, one-shot and counter are not drawn, and their rows come from their schematics (the counter's from its routed layout).
+The mirror core (both branches, both amplifiers, the edge detectors, the bias block and the amplifier reference) is drawn in 351 by 247 um by a klayout.db script with the kit's PCells. It passes the kit's DRC deck and LVS, and every row that lists the core is simulated on its extraction by Magic. The specification's own measurement of two of the kit's rules (layout/rules.py, `make rules`, on the drawn layout) finds every part of N+ Activ outside NWell within 16.87 um of a substrate tie (LU.b, at most 20 um) and no space under the wide-line rules on Metal1 to Metal5. The long NMOS strips under the tallest channel carry substrate ties on their top for LU.b. The integrator, comparator, one-shot and counter are not drawn, and their rows come from their schematics (the counter's from its routed layout).
 
 ![Drawn core](plots/core_layout.png)
 

@@ -359,6 +359,8 @@ Not mended here, and no row judges them: A1's PMOS cascode XA7 sits 0.8 mV into 
 
 **Ratio spread over 40 seeds missed on the extraction.** The ratio_spread row read 1.84 to 2.02 % at 3 sigma on the extractions of the drawings tried, against 1.58 % on the schematic. Over 80 seeds the two agree (sigma of ratio_dev 0.605 % extracted, 0.573 % on the schematic, where 3 sigma is 1.79 %), so the drawing adds no mismatch. The extraction lists its devices in another order, and the same seeds then fall on other devices. The row rests on the design's margin against 1.8 %. With the Ib sources at four times their area (twelve 8/9.17 um segments) the row reads 1.67 % on the extraction at typ, and the sigma of ratio_dev is 0.51 %. The longer Ib pair would have widened its row past the capacitor row, so the cascode load was moved to the row above.
 
+**LU.b on the long strips under the tallest channel.** The row of A1 and A2 lies 24 um below its VSS band, because 26 tracks of its channel sit between them, and the row below it is PMOS with a VDD band. The middles of the three longest strips there (the reference follower XZ and the NMOS mirrors of A1 and A2) lay more than 20 um, at most 24.0 um, from any tie. The kit's deck judges an N+ area whole, by whether any part of it lies within reach of a tie, so the sign-off's DRC passed them; layout/rules.py judges every part. layout/core.py puts substrate ties on top of every NMOS strip that lies farther than 17 um from its VSS bands, 0.45 um above the Activ and between the strip's risers, each reaching 17 um along the row: five ties, farthest N+ now 16.87 um. No device moved, so the extraction lists the same devices in the same order, and only wiring capacitance changed, by at most 1.8 fF (VREF to VSS).
+
 ## Conversion blocks
 
 **Comparator 48 ns late on the 2 uA ramp.** The wide second stage loaded the first-stage output through its gate-drain overlap, multiplied by the stage gain. The first stage now has wide, short PMOS loads at about 0.4 V of source-gate voltage and an 8 uA tail, and a single narrow PMOS forms the second stage. The comparator alone now trips 18 ns after the crossing on the 2 uA ramp at typ. A symmetric OTA was tried and left out, because the low gm/gds of the lv NMOS (about 30) gave it about 10 mV of systematic offset. Hysteresis taken from the analog output was also tried and left out, because it moved the falling threshold.
