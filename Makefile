@@ -51,6 +51,7 @@ flow:
 # Project tests
 setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir klayout
 
 test: setup
 	$(PYTHON) -m pytest -v tests
