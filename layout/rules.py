@@ -1,6 +1,6 @@
 # Kimro: the specification's own measurement of two of the kit's rules
 #
-# The specification (Style) asks for two of IHP's rules to be measured by a
+# The specification asks for two of IHP's rules to be measured by a
 # script of the project's own as well as by the kit's deck:
 #   LU.b   every part of an N+ area outside a well lies within 20 um of a
 #          substrate tie;
