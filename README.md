@@ -226,7 +226,7 @@ make channel
 make test
 ```
 
-`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 1550 s on eight cores with an empty HOME: 21 s for the drawn core and 1518 s for the channel configuration (1455 s for the rows, 61 s for the four planted faults), with 229 project tests passed. The loop bench takes about 17 s a sample (162 runs, the 40 samples at three corners, the nominal and supply cases and the 24 cases at both temperature ends), the detector bench about 11 s a sample (240 runs) and the corner bench 2 to 4 minutes a corner and supply end (6 runs), each one ngspice run at a time on one core. The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
+`signoff sim signoff/kimro.toml BENCH --corner typ` runs one bench at one corner while you work, on the extracted core. Add `--schematic` to simulate the core's schematic instead. `make signoff` draws the core and runs `signoff run` on every configuration in signoff/, and the CI script .ci/run builds everything, runs `make test` and every sign-off configuration, and prints signoff/pending. Each ngspice run is single-threaded. `make signoff` prints the time that each configuration took. A CI run on a clean clone took 1233 s on eight cores with an empty HOME: 18 s for the drawn core and 1179 s for the channel configuration (1130 s for the rows, 48 s for the four planted faults), with 241 project tests passed. The loop bench takes about 17 s a sample (162 runs, the 40 samples at three corners, the nominal and supply cases and the 24 cases at both temperature ends), the detector bench about 11 s a sample (240 runs) and the corner bench 2 to 4 minutes a corner and supply end (6 runs), each one ngspice run at a time on one core. The channel bench is the long one, 291 to 298 s a run on the extracted core with two runs at a time, and up to 942 s a corner in an earlier CI run beside other simulations, so its time-out is 30 minutes.
 
 Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and the run fails unless the named check fails on that copy. Each fault is aimed at a short bench.
 
@@ -240,7 +240,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 
 One more planted patch, tests/faults/no_strip_ties.patch, belongs to the project's tests, because the sign-off's DRC does not judge LU.b part by part: tests/test_rules.py draws a copy of the core with it, which gives the strip ties a reach of 40 um so that no strip gets one, and the measurement must report LU.b missed at three places up to 24.0 um from a tie.
 
-The check of the channel's faults alone (`signoff run signoff/kimro.toml --only faults`) first runs every row on a clean copy, so it takes about as long as the whole configuration. Run on two cores it did not finish within its 60 minutes, and the figures of the linearity bench's fault runs in the Model section come from a scratch copy with the patch applied. In the whole CI run above the four faults took 66 s.
+The check of the channel's faults alone (`signoff run signoff/kimro.toml --only faults`) first runs every row on a clean copy, so it takes about as long as the whole configuration. Run on two cores it did not finish within its 60 minutes, and the figures of the linearity bench's fault runs in the Model section come from a scratch copy with the patch applied. In the whole CI run above the four faults took 48 s.
 
 These make targets run records that CI leaves out, or one part of CI alone.
 
